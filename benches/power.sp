@@ -1,0 +1,30 @@
+Azune supply power at the nominal tail
+
+.include "$ROOT/benches/nominal.inc"
+.include "$ROOT/benches/testbench.inc"
+
+vneuron vdd_n 0 {vdd}
+vio vdd_io 0 {vdd_io}
+vbench vbench 0 1.8
+
+iref_tail ref_tail 0 {tail_nominal}
+* syn_in starts at the rail, so the pair splits the tail and the run starts
+* at rest rather than at the oscillator's unstable DC point. Its fall at
+* 1 us starts the neuron.
+vsyn_in syn_in_source 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
+iref_leak ref_leak 0 {leak_reference}
+
+.control
+set num_threads=1
+tran 100n 100u
+
+* The tail and the leak reference come from vbench, which is not counted.
+let spike_out = v(out)
+let p_neuron = -v(vdd_n) * vneuron#branch
+let p_io = -v(vdd_io) * vio#branch
+set wr_singlescale
+set wr_vecnames
+wrdata power.dat spike_out p_neuron p_io
+.endc
+
+.end

@@ -1,0 +1,25 @@
+.include "$ROOT/cells/azune_core.spice"
+.include "$ROOT/cells/azune.spice"
+
+.param leak_reference = 0.3n
+
+* BIAS MIRRORS
+* pfet_01v8 1:1 mirrors on the bench supply. 64 um2 each keeps the tail
+* within about 1% sigma under mismatch, and L=16 keeps it flat against
+* the pin voltage.
+xtail_diode ref_tail ref_tail vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail_out tail_meter ref_tail vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vtail_meter tail_meter syn_tail 0
+xleak_diode ref_leak ref_leak vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleak_out ibias_leak ref_leak vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SYNAPSE INPUTS
+rsyn_in syn_in_source syn_in 10k
+rsyn_ref vdd_n syn_ref 10k
+
+* MACRO
+xdut vdd_n vdd_io 0 syn_tail syn_in syn_ref ibias_leak out azune
+
+* OUTPUT LOAD
+xload out 0 0 vdd_io vdd_io load_y sky130_fd_sc_hd__inv_1
+cwire out 0 10f

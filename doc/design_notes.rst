@@ -1,0 +1,126 @@
+Design notes
+============
+
+Each entry is a design failure met while building the macro, with its cause
+and the fix. Figures name the run that gave them. All are schematic
+simulations of the cells in ``cells/`` unless stated otherwise.
+
+Runs that sat at the oscillator's DC point
+------------------------------------------
+
+The first transients of the core at slow started from the DC operating point
+and never fired. That point is an equilibrium of the loop, with ``vmem`` near
+0.19 V and ``k_gate`` near 0.29 V, where ``M_k`` sinks the whole tail. It is
+unstable, but nothing in a noiseless transient moves it.
+
+Fix: every bench that runs the neuron at a fixed tail starts with ``syn_in``
+at the rail, so the pair splits the tail and the membrane rests at the DC
+point. ``syn_in`` falls at 1 us through its 10 kOhm and starts the neuron
+from rest. The start-up bench ramps the rails and references from zero and
+needs no such step.
+
+Tail mirror that had not settled
+--------------------------------
+
+With the bench's tail reference ramped from zero, the first sweep printed
+delivered tails of 1.7 nA for the 2 nA step and 32 nA for the 40 nA step.
+The 64 um2 pfet_01v8 diode of the bench mirror takes hundreds of microseconds
+to slew its gate down from the 1.8 V bench supply at 2 nA.
+
+Fix: the reference is constant from time zero, so the operating point sets
+the mirror, and the neuron is started by ``syn_in`` as above. The sweep prints
+``tail_K_na`` for every step so that a short tail shows.
+
+Interval error from the time step
+---------------------------------
+
+With a 100 ns time step and the default tolerances, intervals at 13 nA and tt
+scattered from 8.2 to 11.4 us (8% sigma over mean) in a run with no ripple.
+That would swamp the 5% jitter limit. A 10 ns step gave 0.05%, but a small
+global step is too costly over the 2.8 ms sweep.
+
+Fix: every run sets ``reltol=1e-4`` through the sign-off configuration.
+The same run then gives 0.01% with a 100 ns step and takes under 2 s.
+
+Chain inverters that did not invert at fast and 0.36 V
+------------------------------------------------------
+
+The first chain used pfet_01v8_lvt at L=0.35 um. At ff, 70 C and 0.36 V the
+off current of that device is 81 nA/um, above the 61 nA/um that an
+nfet_01v8_lvt at L=0.5 um carries fully on. The first inverter then held
+``fire`` at 0.14 to 0.27 V with ``fire_b`` high, and the neuron stalled at
+2 nA with ``vmem`` at 0.23 V.
+
+Fix: chain PMOS devices are at L=0.5 um or more, except the ``k_drive`` pull-up
+at L=0.42 um, whose NMOS is twice as wide. ``M_k`` moved to fingers at
+L=0.5 um, which carry nearly three times the current per gate area of L=1 um
+at slow. The neuron then fires at 12 kHz at 2 nA at ff and 0.36 V.
+
+Slow corner speed
+-----------------
+
+The slow corner (ss, 0 C) at 0.36 V is far from the rate at 40 nA. The
+nfet_01v8_lvt carries about 3 nA/um there fully on, against 30 nA/um at tt,
+so every stage whose edge is pulled down by an NMOS takes hundreds of
+nanoseconds, and the loop has four such edges. Phases of one spike at slow,
+0.36 V and 40 nA from the core bench (schematic, ideal tail), counted from the
+Schmitt output falling:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Budget
+     - First cut
+   * - ``k_drive`` above half rail
+     - 0.1 us
+     - 2.5 us
+   * - ``k_gate`` above 90% of the rail
+     - 0.5 us
+     - 3.2 us
+   * - ``vmem`` below 50 mV
+     - 0.8 us
+     - 4.6 us
+   * - Schmitt output back above half rail
+     -
+     - 9.2 us
+   * - ``k_drive`` below half rail
+     - 0.1 us
+     - 17.5 us
+   * - ``k_gate`` below 10% of the rail
+     -
+     - 18.6 us
+
+The interval there is 20.7 us (48 kHz). The same cell at slow and 0.44 V
+gives 137 kHz, with ``vmem`` reset in 0.87 us and the whole spike in 3.3 us.
+Note that ``vmem`` peaks at 0.61 V at slow and 0.36 V, above the rail,
+because the synapse is fed from the bench supply and keeps charging until
+the chain responds.
+
+Three chain variants were tried on the core bench, each at slow 0.36 V and
+40 nA, tt 0.40 V and 13 nA, and fast at 2 nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Slow, 40 nA
+     - tt, 13 nA
+     - Fast, 2 nA
+   * - Small Schmitt, three inverters to the driver (the first cut)
+     - 48 kHz
+     - 94 kHz
+     - 12 kHz at 0.36 V, 11 kHz at 0.44 V
+   * - Schmitt with 40 um NMOS driving the ``k_drive`` driver directly
+     - 83 kHz
+     - 73 kHz
+     - no spike at 0.36 V (``k_drive`` crept up as the Schmitt output sagged
+       before its trip, so ``M_k`` clamped ``vmem`` at 0.22 V)
+   * - The same Schmitt, buffered by two inverters, ``R_k`` of 300 kOhm
+     - 70 kHz
+     - 73 kHz
+     - no steady firing at 0.36 V
+
+None meets 200 kHz at slow and 0.36 V. The first cut is kept because it
+alone fires at every corner. The row stays pending. The next step is a loop
+with fewer NMOS-pulled edges and a smaller charge per spike at slow.

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan. Each finding below was worked through as a concrete
+failing case. The table keeps the case, its severity, the fix taken into the
+architecture, and the bench or run that covers it. Runs marked as pending are
+listed in ``signoff/pending`` until they pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - An lvt PMOS tail mirror on ``vdd_n`` large enough for 40 nA at slow passes
+       40 to 90 nA at fast with its gate at the rail, so the 2 nA step fires
+       above 150 kHz and the neuron fires with no input.
+     - Blocks rate_lowest and rate_monotonic
+     - The bench feeds the tail into the pair's common node ``syn_tail``. The
+       pair has an nfet_01v8_lvt mirror load. No lvt PMOS sets a current inside
+       the neuron.
+     - ``sweep`` 2 nA step at fast; ``rest`` at every corner and supply
+   * - DR2
+     - With plain inverters ``k_drive`` falls as soon as ``vmem`` recrosses the
+       trip point, so ``vmem`` stops near 0.12 V, the charge per spike drops to
+       about 27 fC and the trip-point ripple gives about 7% jitter.
+     - Blocks rate_lowest and jitter
+     - The chain starts with a Schmitt stage, which holds ``k_drive`` high until
+       ``vmem`` is below the lower trip. ``tonic`` prints ``vmem_min_mv``.
+     - ``tonic`` ``vmem_min_mv`` at every corner; ``sweep`` at slow
+   * - DR3
+     - Nothing regenerates the upstroke at slow, because ``M_na`` must stay
+       small to leak little at fast. The 40 nA interval comes to about 6.7 us.
+     - Blocks rate_highest
+     - The Schmitt stage regenerates at every corner. The spike time at slow is
+       budgeted phase by phase and ``M_k`` sinks 250 nA at slow.
+     - ``sweep`` at slow and 0.36 V; phases in the design notes
+   * - DR4
+     - A plain inverter's trip point follows the N/P skew by about 90 mV, so at
+       sf the charge per spike is 54 fC or less and 2 nA fires above 30 kHz.
+     - Blocks rate_lowest at the sf crossing
+     - Schmitt trips set by ratios of like devices; charge budgeted over skew.
+     - ``make crossings`` at sf and fs (pending)
+   * - DR5
+     - A charge window of 75 to 160 fC cannot meet either rate row, and device
+       capacitance on ``vmem`` was not counted.
+     - Blocks the rate rows
+     - 100 to 150 fC over every corner, skew and supply, counting every device
+       and wire on ``vmem``.
+     - ``sweep`` at every corner and supply
+   * - DR6
+     - Corners paired supply with process, so ss at 0.44 V and ff at 0.36 V,
+       the worst cases of the rate rows, were never run.
+     - Blocks the rate rows
+     - Every binding row runs at 0.36, 0.40 and 0.44 V at each corner.
+     - The locked rows
+   * - DR7
+     - The ``M_k`` sink and leakage budgets contradicted each other.
+     - Erodes rate_highest
+     - ``M_k`` sinks 250 nA or more at slow, and zero-gate leakage on ``vmem``
+       stays at 1.0 nA or less at fast.
+     - ``sweep`` at fast (2 nA fires) and at slow (40 nA)
+   * - DR8
+     - The ``k_drive`` driver had no power line. Sized for ``R_k`` alone to set
+       the rise at slow, it leaks about 95 nA at tt (38 nW).
+     - Blocks power_neuron
+     - The driver slews at slow within the spike time; ``R_k`` sets only the
+       fast end. Driver leakage has its own budget line.
+     - ``power`` at tt, three supplies
+   * - DR9
+     - A bias sink at 50 mV compliance passed 88% of its reference at slow, so
+       the 40 nA step delivered about 35 nA.
+     - Erodes rate_highest
+     - Tail and leak come from bench-side pfet_01v8 mirrors on a 1.8 V bench
+       supply.
+     - ``sweep`` prints the delivered tail of each step (``tail_K_na``)
+   * - DR10
+     - Counts could pass a failure silently: spikes counted on ``vmem`` miss
+       weak spikes, and a middle step that stops firing drops out of
+       ``steps_not_rising``.
+     - Hides output_missed and rate_monotonic
+     - Spikes are counted on ``spike`` at half the rail. Missed and extra
+       pulses are separate figures, a step with no rate counts as not rising,
+       and a run with too few spikes prints no figure.
+     - ``tests/test_measure.py``
+   * - DR11
+     - The mirror mismatch line was 2.4 times optimistic (pfet_01v8_lvt has
+       10.89 mV um).
+     - Erodes rate_spread
+     - The mirror no longer sets the tail at full steering. The Schmitt trips,
+       the bench tail source and the leak mirror carry the mismatch budget.
+     - ``rate_spread``, 30 samples at three supplies
+   * - DR12
+     - A 0.1 ns global maximum step over the 2.4 ms sweep is about 24 million
+       steps.
+     - Blocks CI time
+     - No bench sets a small global maximum step over a long run. Step control
+       resolves the edges, with ``reltol=1e-4`` set for every run.
+     - CI wall time in the README

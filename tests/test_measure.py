@@ -1,0 +1,410 @@
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "measure.py"
+
+_spec = importlib.util.spec_from_file_location("measure", SCRIPT)
+measure = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(measure)
+
+VDD = 0.40
+VDD_IO = 1.8
+US = 1e-6
+NS = 1e-9
+NA = 1e-9
+FIGURE_LINE = re.compile(r"[a-z0-9_]+ = -?[0-9.]+(?:e[-+][0-9]+)?")
+
+
+# WAVEFORMS
+
+def trapezoids(starts, high, rise, fall, width=200 * NS):
+    """Corners of pulses from 0 to high, with linear ramps and a flat top of the given width."""
+    corners = [(0.0, 0.0)]
+    for start in starts:
+        corners += [(start, 0.0), (start + rise, high), (start + rise + width, high), (start + rise + width + fall, 0.0)]
+    return corners
+
+
+def constant(value, stop):
+    return [(0.0, value), (stop, value)]
+
+
+def write_wave(path, stop, **columns):
+    """Write piecewise-linear columns as ngspice wrdata on one nonuniform time grid that holds every corner."""
+    random = np.random.default_rng(7)
+    corners = [time for points in columns.values() for time, _ in points]
+    grid = np.concatenate((random.uniform(0, stop, 300), np.geomspace(1e-12, stop, 100), corners, [0.0, stop]))
+    grid = grid[(grid >= 0) & (grid <= stop)]
+    time = np.unique([float(f"{value:.8e}") for value in grid])
+
+    table = [time] + [np.interp(time, *zip(*points)) for points in columns.values()]
+    lines = [" " + " ".join(f"{name:<15}" for name in ["time", *columns])]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*table)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def output_pulses(starts, rise=2.5 * NS, fall=5 * NS, high=VDD_IO):
+    return trapezoids(starts, high, rise, fall)
+
+
+def figures(capsys, *argv):
+    code = measure.main([str(word) for word in argv])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    found = {}
+    for line in out.splitlines():
+        assert FIGURE_LINE.fullmatch(line), line
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    for line in err.splitlines():
+        assert line.startswith("measure: ")
+    return found
+
+
+def crossing(start, rise, high, level):
+    return start + rise * level / high
+
+
+# CROSSINGS AND EDGES
+
+def test_hysteresis_counts_a_dip_once():
+    time = np.arange(8.0)
+    signal = np.array([0, 1, 0.45, 1, 0, 1, 0.35, 1])
+    rising, falling = measure.crossings(time, signal, 0.5, 0.1)
+    assert rising == pytest.approx([0.5, 4.5, 6 + 0.15 / 0.65])
+    assert falling == pytest.approx([1 + 0.5 / 0.55, 3.5, 5 + 0.5 / 0.65])
+
+
+def test_edges_are_complete_and_not_swapped():
+    rail = 1.8
+    corners = [(0, 0.5 * rail), (30, rail), (100, rail), (105, 0), (200, 0), (202.5, rail), (300, rail), (340, 0.5 * rail)]
+    time = np.unique(np.concatenate((np.linspace(0, 340, 97), [point for point, _ in corners])))
+    signal = np.interp(time, *zip(*corners))
+    assert measure.rising_edges(time, signal, rail) == pytest.approx([2.0])
+    assert measure.falling_edges(time, signal, rail) == pytest.approx([4.0])
+
+
+def test_a_rise_that_falls_back_is_not_an_edge():
+    rail = 1.8
+    corners = [(0, 0), (10, 0), (12, 1.0), (14, 0), (20, 0), (25, rail), (40, rail)]
+    time = np.unique(np.concatenate((np.linspace(0, 40, 33), [point for point, _ in corners])))
+    signal = np.interp(time, *zip(*corners))
+    assert measure.rising_edges(time, signal, rail) == pytest.approx([4.0])
+    assert len(measure.falling_edges(time, signal, rail)) == 0
+
+
+# TONIC
+
+def write_tonic(folder, starts, stop):
+    vmem = [(0, 0.2), (8 * US, -0.05), (20 * US, 0.2), (50 * US, 0.025), (60 * US, 0.2), (stop - 1 * US, 0.01), (stop, 0.2)]
+    return write_wave(folder / "tonic.dat", stop, vmem=vmem, spike=trapezoids(starts, VDD, 5 * NS, 5 * NS),
+                      spike_out=output_pulses([start + 20 * NS for start in starts]))
+
+
+def good_tonic(folder):
+    return write_tonic(folder, [3 * US, 15 * US] + [(25 + 10 * k) * US for k in range(8)], 100 * US)
+
+
+def test_tonic_rate_skips_settling(tmp_path, capsys):
+    good_tonic(tmp_path)
+    found = figures(capsys, "tonic", "--dir", tmp_path, "--vdd-io", VDD_IO)
+    assert found["rate_khz"] == pytest.approx(100.0, rel=1e-7)
+    assert found["vmem_min_mv"] == pytest.approx(25.0, rel=1e-6)
+
+
+def test_tonic_with_too_few_intervals_gives_no_rate(tmp_path, capsys):
+    write_tonic(tmp_path, [3 * US, 15 * US] + [(25 + 10 * k) * US for k in range(6)], 100 * US)
+    found = figures(capsys, "tonic", "--dir", tmp_path, "--vdd-io", VDD_IO)
+    assert "rate_khz" not in found
+    assert found["vmem_min_mv"] == pytest.approx(25.0, rel=1e-6)
+    assert figures(capsys, "tonic", "--dir", tmp_path, "--vdd-io", VDD_IO, "--intervals", 5)["rate_khz"] == pytest.approx(100.0, rel=1e-7)
+
+
+# SWEEP
+
+def regular_spikes(period, count, first=5 * US):
+    """Spike starts whose first interval is 1.5 periods, so that a rate taken from spike 1 comes out wrong."""
+    return [first] + [first + (1.5 + k) * period for k in range(count - 1)]
+
+
+def write_step(folder, step, spikes, pulses, stop, tail=2 * NA, rise=2.5 * NS, fall=5 * NS):
+    return write_wave(folder / f"sweep_{step}.dat", stop,
+                      spike=trapezoids(spikes, VDD, 5 * NS, 5 * NS),
+                      spike_out=output_pulses(pulses, rise, fall),
+                      itail=[(0.0, 0.5 * tail), (stop, 1.5 * tail)])
+
+
+@pytest.mark.parametrize("ramps", [[(2.5, 1.0), (1.0, 1.0), (1.0, 5.0)], [(1.0, 5.0), (1.0, 1.0), (2.5, 1.0)]])
+def test_sweep_rates_tails_and_slowest_edges(tmp_path, capsys, ramps):
+    periods = [50 * US, 20 * US, 10 * US]
+    for step, (period, (rise, fall)) in enumerate(zip(periods, ramps)):
+        spikes = regular_spikes(period, 8)
+        write_step(tmp_path, step, spikes, [start + 20 * NS for start in spikes], spikes[-1] + period / 2,
+                   tail=(step + 1) * 2 * NA, rise=rise * NS, fall=fall * NS)
+    found = figures(capsys, "sweep", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO, "--steps", 3)
+    for step, rate in enumerate([20.0, 50.0, 100.0]):
+        assert found[f"rate_{step}_khz"] == pytest.approx(rate, rel=1e-7)
+        assert found[f"tail_{step}_na"] == pytest.approx((step + 1) * 2.0, rel=1e-6)
+    assert found["rate_lowest_khz"] == pytest.approx(20.0, rel=1e-7)
+    assert found["rate_highest_khz"] == pytest.approx(100.0, rel=1e-7)
+    assert found["steps_not_rising"] == 0
+    assert found["missed_spikes"] == 0
+    assert found["extra_pulses"] == 0
+    assert found["rise_ns"] == pytest.approx(2.0, rel=1e-5)
+    assert found["fall_ns"] == pytest.approx(4.0, rel=1e-5)
+
+
+def test_sweep_missed_and_extra_pulses(tmp_path, capsys):
+    period = 10 * US
+    spikes = regular_spikes(period, 8)
+
+    # Step 0: a pulse before the first spike, and spike 5 with no pulse
+    pulses = [1 * US] + [start + 20 * NS for index, start in enumerate(spikes) if index != 4]
+    write_step(tmp_path, 0, spikes, pulses, spikes[-1] + period / 2)
+
+    # Step 1: spike 4 with two pulses, and a last spike cut off at its top with no pulse
+    pulses = sorted([start + 20 * NS for start in spikes] + [spikes[3] + 2 * US])
+    write_step(tmp_path, 1, spikes + [spikes[-1] + period], pulses, spikes[-1] + period + 100 * NS)
+
+    found = figures(capsys, "sweep", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO, "--steps", 2)
+    assert found["missed_spikes"] == 1
+    assert found["extra_pulses"] == 1
+
+
+@pytest.mark.parametrize("rates, not_rising", [
+    ([20, None, 50, 40, 40], 4),
+    ([None, 20, 50], 1),
+    ([20, 50, None], 1),
+])
+def test_sweep_steps_not_rising(tmp_path, capsys, rates, not_rising):
+    for step, rate in enumerate(rates):
+        period = 1 / (rate * 1e3) if rate else 10 * US
+        spikes = regular_spikes(period, 6 if rate else 5)
+        write_step(tmp_path, step, spikes, [start + 20 * NS for start in spikes], spikes[-1] + period / 2)
+    found = figures(capsys, "sweep", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO, "--steps", len(rates))
+    assert found["steps_not_rising"] == not_rising
+    for step, rate in enumerate(rates):
+        if rate:
+            assert found[f"rate_{step}_khz"] == pytest.approx(rate, rel=1e-7)
+        else:
+            assert f"rate_{step}_khz" not in found
+        assert f"tail_{step}_na" in found
+    assert ("rate_lowest_khz" in found) == (rates[0] is not None)
+    assert ("rate_highest_khz" in found) == (rates[-1] is not None)
+
+
+# JITTER, STARTUP, POWER, REST
+
+def test_jitter_of_alternating_intervals(tmp_path, capsys):
+    starts = [1 * US, 4 * US, 20 * US]
+    for index in range(21):
+        starts.append(30 * US + sum(9 * US if k % 2 == 0 else 11 * US for k in range(index)))
+    starts += [starts[-1] + 30 * US]
+    write_wave(tmp_path / "jitter.dat", starts[-1] + 5 * US, spike=trapezoids(starts, VDD, 5 * NS, 5 * NS),
+               spike_out=output_pulses(starts))
+
+    # Intervals alternate 9 and 11 us: mean 10 us, sample deviation sqrt(20 / 19) us
+    found = figures(capsys, "jitter", "--dir", tmp_path, "--vdd-io", VDD_IO)
+    assert found["interval_jitter_pct"] == pytest.approx(10 * math.sqrt(20 / 19), rel=1e-6)
+
+    found = figures(capsys, "jitter", "--dir", tmp_path, "--vdd-io", VDD_IO, "--skip", 5)
+    assert "interval_jitter_pct" not in found
+
+
+@pytest.mark.parametrize("first, ramp_pulses", [(8 * US, 1), (25 * US, 0)])
+def test_startup_first_spike(tmp_path, capsys, first, ramp_pulses):
+    vdd_io, rise = 1.62, 1 * US
+    starts = [first]
+    for interval in [14, 12, 10, 10, 10]:
+        starts.append(starts[-1] + interval * US)
+    write_wave(tmp_path / "startup.dat", starts[-1] + 5 * US,
+               spike_out=trapezoids(starts, vdd_io, rise, 5 * NS, width=1 * US))
+
+    # spike_out is counted at 0.9 V, not at half of its rail. A pulse during
+    # the ramp is a glitch, and the first spike is the next one.
+    found = figures(capsys, "startup", "--dir", tmp_path, "--vdd-io", vdd_io, "--ramp-end", 10e-6)
+    first_crossing = crossing(starts[ramp_pulses], rise, vdd_io, 0.9)
+    assert found["ramp_pulses"] == ramp_pulses
+    assert found["first_spike_us"] == pytest.approx(first_crossing / US, rel=1e-7)
+    assert found["first_spike_intervals"] == pytest.approx((first_crossing - 10 * US) / (10 * US), abs=1e-7)
+
+    found = figures(capsys, "startup", "--dir", tmp_path, "--vdd-io", vdd_io, "--ramp-end", 10e-6, "--steady", 5)
+    assert "first_spike_intervals" not in found
+
+
+def test_startup_pulse_only_during_ramp(tmp_path, capsys):
+    write_wave(tmp_path / "startup.dat", 100 * US, spike_out=output_pulses([5 * US]))
+    found = figures(capsys, "startup", "--dir", tmp_path, "--vdd-io", VDD_IO, "--ramp-end", 10e-6)
+    assert found == {"ramp_pulses": 1}
+
+
+def test_power_over_whole_intervals(tmp_path, capsys):
+    period = 10 * US
+    starts = [(5 + 10 * k) * US for k in range(7)]
+    stop = starts[-1] + 7 * US
+
+    # Triangles of period 10 us from pulse 2 on, heavy draw before
+    neuron = [(0, 5e-6), (starts[1] - 1 * US, 5e-6)]
+    io = [(0, 5e-6), (starts[1] - 1 * US, 5e-6)]
+    for start in starts[1:]:
+        neuron += [(start, 10e-9), (start + period / 2, 30e-9)]
+        io += [(start, 100e-9), (start + period / 2, 500e-9)]
+    neuron.append((stop, 30e-9))
+    io.append((stop, 500e-9))
+    write_wave(tmp_path / "power.dat", stop, spike_out=output_pulses(starts), p_neuron=neuron, p_io=io)
+
+    found = figures(capsys, "power", "--dir", tmp_path, "--vdd-io", VDD_IO)
+    assert found["neuron_nw"] == pytest.approx(20.0, rel=1e-6)
+    assert found["io_nw"] == pytest.approx(300.0, rel=1e-6)
+
+    found = figures(capsys, "power", "--dir", tmp_path, "--vdd-io", VDD_IO, "--skip", 4)
+    assert "neuron_nw" not in found and "io_nw" not in found
+
+
+@pytest.mark.parametrize("spikes, count", [([], 0), ([40 * US, 120 * US], 2)])
+def test_rest_counts_spikes(tmp_path, capsys, spikes, count):
+    # A bump to 0.19 V stays under vdd_n/2
+    corners = sorted(trapezoids(spikes, VDD, 5 * NS, 5 * NS) + [(80 * US, 0.0), (81 * US, 0.19), (82 * US, 0.0)])
+    write_wave(tmp_path / "rest.dat", 200 * US, spike=corners)
+    assert figures(capsys, "rest", "--dir", tmp_path, "--vdd", VDD) == {"spikes": count}
+
+
+# COMMAND LINE
+
+def run_cli(*argv, env=None):
+    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, argv)], cwd=ROOT, env=clean | (env or {}),
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_cli_reads_settings_from_environment(tmp_path):
+    good_tonic(tmp_path)
+    done = run_cli("tonic", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD_IO": "1.8"})
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["rate_khz = 100", "vmem_min_mv = 25"]
+
+
+def replace_line(path, index, text):
+    lines = path.read_text().splitlines()
+    lines[index] = text
+    path.write_text("\n".join(lines) + "\n")
+
+
+def garble(kind, folder):
+    path = good_tonic(folder)
+    lines = path.read_text().splitlines()
+    if kind == "missing file":
+        path.unlink()
+    elif kind == "missing column":
+        path.write_text(path.read_text().replace("vmem", "vgate"))
+    elif kind == "empty file":
+        path.write_text("")
+    elif kind == "no data rows":
+        path.write_text(lines[0] + "\n")
+    elif kind == "not a number":
+        replace_line(path, 5, lines[5].replace("e+00", "e+0x", 1))
+    elif kind == "field count":
+        replace_line(path, 5, lines[5].rsplit(maxsplit=1)[0])
+    elif kind == "time repeated":
+        replace_line(path, 6, lines[5])
+    elif kind == "time falling":
+        lines[5], lines[6] = lines[6], lines[5]
+        path.write_text("\n".join(lines) + "\n")
+    elif kind == "nan":
+        fields = lines[5].split()
+        fields[1] = "nan"
+        replace_line(path, 5, " ".join(fields))
+
+
+GARBLED = {
+    "missing file": "no such file",
+    "missing column": "no column vmem",
+    "empty file": "empty file",
+    "no data rows": "0 data rows",
+    "not a number": "line 6 has a token that is not a number",
+    "field count": "line 6 has 3 fields",
+    "time repeated": "time does not increase at line 7",
+    "time falling": "time does not increase at line 7",
+    "nan": "line 6 has a value that is not finite",
+}
+
+
+@pytest.mark.parametrize("kind", GARBLED)
+def test_cli_fails_on_garbled_input(tmp_path, kind):
+    garble(kind, tmp_path)
+    done = run_cli("tonic", "--dir", tmp_path, "--vdd-io", VDD_IO)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert done.stderr.startswith("measure: tonic: failed")
+    assert GARBLED[kind] in done.stderr
+
+
+def test_cli_fails_on_missing_settings_and_steps(tmp_path):
+    good_tonic(tmp_path)
+    for argv, message in [
+        (["tonic", "--vdd-io", VDD_IO], "no run folder"),
+        (["tonic", "--dir", tmp_path], "no 1.8 V rail"),
+        (["tonic", "--dir", tmp_path, "--vdd-io", "abc"], "1.8 V rail (--vdd-io) is not a number"),
+        (["startup", "--dir", tmp_path, "--vdd-io", VDD_IO], "--ramp-end"),
+    ]:
+        done = run_cli(*argv)
+        assert done.returncode == 2 and message in done.stderr and done.stdout == ""
+
+    spikes = regular_spikes(10 * US, 8)
+    for step in (0, 2):
+        write_step(tmp_path, step, spikes, spikes, spikes[-1] + 5 * US)
+    done = run_cli("sweep", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO, "--steps", 3)
+    assert done.returncode == 2 and "sweep_1.dat" in done.stderr and done.stdout == ""
+
+
+def test_cli_fails_on_a_short_rest_run(tmp_path):
+    write_wave(tmp_path / "rest.dat", 150 * US, spike=constant(0.0, 150 * US))
+    done = run_cli("rest", "--dir", tmp_path, "--vdd", VDD)
+    assert done.returncode == 2 and "short of 200 us" in done.stderr and done.stdout == ""
+    assert run_cli("rest", "--dir", tmp_path, "--vdd", VDD, "--min-time", 150e-6).stdout == "spikes = 0\n"
+
+
+# NGSPICE
+
+DECK = """\
+* measure test deck
+vspike spike 0 pulse(0 0.4 1u 5n 5n 200n 10u)
+vout spike_out 0 pulse(0 1.8 1.02u 2.5n 5n 200n 10u)
+isource 0 tail dc 2n
+rtail tail 0 1meg
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10n 75u
+let itail = v(tail) / 1meg
+wrdata sweep_0.dat spike spike_out itail
+.endc
+.end
+"""
+
+
+def test_ngspice_file(tmp_path, capsys):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed"
+    (tmp_path / "deck.sp").write_text(DECK)
+    subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
+
+    # Spikes at 1, 11, ... 71 us: the rate runs from 11 to 71 us
+    found = figures(capsys, "sweep", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO, "--steps", 1)
+    assert found["rate_0_khz"] == pytest.approx(100.0, rel=1e-6)
+    assert found["tail_0_na"] == pytest.approx(2.0, rel=1e-4)
+    assert found["missed_spikes"] == 0 and found["extra_pulses"] == 0
+    assert found["rise_ns"] == pytest.approx(2.0, rel=1e-3)
+    assert found["fall_ns"] == pytest.approx(4.0, rel=1e-3)

@@ -1,0 +1,93 @@
+# Azune
+
+Azune is a subthreshold spiking neuron for SKY130, built as a hard macro for a
+neuromorphic processing chip. It follows the Morris-Lecar conductance model: a
+PMOS sodium branch and an NMOS potassium branch charge and discharge a MIM
+membrane capacitor, and an inverter chain, whose first stage is a Schmitt
+trigger, drives the potassium gate through a poly resistor onto its own MIM
+capacitor. The neuron runs from one rail `vdd_n` of 0.36 to 0.44 V and fires
+tonically at a rate set by the synaptic tail current, from about 20 kHz at
+2 nA to 200 kHz at 40 nA. A level shifter and buffer on `vdd_io` (1.8 V) give
+one pulse per spike to the spike-routing logic.
+
+```
+ syn_tail (from bench)  syn_in  syn_ref                  ibias_leak (from bench)
+        |                 |       |                              |
+ +------v-----------------v-------v------+   i_syn        +------v-----+
+ | azune_synapse: lvt P pair, N mirror   |----> vmem <----| azune_leak |
+ +---------------------------------------+        |       +------------+
+ +---------------- azune_membrane ----------------|----------------------+
+ |  C_m (MIM) to vss    M_na: vdd_n -> vmem    M_k: vmem -> vss          |
+ |  na_gate -> M_na     k_drive -> R_k -> k_gate -> M_k, C_k (MIM) to vss|
+ +-------^--------------------^-------------------|----------------------+
+         | na_gate            | k_drive           | vmem
+ +-------+--------------------+-------------------v----+
+ | azune_chain: Schmitt first stage, inverters         |--- spike, spike_b (vdd_n)
+ +-----------------------------------------------------+          |
+   azune_core = synapse + membrane + chain                         v
+                                   +---------------+  ls_out  +--------------+
+                                   | azune_shifter |--------->| azune_buffer |--> spike_out
+                                   +---------------+  vdd_io  +--------------+   (1.8 V)
+```
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| azune_synapse | `cells/azune_synapse.spice` | vss syn_tail syn_in syn_ref vmem |
+| azune_leak | `cells/azune_leak.spice` | vss ibias_leak vmem |
+| azune_membrane | `cells/azune_membrane.spice` | vdd_n vss vmem na_gate k_drive k_gate |
+| azune_chain | `cells/azune_chain.spice` | vdd_n vss vmem na_gate k_drive spike spike_b |
+| azune_shifter | `cells/azune_shifter.spice` | vdd_io vss spike spike_b ls_out |
+| azune_buffer | `cells/azune_buffer.spice` | vdd_io vss ls_out spike_out |
+| azune_core | `cells/azune_core.spice` | vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b |
+| azune | `cells/azune.spice` | vdd_n vdd_io vss syn_tail syn_in syn_ref ibias_leak spike_out |
+
+Every cell is hand-written SPICE. The schematics carry junction areas on every
+MOS and estimated wire loads, because no block is drawn yet.
+
+## Testbenches
+
+The benches in `benches/` are plain ngspice decks around the whole macro.
+`benches/testbench.inc` holds what they share: bench-side pfet_01v8 mirrors on
+a separate 1.8 V bench supply for the tail and the 0.3 nA leak reference, the
+synapse inputs through 10 kOhm, and a `sky130_fd_sc_hd__inv_1` plus 10 fF on
+`spike_out`. The nominal tail, the one that gives 100 kHz at tt and 0.40 V, is
+`tail_nominal` in `benches/nominal.inc`. Each deck writes its waveforms, and
+`benches/measure.py` turns them into figures by the counting rules below.
+
+| Bench | Run | Figures |
+|---|---|---|
+| tonic | nominal tail, 300 us | rate_khz at spike_out, vmem_min_mv |
+| sweep | ten tails 2 nA x 20^(k/9), ten intervals each | rate_lowest_khz, rate_highest_khz, steps_not_rising, missed_spikes, extra_pulses, rise_ns, fall_ns, and rate_K_khz and tail_K_na for each step |
+| jitter | nominal tail, 20 mV peak-to-peak at 1.3 MHz on vdd_n, 800 us | interval_jitter_pct |
+| startup | both rails and both references ramp from zero in 10 us | first_spike_intervals, first_spike_us, ramp_pulses |
+| power | nominal tail, 100 us | neuron_nw, io_nw |
+| rest | no tail, 200 us | spikes |
+
+Counting rules:
+- Spikes are counted on `spike` at half of `vdd_n`, output pulses on
+  `spike_out` at 0.9 V, each with 10% of its rail as hysteresis.
+- A sweep step needs six spikes for a rate. A step with no rate prints no
+  figure of its own and counts as a step that does not rise.
+- Missed spikes and extra pulses are separate figures.
+- Tonic, jitter and power leave out the first pulses as settling, and print no
+  figure when too few pulses follow.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: the whole macro at the nominal tail at tt and 0.40 V, printing rate, `vmem` minimum and power |
+| `make test` | what CI runs: `signoff run` on every configuration in `signoff/`, then `signoff/pending`, then the project's own tests |
+
+The project needs these tools, installed on the machine: ngspice, the sky130A
+PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run`
+judges every row of the specification at every corner and prints a verdict on
+its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is listed in `signoff/pending`, with its figure and reason.
+Python 3 needs numpy, scipy, matplotlib and pytest, which `.ci/run` installs.
+
+CI_TIME
