@@ -42,6 +42,12 @@ global step is too costly over the 2.8 ms sweep.
 Fix: every run sets ``reltol=1e-4`` through the sign-off configuration.
 The same run then gives 0.01% with a 100 ns step and takes under 2 s.
 
+The output edges had the same fault. With ``reltol=1e-4`` alone the sweep at
+slow and 0.40 V read 10-90% edges of 10 to 36 ns at ``spike_out`` for some
+pulses and 0.2 ns for others, because the step control sometimes stepped
+across a sub-nanosecond edge. Adding ``trtol=1`` gave 0.18 ns rising and
+0.27 ns falling for every pulse of that run, which took 49 s.
+
 Chain inverters that did not invert at fast and 0.36 V
 ------------------------------------------------------
 
@@ -124,3 +130,63 @@ Three chain variants were tried on the core bench, each at slow 0.36 V and
 None meets 200 kHz at slow and 0.36 V. The first cut is kept because it
 alone fires at every corner. The row stays pending. The next step is a loop
 with fewer NMOS-pulled edges and a smaller charge per spike at slow.
+
+Level shifter that is not a Wilson mirror
+-----------------------------------------
+
+A Wilson current-mirror shifter was tried first, with two 7 um nfet_01v8_lvt
+inputs, a pfet_01v8 Wilson mirror and a weak pull-up that restores the output
+to ``vdd_io``. At tt and 0.40 V its output never fell. The restoring pfet_01v8,
+even at W=0.42 um and L=4 um, sources about 3 uA with its gate at ground, while
+the lvt reset input carries about 0.4 uA there and 40 nA at slow and 0.36 V.
+Without the pull-up the Wilson output settles near ``vdd_io - |Vgs|``, about
+0.8 V at slow, and takes about 1 us to get there.
+
+Fix for the first cut: ``azune_shifter`` is a current-mirror chain with
+self cut-off. Each input pair drives a chain of pfet_01v8 and nfet_01v8
+mirrors onto a state node, a footer gated by the state stops the input
+current once the state has switched, and keepers built from long diodes hold
+the state with only nanoamperes near mid-rail. It draws no static current at
+tt. The shifter bench (``benches/shifter.sp``, schematic) gives these delays
+from ``spike`` to ``spike_out``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.36 V
+     - 0.40 V
+     - 0.44 V
+   * - tt
+     - 47 ns
+     - 23 ns
+     - 12 ns
+   * - slow
+     - 353 ns
+     - 150 ns
+     - 68 ns
+   * - fast
+     - 10 ns
+     - 7 ns
+     - 5 ns
+
+The shifter is not the Wilson mirror of the specification, so that item stays
+pending. The 353 ns at slow and 0.36 V is well inside a third of the spike
+there (several microseconds in the first cut), but it will bind once the
+chain is fast enough at slow. At ff the chain draws 80 to 180 nA from
+``vdd_io``, which the power row at tt does not see.
+
+Output pulses while the rails ramp
+----------------------------------
+
+The start-up bench showed one output pulse at tt and slow, and four at fast,
+while both rails were still ramping (for example at 4.5 to 6.2 us at fast
+and 0.40 V). The shifter's state node has no defined level until ``vdd_io``
+is up. The first counted spike came 1.2 to 2.6 intervals after the ramp,
+inside the limit of three but above the budget of 1.5.
+
+The start-up measurement first took the earliest output pulse as the first
+spike, so a glitch during the ramp read as zero intervals and hid a slow
+start. It now counts only pulses that start after both rails are up, and
+prints the earlier ones apart as ``ramp_pulses``. The glitches stay pending
+until the shifter has a defined power-up state.

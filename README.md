@@ -30,7 +30,47 @@ one pulse per spike to the spike-routing logic.
                                    +---------------+  vdd_io  +--------------+   (1.8 V)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure here comes from one whole `signoff run signoff/azune.toml` on
+the schematic, at the corners tt (0.40 V, 27 C, 1.8 V), slow (ss, 0 C,
+1.62 V, high R and C) and fast (ff, 70 C, 1.98 V, low R and C), each at
+0.36, 0.40 and 0.44 V on `vdd_n`. No layout is drawn yet, so the rows that
+the specification states on the extracted layout are judged on the
+schematic with estimated wire loads. The worst value over all runs is given.
+
+| Row | Limit | Worst (schematic) | Where | Status |
+|---|---|---|---|---|
+| main_typical | 97 to 103 kHz | 99.7 kHz | tt | met |
+| main_corners | 20 to 200 kHz | 38.1 kHz | slow 0.36 V | met |
+| rate_lowest | 20 kHz or less at 2 nA | 16.5 kHz | tt 0.36 V | met |
+| rate_highest | 200 kHz or more at 40 nA | no rate (2 spikes in the run) | slow 0.36 V | pending |
+| rate_monotonic | 0 steps not rising | 5 | slow 0.36 V | pending |
+| output_missed | 0 | 0 | every run | met |
+| output_rise | 5 ns or less | 0.19 ns | slow 0.36 V | met |
+| output_fall | 5 ns or less | 0.27 ns | slow 0.44 V | met |
+| jitter | 5% or less | 0.79% | fast 0.44 V | met |
+| startup | 3 intervals or less | 2.59 | fast 0.36 V | met |
+| rate_spread | 15% or less sigma over mean | 2.2% (30 samples) | tt 0.36 V | met |
+| power_neuron | 50 nW or less | 11.4 nW | tt 0.44 V | met |
+| power_io | 1000 nW or less | 36.6 nW | tt 0.44 V | met |
+| model_agreement | 10% or less | no model yet | | pending |
+| rest_silent (project row) | 0 spikes at zero tail | 0 | every run | met |
+
+The nominal tail is 14 nA. At the nominal tail the tonic bench gives these
+rates and lowest `vmem` values, from the same run:
+
+| Corner | 0.36 V | 0.40 V | 0.44 V |
+|---|---|---|---|
+| tt | 95.9 kHz, -18 mV | 99.7 kHz, -32 mV | 98.6 kHz, -41 mV |
+| slow | 38.1 kHz, 2 mV | 56.8 kHz, -7 mV | 69.0 kHz, -25 mV |
+| fast | 127.3 kHz, -33 mV | 119.8 kHz, -40 mV | 113.1 kHz, -43 mV |
+
+The slow corner is the open item. Its NMOS devices carry about a tenth of
+their tt current, so the chain stretches every spike to several microseconds
+and the rate saturates near 48 kHz at 0.36 V. The design notes record the
+phases and the variants tried. Everything still open is listed in
+`signoff/pending`, which CI prints.
 
 ## Blocks
 
