@@ -182,7 +182,9 @@ Output pulses while the rails ramp
 The start-up bench showed one output pulse at tt and slow, and four at fast,
 while both rails were still ramping (for example at 4.5 to 6.2 us at fast
 and 0.40 V). The shifter's state node has no defined level until ``vdd_io``
-is up. The first counted spike came 1.2 to 2.6 intervals after the ramp,
+is up. For the same reason the operating point of the tonic bench at slow
+0.36 V, slow 0.40 V and fast 0.36 V converges only through ngspice's
+transient fallback, as the sign-off run notes. The first counted spike came 1.2 to 2.6 intervals after the ramp,
 inside the limit of three but above the budget of 1.5.
 
 The start-up measurement first took the earliest output pulse as the first
