@@ -2,8 +2,10 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/azune.toml
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_cold,ss_hot,ff_cold,ff_hot,sf,fs,ss_rc_low,ff_rc_high,tt_rc_high,tt_rc_low
 
-.PHONY: all typical shifter sweep-tt test signoff pytest pending clean
+.PHONY: all typical shifter sweep-tt mismatch crossings test signoff pytest pending clean
 
 all: typical
 
@@ -17,6 +19,14 @@ shifter:
 
 sweep-tt:
 	$(SIGNOFF) sim $(MAIN) sweep --corner tt --at vdd=0.40
+
+# OUTSIDE CI
+mismatch:
+	$(SIGNOFF) sim $(MAIN) tonic --corner tt --samples 300 --at vdd=0.40 --out build/mismatch | tee build/mismatch.log
+
+crossings:
+	$(SIGNOFF) sim $(CROSSINGS) tonic sweep shifter --corner $(CROSSING_CORNERS) --samples 0 \
+		--at vdd=0.36,0.44 --out build/crossings | tee build/crossings.log
 
 # CI
 test: signoff pending pytest

@@ -183,11 +183,35 @@ class Report:
         self.notes.append(text)
 
 
-def tonic(wave, vdd_io, skip=2, intervals=6):
+def _output_delays(spike_rise, spike_fall, pulses):
+    """Width of each whole spike and the delay from its rise to the first output pulse within it or after it."""
+    widths, delays = [], []
+    for index, start in enumerate(spike_rise):
+        after = spike_fall[spike_fall > start]
+        stop = spike_rise[index + 1] if index + 1 < len(spike_rise) else math.inf
+        answer = pulses[(pulses >= start) & (pulses < stop)]
+        if len(after) == 0 or len(answer) == 0:
+            continue
+        widths.append(after[0] - start)
+        delays.append(answer[0] - start)
+    return np.array(widths), np.array(delays)
+
+
+def tonic(wave, vdd, vdd_io, skip=2, intervals=6):
     report = Report("tonic")
     pulses, _ = pulse_crossings(wave["time"], wave["spike_out"], vdd_io)
     kept = pulses[skip:]
     report.note(f"{len(pulses)} output pulses, {len(kept)} after skipping {skip}")
+
+    # Each spike's shifter delay against its own width, the worst spike counting.
+    rise, fall = spike_crossings(wave["time"], wave["spike"], vdd)
+    widths, delays = _output_delays(rise[skip:], fall, pulses)
+    if len(widths) >= intervals:
+        report.add("spike_width_ns", float(np.min(widths)) * 1e9)
+        report.add("output_delay_ns", float(np.max(delays)) * 1e9)
+        report.add("delay_to_width", float(np.max(delays / widths)))
+    else:
+        report.note(f"no delay_to_width: {len(widths)} spikes answered after settling, {intervals} needed")
 
     if len(kept) >= intervals + 1:
         report.add("rate_khz", (len(kept) - 1) / (kept[-1] - kept[0]) / 1e3)
@@ -340,7 +364,7 @@ COLUMNS = {
     "rest": ["spike"],
 }
 RAILS = {
-    "tonic": ["vdd_io"],
+    "tonic": ["vdd", "vdd_io"],
     "sweep": ["vdd", "vdd_io"],
     "jitter": ["vdd_io"],
     "startup": ["vdd_io"],
@@ -445,7 +469,7 @@ def run(arguments):
 
     wave = read_wrdata(directory / f"{arguments.bench}.dat", columns)
     if arguments.bench == "tonic":
-        return tonic(wave, rails["vdd_io"], arguments.skip, arguments.intervals)
+        return tonic(wave, rails["vdd"], rails["vdd_io"], arguments.skip, arguments.intervals)
     if arguments.bench == "jitter":
         return jitter(wave, rails["vdd_io"], arguments.skip, arguments.count)
     if arguments.bench == "startup":

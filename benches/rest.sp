@@ -14,6 +14,11 @@ vsyn_in syn_in_source 0 0
 set num_threads=1
 tran 100n 200u
 
+* POTASSIUM GATE AT REST
+meas tran kgate_rest_v max v(xdut.k_gate) from=50u to=200u
+let kgate_rest_mv = kgate_rest_v * 1000
+echo kgate_rest_mv = $&kgate_rest_mv
+
 let spike = v(xdut.spike)
 set wr_singlescale
 set wr_vecnames

@@ -118,17 +118,41 @@ def good_tonic(folder):
 
 def test_tonic_rate_skips_settling(tmp_path, capsys):
     good_tonic(tmp_path)
-    found = figures(capsys, "tonic", "--dir", tmp_path, "--vdd-io", VDD_IO)
+    found = figures(capsys, "tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO)
     assert found["rate_khz"] == pytest.approx(100.0, rel=1e-7)
     assert found["vmem_min_mv"] == pytest.approx(25.0, rel=1e-6)
 
 
+def test_tonic_output_delay_against_spike_width(tmp_path, capsys):
+    good_tonic(tmp_path)
+    found = figures(capsys, "tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO)
+
+    # Spike at half rail 2.5 ns after its start and back down 205 ns later,
+    # output at 0.9 V 21.25 ns after the start.
+    assert found["spike_width_ns"] == pytest.approx(205.0, rel=1e-6)
+    assert found["output_delay_ns"] == pytest.approx(18.75, rel=1e-6)
+    assert found["delay_to_width"] == pytest.approx(18.75 / 205.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("late", [2, 8])
+def test_tonic_takes_the_slowest_output_in_either_order(tmp_path, capsys, late):
+    starts = [3 * US, 15 * US] + [(25 + 10 * k) * US for k in range(8)]
+    delays = [20 * NS] * len(starts)
+    delays[late] = 120 * NS
+    write_wave(tmp_path / "tonic.dat", 100 * US, vmem=constant(0.1, 100 * US),
+               spike=trapezoids(starts, VDD, 5 * NS, 5 * NS),
+               spike_out=output_pulses([start + delay for start, delay in zip(starts, delays)]))
+    found = figures(capsys, "tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO)
+    assert found["output_delay_ns"] == pytest.approx(118.75, rel=1e-6)
+    assert found["delay_to_width"] == pytest.approx(118.75 / 205.0, rel=1e-6)
+
+
 def test_tonic_with_too_few_intervals_gives_no_rate(tmp_path, capsys):
     write_tonic(tmp_path, [3 * US, 15 * US] + [(25 + 10 * k) * US for k in range(6)], 100 * US)
-    found = figures(capsys, "tonic", "--dir", tmp_path, "--vdd-io", VDD_IO)
+    found = figures(capsys, "tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO)
     assert "rate_khz" not in found
     assert found["vmem_min_mv"] == pytest.approx(25.0, rel=1e-6)
-    assert figures(capsys, "tonic", "--dir", tmp_path, "--vdd-io", VDD_IO, "--intervals", 5)["rate_khz"] == pytest.approx(100.0, rel=1e-7)
+    assert figures(capsys, "tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO, "--intervals", 5)["rate_khz"] == pytest.approx(100.0, rel=1e-7)
 
 
 # SWEEP
@@ -290,9 +314,10 @@ def run_cli(*argv, env=None):
 
 def test_cli_reads_settings_from_environment(tmp_path):
     good_tonic(tmp_path)
-    done = run_cli("tonic", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD_IO": "1.8"})
+    done = run_cli("tonic", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.4", "SIGNOFF_VDD_IO": "1.8"})
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines() == ["rate_khz = 100", "vmem_min_mv = 25"]
+    assert done.stdout.splitlines()[:3] == ["spike_width_ns = 205", "output_delay_ns = 18.75", "delay_to_width = 0.0914634146"]
+    assert done.stdout.splitlines()[3:] == ["rate_khz = 100", "vmem_min_mv = 25"]
 
 
 def replace_line(path, index, text):
@@ -343,7 +368,7 @@ GARBLED = {
 @pytest.mark.parametrize("kind", GARBLED)
 def test_cli_fails_on_garbled_input(tmp_path, kind):
     garble(kind, tmp_path)
-    done = run_cli("tonic", "--dir", tmp_path, "--vdd-io", VDD_IO)
+    done = run_cli("tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO)
     assert done.returncode == 2
     assert done.stdout == ""
     assert done.stderr.startswith("measure: tonic: failed")
@@ -353,9 +378,10 @@ def test_cli_fails_on_garbled_input(tmp_path, kind):
 def test_cli_fails_on_missing_settings_and_steps(tmp_path):
     good_tonic(tmp_path)
     for argv, message in [
-        (["tonic", "--vdd-io", VDD_IO], "no run folder"),
-        (["tonic", "--dir", tmp_path], "no 1.8 V rail"),
-        (["tonic", "--dir", tmp_path, "--vdd-io", "abc"], "1.8 V rail (--vdd-io) is not a number"),
+        (["tonic", "--vdd", VDD, "--vdd-io", VDD_IO], "no run folder"),
+        (["tonic", "--dir", tmp_path, "--vdd-io", VDD_IO], "no neuron rail"),
+        (["tonic", "--dir", tmp_path, "--vdd", VDD], "no 1.8 V rail"),
+        (["tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", "abc"], "1.8 V rail (--vdd-io) is not a number"),
         (["startup", "--dir", tmp_path, "--vdd-io", VDD_IO], "--ramp-end"),
     ]:
         done = run_cli(*argv)
