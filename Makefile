@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,9 +24,11 @@ sweep-tt:
 
 # OUTSIDE CI
 mismatch:
+	mkdir -p build
 	$(SIGNOFF) sim $(MAIN) tonic --corner tt --samples 300 --at vdd=0.40 --out build/mismatch | tee build/mismatch.log
 
 crossings:
+	mkdir -p build
 	$(SIGNOFF) sim $(CROSSINGS) tonic sweep shifter --corner $(CROSSING_CORNERS) --samples 0 \
 		--at vdd=0.36,0.44 --out build/crossings | tee build/crossings.log
 

@@ -102,3 +102,91 @@ listed in ``signoff/pending`` until they pass.
      - No bench sets a small global maximum step over a long run. Step control
        resolves the edges, with ``reltol=1e-4`` set for every run.
      - CI wall time in the README
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists and the waveforms of its CI run
+and of runs at slow and 0.36 V (R1 to R5). The revised plan was then reviewed
+again from the specification and the plan alone (DR13 to DR16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow and 0.36 V every interval holds about 18 us of spike time that
+       the tail cannot shorten. The Schmitt output recovers through a series
+       PMOS pair at L = 0.75 um, ``fire`` falls through 2 um into 17 um of
+       gates, and ``vmem`` peaks at 0.61 V. The 40 nA step gives about 48 kHz.
+     - Blocks rate_highest and rate_monotonic
+     - Charge and leak re-budgeted, spike time budgeted phase by phase at
+       slow, chain sized edge by edge at 0.36 V.
+     - ``core`` bench phase table at slow, 0.36 V, 40 nA for each attempt
+       (design notes); ``sweep`` at slow
+   * - R2
+     - The shifter is a chain of simple mirrors with keepers, not a Wilson
+       mirror. It holds a state of its own, so the output pulses 1 to 4 times
+       while the rails ramp.
+     - Blocks a named requirement; false events at power-up
+     - Wilson current mirror with set and reset inputs and no unconditional
+       pull-up, so it holds no state.
+     - ``shifter`` bench at every corner and supply; ``ramp_pulses`` row
+   * - R3
+     - A larger leak takes margin from the 2 nA step at fast, where ``M_k``
+       and the mirrors leak as well.
+     - Could leave rate_lowest with no rate at fast
+     - Zero-gate leakage on ``vmem`` at fast budgeted at 0.5 nA or less, so
+       2 nA nets at least 0.3 nA.
+     - ``sweep`` 2 nA step at fast, 0.36 and 0.44 V
+   * - R4
+     - At tt and 0.36 V the 40 nA step gives 200.8 kHz, a margin of 0.4%.
+     - Erodes rate_highest
+     - Same re-budget as R1.
+     - ``sweep`` at tt, 0.36 V
+   * - R5
+     - A sweep step sized for 130 fC and 1 us prints no rate when the neuron
+       fires slowly, so an open row carries no figure.
+     - Hides the best figure of an open row
+     - Each step is long enough for six spikes of a neuron firing at a low
+       but live rate. A step with fewer spikes still prints no rate.
+     - ``sweep`` at slow
+   * - DR13
+     - A leak of 0.7 nA with 55 to 85 fC a spike gives 23 kHz at 2 nA at tt
+       and 0.36 V, and no charge meets both rate margins at that leak.
+     - Blocks rate_lowest
+     - Leak of 1.0 to 1.2 nA, and the charge bounded from below by the 2 nA
+       rule and from above by the 40 nA rule, the window stated in the design
+       notes.
+     - ``sweep`` at tt and slow, 0.36 V, both ends
+   * - DR14
+     - The trip-to-``M_k`` phase was budgeted shorter than one NMOS edge
+       through the Schmitt's series pull-down, whose gates sit at the upper
+       trip. The tail's overshoot meanwhile adds about 38 fC to the reset.
+     - Erodes rate_highest
+     - Phase budget of 0.8 us with the Schmitt output loaded by the potassium
+       driver alone, and the ``vmem`` peak measured.
+     - ``core`` bench at slow, 40 nA (phase table, ``vmem`` peak)
+   * - DR15
+     - At ss and 0 C the lvt slope is about 89 mV a decade, so ``M_k`` falls
+       below a tenth of the tail only after its gate drops 110 to 150 mV. A
+       driver sized for 70 mV misses the turn-off phase by 1.6 to 2 times.
+     - Erodes rate_highest
+     - The turn-off phase is budgeted as time lost, the integral of the
+       potassium current over the tail, and the pull-down is sized from the
+       real ``M_k`` current.
+     - ``core`` bench at slow (time lost while ``M_k`` turns off)
+   * - DR16
+     - A ``k_drive`` pull-up sized for speed at slow leaks more than its
+       pull-down sinks at ff, 70 C and 0.36 V, so ``k_gate`` rests near
+       0.31 V and the neuron never fires at fast.
+     - Blocks every binding row at fast, 0.36 V
+     - The pull-up's off current there is a fifth of the pull-down's on
+       current or less, and ``k_gate`` rests at 20 mV or less.
+     - ``rest`` bench ``kgate_rest_mv`` row at every corner and supply;
+       ``sweep`` at fast, 0.36 V
