@@ -1,7 +1,7 @@
 .include "$ROOT/cells/azune_core.spice"
 .include "$ROOT/cells/azune.spice"
 
-.param leak_reference = 0.3n
+.param leak_reference = 1.2n
 
 * BIAS MIRRORS
 * pfet_01v8 1:1 mirrors on the bench supply. 64 um2 each keeps the tail
