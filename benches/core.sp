@@ -20,7 +20,7 @@ vtail_level tail_level 0 {core_tail}
 set num_threads=1
 
 * M_k current, summed over its fingers
-save v(tail_level) v(vdd_n) v(xdut.vmem) v(xdut.k_gate) v(xdut.xcore.na_gate) vtail_meter#branch
+save v(tail_level) v(vdd_n) v(xdut.vmem) v(xdut.k_gate) v(xdut.spike) v(xdut.xcore.na_gate) vtail_meter#branch
 save @m.xdut.xcore.xmembrane.xk1.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xcore.xmembrane.xk2.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xleak.xout.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -34,6 +34,7 @@ let stop = 1e-6 + 5 * (80e-15 / (tail - 1.5e-9) + 5e-6)
 tran 20n $&stop
 
 let vmem = v(xdut.vmem)
+let spike = v(xdut.spike)
 let schmitt = v(xdut.xcore.na_gate)
 let ik = @m.xdut.xcore.xmembrane.xk1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xmembrane.xk2.msky130_fd_pr__nfet_01v8_lvt[id]
 let itail = vtail_meter#branch
@@ -41,11 +42,16 @@ let ileak = @m.xdut.xleak.xout.msky130_fd_pr__nfet_01v8_lvt[id]
 let half = v(vdd_n)[0] / 2
 
 * SPIKE THREE
-* The trip and the release are the Schmitt output crossing half rail.
-meas tran t_trip when schmitt=$&half fall=3
-meas tran t_release when schmitt=$&half rise=3
-meas tran t_next when schmitt=$&half fall=4
-meas tran t_first when schmitt=$&half fall=2
+* Spikes are counted on spike at half rail. The trip and the release are
+* taken where the Schmitt output na_gate leaves and regains 80% of the rail,
+* because at fast it sags before it snaps and may not reach half rail.
+let edge = v(vdd_n)[0] * 0.8
+meas tran t_spike when spike=$&half rise=3
+meas tran t_first when spike=$&half rise=2
+meas tran t_next when spike=$&half rise=4
+let t_before = t_spike - 0.5 * (t_spike - t_first)
+meas tran t_trip when schmitt=$&edge fall=1 from=$&t_before
+meas tran t_release when schmitt=$&edge rise=1 from=$&t_trip
 meas tran tail_mean avg itail from=$&t_first to=$&t_next
 meas tran leak_mean avg ileak from=$&t_first to=$&t_next
 meas tran t_k when ik=$&tail_mean rise=1 from=$&t_trip
