@@ -29,7 +29,7 @@ mismatch:
 
 crossings:
 	mkdir -p build
-	$(SIGNOFF) sim $(CROSSINGS) tonic sweep shifter --corner $(CROSSING_CORNERS) --samples 0 \
+	$(SIGNOFF) sim $(CROSSINGS) tonic sweep_ends shifter --corner $(CROSSING_CORNERS) --samples 0 \
 		--at vdd=0.36,0.44 --out build/crossings | tee build/crossings.log
 
 # CI

@@ -3,6 +3,8 @@ Azune firing rate over ten tail currents from 2 to 40 nA
 .include "$ROOT/benches/testbench.inc"
 
 .param tail_step = 2n
+.param sweep_stride = 1
+.csparam sweep_stride = {sweep_stride}
 
 vneuron vdd_n 0 {vdd}
 vio vdd_io 0 {vdd_io}
@@ -22,12 +24,14 @@ set wr_vecnames
 
 * STEPS
 * Each run lasts ten intervals of a neuron with 130 fC a spike, 0.5 nA of
-* loss and 1 us of spike time, so a healthy step shows ten spikes and the
-* measurement asks for six.
+* loss and 4 us of spike time, so a healthy step shows ten spikes or more and
+* a neuron twice as slow still shows the six that the measurement asks for.
+* A stride of 9 runs only the 2 nA and 40 nA ends, written as files 0 and 1.
 let step = 0
+let file_index = 0
 while step < 10
   let tail = 2e-9 * 20^(step/9)
-  let stop = 10 * (130e-15 / (tail - 0.5e-9) + 1e-6)
+  let stop = 10 * (130e-15 / (tail - 0.5e-9) + 4e-6)
   alterparam tail_step = $&tail
   reset
   tran 100n $&stop
@@ -35,10 +39,11 @@ while step < 10
   let spike = v(xdut.spike)
   let spike_out = v(out)
   let itail = vtail_meter#branch
-  set file = sweep_{$&step}.dat
+  set file = sweep_{$&file_index}.dat
   wrdata $file spike spike_out itail
   destroy all
-  let step = step + 1
+  let step = step + sweep_stride
+  let file_index = file_index + 1
 end
 .endc
 

@@ -127,9 +127,102 @@ Three chain variants were tried on the core bench, each at slow 0.36 V and
      - 73 kHz
      - no steady firing at 0.36 V
 
-None meets 200 kHz at slow and 0.36 V. The first cut is kept because it
-alone fires at every corner. The row stays pending. The next step is a loop
-with fewer NMOS-pulled edges and a smaller charge per spike at slow.
+None of these met 200 kHz at slow and 0.36 V, so the first cut was kept
+until the loop below.
+
+Dynamic-threshold loop
+----------------------
+
+The loop now has two NMOS-pulled edges from the trip to ``M_k``. The Schmitt
+output is ``na_gate`` itself, one dynamic-threshold inverter (body on
+``na_gate``) drives ``k_drive``, and a PMOS gated by ``na_gate`` charges
+``k_gate`` straight from ``k_drive``, so ``R_k`` delays only the turn-off.
+``M_k`` has its body on ``k_gate``, and the Schmitt pull-down pair has its body
+on ``spike``, so it is at ``vss`` at the trip and lowered during the reset.
+The leak reference went from 0.3 nA to 1.2 nA, the top of the budget's range,
+because a larger leak lets a smaller charge per spike keep the 2 nA step
+under 20 kHz.
+
+Phases of one spike on the core bench (schematic, ideal tail) at slow,
+0.36 V and 40 nA, for the first cut and each attempt. ``Q`` is the charge
+per interval that the tail delivers net of the leak and of ``M_k`` after the
+release:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Budget
+     - First cut
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - trip to ``M_k`` above the tail
+     - 0.8 us
+     - 2.00 us
+     - 0.36 us
+     - 0.80 us
+     - 0.73 us
+   * - ``vmem`` reset
+     - 0.8 us
+     - 1.10 us
+     - 0.45 us
+     - 0.58 us
+     - 0.53 us
+   * - Schmitt release
+     -
+     - 9.50 us
+     - 0.44 us
+     - 0.96 us
+     - 0.99 us
+   * - time lost while ``M_k`` turns off
+     - 0.9 us
+     - 0.55 us
+     - 0.36 us
+     - 0.16 us
+     - 0.17 us
+   * - ``vmem`` peak
+     -
+     - 614 mV
+     - 481 mV
+     - 511 mV
+     - 476 mV
+   * - ``Q``
+     -
+     - 342 fC
+     - 78 fC
+     - 69 fC
+     - 90 fC
+   * - rate
+     - 240 kHz
+     - 49.5 kHz
+     - 276 kHz
+     - 253 kHz
+     - 237 kHz
+
+The first cut's column comes from the same bench with a longer run, and its
+leak reference was 0.3 nA. The attempts were:
+
+- Attempt 1: ``C_m`` of 7 x 7 um, dynamic-threshold potassium driver and
+  ``M_k``, Schmitt pull-down pair with its body at ``vss``. At tt, 0.36 V
+  and 2 nA it fired at 20.9 kHz with ``Q`` of 25 fC, and at fast, 0.36 V and
+  2 nA it gave fewer than four spikes in the core bench's run.
+- Attempt 2: ``C_m`` of 5 x 5 um, the Schmitt pull-down pair's body on
+  ``spike``, a 1 um potassium pull-up. At tt, 0.36 V and 2 nA it fired at
+  21.6 kHz with ``Q`` of 36 fC, over the 20 kHz limit.
+- Attempt 3 (kept): ``C_m`` of 6.5 x 6.5 um for more charge at the low end,
+  and a 3 um potassium pull-up, which shortened the first phase by 70 ns.
+
+The charge window of the budget is ``Q`` of 50 fC or more at tt and slow,
+0.36 V (2 nA less the 1.2 nA leak, over 50 us, over 0.8), and at most
+``(4.2 us - t_s) x 38.8 nA`` at slow, 0.36 V. With ``t_s`` of 1.93 us in
+attempt 3 that is 88 fC for the 20% margin and 119 fC at the limit. The
+window assumes one ``Q``, but ``Q`` grows with the tail. At 40 nA the tail
+keeps charging ``vmem`` until ``M_k`` takes over, and ``vmem`` peaks at
+476 mV at slow against 292 mV at tt and 2 nA. Attempt 3 gives 90 fC at slow
+and 40 nA and 47 fC at tt, 0.36 V and 2 nA (17.6 kHz). Both ends meet their limits, with 18% margin at 40 nA and 12%
+at 2 nA, but neither has the 20% margin of the budget. A shorter first phase
+is the lever for both, since it cuts the overshoot charge and ``t_s`` at once.
 
 Level shifter that is not a Wilson mirror
 -----------------------------------------
