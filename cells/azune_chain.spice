@@ -3,26 +3,28 @@
 * SCHMITT STAGE
 * The Schmitt output is na_gate itself, as in the published circuit, so the
 * trip reaches M_na and the potassium driver through no further stage. The
-* pull-down pair has its body on spike: at the trip the body is at vss, and
-* once the spike starts the lowered threshold holds na_gate down through the reset.
+* pull-down pair has its body on k_drive: at the trip the body is at vss, and
+* once the spike starts the lowered threshold holds na_gate down through the
+* reset. Its body load sits on k_drive, whose driver is strong, rather than
+* on spike.
 xp1 upper vmem vdd_n vdd_n sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.35 for the release at slow
 xp2 na_gate vmem upper vdd_n sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xp1
 xp3 vss na_gate upper vdd_n sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets V_L against xp1
-xn2 na_gate vmem lower spike sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, the trip is an NMOS edge at slow
-xn1 lower vmem vss spike sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xn2
+xn2 na_gate vmem lower k_drive sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, the trip is an NMOS edge at slow
+xn1 lower vmem vss k_drive sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xn2
 xn3 vdd_n na_gate lower vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets V_H against xn1
 
 * POTASSIUM DRIVER
 * Both devices have their body on na_gate (dynamic threshold). Each is strong
 * while on and has its normal threshold while off.
-xkd_p k_drive na_gate vdd_n na_gate sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trip to M_k in 0.73 us at slow, k_gate rests under 1 mV at fast
+xkd_p k_drive na_gate vdd_n na_gate sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ charges k_gate and the Schmitt body; leaks little enough at fast
 xkd_n k_drive na_gate vss na_gate sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turns M_k off through R_k at the release
 
 * SPIKE BUFFERS
 xs_p spike na_gate vdd_n na_gate sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_n spike na_gate vss na_gate sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the fall of spike is the slow edge at slow
 xsb_p spike_b spike vdd_n vdd_n sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsb_n spike_b spike vss spike sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ body on spike, shares the Schmitt pair's well
+xsb_n spike_b spike vss spike sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ body on spike lets spike_b rise before spike is fully down
 
 * WIRE LOAD ESTIMATE
 cw_upper upper vss 1f

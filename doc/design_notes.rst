@@ -157,48 +157,56 @@ release:
      - Attempt 1
      - Attempt 2
      - Attempt 3
+     - Attempt 4
    * - trip to ``M_k`` above the tail
      - 0.8 us
      - 2.00 us
      - 0.36 us
      - 0.80 us
      - 0.73 us
+     - 0.74 us
    * - ``vmem`` reset
      - 0.8 us
      - 1.10 us
      - 0.45 us
      - 0.58 us
      - 0.53 us
+     - 0.62 us
    * - Schmitt release
      -
      - 9.50 us
      - 0.44 us
      - 0.96 us
      - 0.99 us
+     - 1.02 us
    * - time lost while ``M_k`` turns off
      - 0.9 us
      - 0.55 us
      - 0.36 us
      - 0.16 us
      - 0.17 us
+     - 0.23 us
    * - ``vmem`` peak
      -
      - 614 mV
      - 481 mV
      - 511 mV
      - 476 mV
+     - 515 mV
    * - ``Q``
      -
      - 342 fC
      - 78 fC
      - 69 fC
      - 90 fC
+     - 96 fC
    * - rate
      - 240 kHz
      - 49.5 kHz
      - 276 kHz
      - 253 kHz
      - 237 kHz
+     - 215 kHz
 
 The first cut's column comes from the same bench with a longer run, and its
 leak reference was 0.3 nA. The attempts were:
@@ -210,19 +218,30 @@ leak reference was 0.3 nA. The attempts were:
 - Attempt 2: ``C_m`` of 5 x 5 um, the Schmitt pull-down pair's body on
   ``spike``, a 1 um potassium pull-up. At tt, 0.36 V and 2 nA it fired at
   21.6 kHz with ``Q`` of 36 fC, over the 20 kHz limit.
-- Attempt 3 (kept): ``C_m`` of 6.5 x 6.5 um for more charge at the low end,
-  and a 3 um potassium pull-up, which shortened the first phase by 70 ns.
+- Attempt 3: ``C_m`` of 6.5 x 6.5 um for more charge at the low end, and a
+  3 um potassium pull-up, which shortened the first phase by 70 ns. In the
+  sweep at slow and 0.36 V the 40 nA step gave 237 kHz, but ``spike`` no
+  longer fell to ground between spikes (lowest 0.10 V) and ``spike_b`` never
+  rose above 76 mV, so the shifter gave one output pulse for nine spikes
+  (``missed_spikes`` 9). The 24 um of Schmitt pull-down pair had its body on
+  ``spike``, and its well and junctions were the largest load on that net.
+- Attempt 4 (kept): the pair's body moved to ``k_drive``, which has the same
+  sense during the spike and a stronger driver, and the potassium pull-up
+  grew to 5 um to carry the extra load. ``spike`` and ``spike_b`` swing
+  rail to rail again, and no spike is missed at slow or fast, 0.36 V.
 
 The charge window of the budget is ``Q`` of 50 fC or more at tt and slow,
 0.36 V (2 nA less the 1.2 nA leak, over 50 us, over 0.8), and at most
-``(4.2 us - t_s) x 38.8 nA`` at slow, 0.36 V. With ``t_s`` of 1.93 us in
-attempt 3 that is 88 fC for the 20% margin and 119 fC at the limit. The
+``(4.2 us - t_s) x 38.8 nA`` at slow, 0.36 V. With ``t_s`` of 2.2 us in
+attempt 4 that is 78 fC for the 20% margin and 109 fC at the limit. The
 window assumes one ``Q``, but ``Q`` grows with the tail. At 40 nA the tail
 keeps charging ``vmem`` until ``M_k`` takes over, and ``vmem`` peaks at
-476 mV at slow against 292 mV at tt and 2 nA. Attempt 3 gives 90 fC at slow
-and 40 nA and 47 fC at tt, 0.36 V and 2 nA (17.6 kHz). Both ends meet their limits, with 18% margin at 40 nA and 12%
-at 2 nA, but neither has the 20% margin of the budget. A shorter first phase
-is the lever for both, since it cuts the overshoot charge and ``t_s`` at once.
+515 mV at slow against 296 mV at tt and 2 nA. Attempt 4 gives 96 fC at slow
+and 40 nA and 45 fC at tt, 0.36 V and 2 nA (17.7 kHz on the core bench).
+Both ends meet their limits on the schematic (the sweep at slow, 0.36 V gives
+215 kHz at 40 nA, and at tt, 0.36 V the 2 nA step is under 18 kHz), but
+neither has the 20% margin of the budget. A shorter first phase is the lever
+for both, since it cuts the overshoot charge and ``t_s`` at once.
 
 Level shifter that is not a Wilson mirror
 -----------------------------------------
