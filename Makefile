@@ -1,9 +1,12 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/azune.toml
 
-.PHONY: all typical shifter sweep-tt test signoff pytest pending clean
+.PHONY: all typical shifter sweep-tt layout layout-plot test signoff pytest pending clean
 
 all: typical
 
@@ -18,10 +21,20 @@ shifter:
 sweep-tt:
 	$(SIGNOFF) sim $(MAIN) sweep --corner tt --at vdd=0.40
 
+# LAYOUT
+# Magic reads the script from its command line; stdin is closed so that an
+# error in the script ends the run instead of waiting at the prompt.
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/azune_core.tcl </dev/null
+	test -s build/layout/azune_core.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/azune_core.gds doc/layout.png
+
 # CI
 test: signoff pending pytest
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
