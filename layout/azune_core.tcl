@@ -10,21 +10,29 @@ set schematics {azune_synapse azune_membrane azune_chain}
 set ports {vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b k_gate}
 
 # PLACEMENT
-# Rows from the bottom. Each entry is an instance of the schematic, a group
-# of parallel instances drawn as one multi-finger device, a dummy copy of an
+# Rows from the bottom, each of NMOS (n) or PMOS (p), plain or inside the
+# deep n-well (deep). A row holds wells side by side, each opened by
+# {well NET} with NET its body. A deep NMOS well is a p-well hole in the
+# n-well over the deep n-well, so a dynamic-threshold device gets a body of
+# its own. Other entries are an instance of the schematic, a group of
+# parallel instances drawn as one multi-finger device, a dummy copy of an
 # instance with every terminal on one net, or a well tap.
 set rows {
-    {n {tap vss} {dummy sink_a vss} sink_a diode_a diode_b sink_b {dummy sink_a vss} {tap vss} rk {tap vss}}
-    {p {tap syn_tail} {dummy in_a syn_tail} in_a ref_a ref_b in_b {dummy in_a syn_tail} {tap syn_tail}}
-    {n {tap vss} {group k1 k2 k3 k4 k5 k6 k7 k8} n1 n2 n3 {tap vss} fire_n kb_n kd_n na_n sb_n s_n {tap vss}}
-    {p {tap vdd_n} na p1 p2 p3 fire_p kb_p kd_p na_p sb_p s_p {tap vdd_n}}
+    {p plain {well na_gate} {tap na_gate} kd_p s_p {tap na_gate} {well vss} {tap vss} rk {tap vss}}
+    {p plain {well syn_tail} {tap syn_tail} {dummy in_a syn_tail} in_a ref_a ref_b in_b {dummy in_a syn_tail} {tap syn_tail}}
+    {n plain {well vss} {tap vss} {dummy sink_a vss} sink_a diode_a diode_b sink_b {dummy sink_a vss} {tap vss}}
+    {n deep {well k_gate} {tap k_gate} {group k1 k2} {tap k_gate}
+        {well vss} {tap vss} n1 n2 n3 {tap vss}
+        {well na_gate} {tap na_gate} kd_n s_n {tap na_gate}
+        {well spike} {tap spike} sb_n {tap spike}}
+    {p deep {well vdd_n} {tap vdd_n} na p1 p2 p3 sb_p {tap vdd_n}}
 }
 set capacitors {cm ck}
 
 # Tracks run outward from the devices in this order. The nets that switch
-# with fire_b and those that switch with fire are kept apart by vdd_n, so no
-# track sees a neighbour moving against it.
-set net_order {vmem vss k_gate mirror syn_tail syn_in syn_ref upper lower fire_b na_gate k_drive_b spike_b vdd_n fire spike k_drive}
+# with na_gate and those that switch against it are kept apart by vdd_n, so
+# no track sees a neighbour moving the other way.
+set net_order {vmem vss k_gate mirror syn_tail syn_in syn_ref upper lower na_gate spike_b vdd_n spike k_drive}
 
 # Trunks run outward from the core, vmem between the two rails.
 set trunk_first {vss vmem vdd_n}
@@ -34,7 +42,13 @@ set pitch 0.56
 set device_gap 0.5
 set track_gap 0.5
 set row_gap 1.0
+set segment_gap 2.0
 set trunk_pitch 0.75
+
+# Well edges from the devices, and the spacing rules between wells
+set nwell_margin 0.4
+set deep_margin 1.7
+set clearance [dict create nwell,nwell 1.27 nwell,deep 4.5 deep,nwell 4.5 deep,deep 6.3]
 
 # GEOMETRY HELPERS
 proc grid {value} {
@@ -53,9 +67,9 @@ proc via {kind x y} {
     sky130::via${kind}_draw
 }
 
-proc tap {row_type x y height} {
+proc tap {type x y height} {
     box values [grid [expr {$x - 0.085}]]um [grid $y]um [grid [expr {$x + 0.085}]]um [grid [expr {$y + $height}]]um
-    if {$row_type eq "p"} {
+    if {$type eq "ntap"} {
         paint nsc
         box grow n 0.08um
         box grow s 0.08um
@@ -170,7 +184,7 @@ proc mos_cell {model w l nf} {
 # as {x bottom top net side}, with side "down" for straps to the tracks below
 # the row and "up" for straps to the tracks above it.
 proc mos_item {device nf nets} {
-    lassign $nets drain gate source
+    lassign $nets drain gate source body
     set w [expr {[dict get $device w] / double([dict get $device fingers]) }]
     lassign [mos_cell [dict get $device model] [grid $w] [dict get $device l] $nf] cell columns gates body
     set terminals {}
@@ -185,15 +199,17 @@ proc mos_item {device nf nets} {
         lassign $pad x bottom top
         lappend terminals [list $x $bottom $top $gate up]
     }
-    return [list $cell $body $terminals]
+    return [list $cell $body $terminals [lindex $nets 3]]
 }
 
-# The extractor measures the snake from the inner edges of its end contacts,
-# 2.21 um short of the generator's length, so the segments share that back.
+# The extractor counts each segment of the snake 0.13 um longer than drawn
+# and the whole 4.29 um shorter, so the segments are drawn to suit. The
+# segment length is kept on a 0.01 um grid so that its half is on the
+# manufacturing grid.
 proc resistor_item {device} {
-    set segments 16
-    set l [expr {([dict get $device l] + 2.21) / $segments}]
-    set cell [make_cell sky130_fd_pr__res_high_po_0p35 l [grid $l] nx $segments snake 1 guard 0]
+    set segments [expr {2 * int(ceil([dict get $device l] / 16.0))}]
+    set l [expr {round((([dict get $device l] + 4.29) / $segments - 0.13) * 100) / 100.0}]
+    set cell [make_cell sky130_fd_pr__res_high_po_0p35 l $l nx $segments snake 1 guard 0]
     set rects [read_rects $cell]
     set terminals {}
     foreach contact [lsort -real -index 0 [dict get $rects xpolycontact]] net [lrange [dict get $device nets] 0 1] {
@@ -201,7 +217,7 @@ proc resistor_item {device} {
         lappend terminals [list [expr {($x1 + $x2) / 2}] $y1 $y2 $net down contact]
     }
     lassign [bounds [dict values [dict remove $rects checkpaint]]] x1 y1 x2 y2
-    return [list $cell [list [expr {$x1 - 0.3}] $y1 [expr {$x2 + 0.3}] $y2] $terminals]
+    return [list $cell [list [expr {$x1 - 0.3}] $y1 [expr {$x2 + 0.3}] $y2] $terminals [lindex [dict get $device nets] 2]]
 }
 
 proc row_item {item devices height type} {
@@ -209,10 +225,13 @@ proc row_item {item devices height type} {
         tap {
             return [list {} [list -0.2 0 0.2 $height] [list [list 0 0 $height [lindex $item 1] down tap]]]
         }
+        well {
+            return $item
+        }
         dummy {
             set device [dict get $devices [lindex $item 1]]
             set net [lindex $item 2]
-            return [mos_item $device [dict get $device fingers] [list $net $net $net]]
+            return [mos_item $device [dict get $device fingers] [list $net $net $net $net]]
         }
         group {
             set members [lrange $item 1 end]
@@ -240,10 +259,10 @@ dict for {name device} $devices {
 
 set row_data {}
 foreach row $rows {
-    set type [lindex $row 0]
+    set items [lassign $row type mode]
     set height 1.0
-    foreach item [lrange $row 1 end] {
-        if {[lindex $item 0] ne "tap"} {
+    foreach item $items {
+        if {[lindex $item 0] ni {tap well}} {
             set name [lindex $item [expr {[lindex $item 0] in {dummy group} ? 1 : 0}]]
             set device [dict get $devices $name]
             if {[dict exists $device fingers]} {
@@ -251,11 +270,7 @@ foreach row $rows {
             }
         }
     }
-    set items {}
-    foreach item [lrange $row 1 end] {
-        lappend items [row_item $item $devices $height $type]
-    }
-    lappend row_data [list $type $items]
+    lappend row_data [list $type $mode [lmap item $items {row_item $item $devices $height $type}]]
 }
 
 set cap_cells {}
@@ -279,7 +294,7 @@ set track_count [dict create]
 foreach row $row_data {
     foreach side {down up} {
         set nets {}
-        foreach item [lindex $row 1] {
+        foreach item [lindex $row 2] {
             foreach terminal [lindex $item 2] {
                 if {[lindex $terminal 4] eq $side} {lappend nets [lindex $terminal 3]}
             }
@@ -288,7 +303,7 @@ foreach row $row_data {
     }
 }
 set trunk_nets [lsort -command by_rank [lsort -unique [concat \
-    [dict keys [dict filter $track_count value {[2-9]}]] vmem vss k_gate]]]
+    [dict keys [dict filter $track_count script {net count} {expr {$count > 1}}]] vmem vss k_gate]]]
 
 # The trunk channel lies left of the rows.
 foreach net [lreverse $trunk_first] {
@@ -316,9 +331,13 @@ proc extend_trunk {net y} {
 # ROWS
 set y 0.0
 set extents {}
+set wells {}
+set holes {}
+set taps {}
+set deep_groups {}
 set port_rects [dict create]
 foreach row $row_data {
-    lassign $row type items
+    lassign $row type mode items
 
     # Nets of the tracks on each side
     foreach side {down up} {
@@ -331,13 +350,37 @@ foreach row $row_data {
         set tracks($side) [lsort -command by_rank [lsort -unique $nets]]
     }
 
-    # Devices share the bottom of their diffusion
-    set base [grid [expr {$y + [llength $tracks(down)] * $pitch + $track_gap}]]
+    # Devices share the bottom of their diffusion, raised where a well
+    # below needs more room
+    set base [expr {$y + [llength $tracks(down)] * $pitch + $track_gap}]
+    set kind [expr {$mode eq "deep" ? "deep" : ($type eq "p" ? "nwell" : "")}]
+    if {$kind ne ""} {
+        set margin [expr {$kind eq "deep" ? $deep_margin : $nwell_margin}]
+        set open_group [expr {[llength $deep_groups] && [lindex $deep_groups end 0] eq "open" ? [llength $deep_groups] - 1 : -1}]
+        foreach well $wells {
+            lassign $well other other_top group
+            if {$kind eq "deep" && $other eq "deep" && $group == $open_group} continue
+            set base [expr {max($base, $other_top + [dict get $clearance $other,$kind] + $margin)}]
+        }
+    }
+    set base [grid $base]
+    set y [expr {$base - [llength $tracks(down)] * $pitch - $track_gap}]
+
     set x 0.0
     set placed {}
     set top $base
+    set segments {}
     foreach item $items {
-        lassign $item cell body terminals
+        if {[lindex $item 0] eq "well"} {
+            if {[llength $segments]} {set x [expr {$x + $segment_gap - $device_gap}]}
+            lappend segments [list [lindex $item 1] $x $x $base]
+            continue
+        }
+        lassign $item cell body terminals body_net
+        lassign [lindex $segments end] well_net
+        if {$body_net ne "" && $body_net ne $well_net} {
+            error "a device with body $body_net is placed in the $well_net well"
+        }
         lassign $body x1 y1 x2 y2
         set bottom 1e9
         foreach terminal $terminals {
@@ -349,27 +392,55 @@ foreach row $row_data {
             box values 0 0 0 0
             getcell $cell child 0 0 parent ${dx}um ${dy}um
         }
+        set item_top [expr {$y2 + $dy}]
         foreach terminal $terminals {
             lassign $terminal tx tb tt net side kind
             set tx [expr {$tx + $dx}]
             set tb [expr {$tb + $dy}]
             set tt [expr {$tt + $dy}]
-            if {$kind eq "tap"} {tap $type $tx $tb [expr {$tt - $tb}]}
+            if {$kind eq "tap"} {
+                set tap_type [expr {$type eq "p" && $well_net ne "vss" ? "ntap" : "ptap"}]
+                lappend taps [list $tap_type $tx $tb [expr {$tt - $tb}]]
+            }
             if {$kind eq "contact"} {
                 box values [grid [expr {$tx - 0.085}]]um [grid [expr {$tb + 0.1}]]um [grid [expr {$tx + 0.085}]]um [grid [expr {$tt - 0.1}]]um
                 sky130::mcon_draw vert
             }
             lappend placed [list $tx $tb $tt $net $side]
-            set top [expr {max($top, $tt)}]
+            set item_top [expr {max($item_top, $tt)}]
         }
+        set top [expr {max($top, $item_top)}]
         set x [expr {$x + $x2 - $x1 + $device_gap}]
+        lset segments end 2 [expr {$x - $device_gap}]
+        lset segments end 3 [expr {max([lindex $segments end 3], $item_top)}]
         lappend extents [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
     }
     set right [expr {$x - $device_gap}]
 
-    # N-well over the whole row of PMOS and its taps
-    if {$type eq "p"} {
-        rect nwell -0.6 [expr {$base - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.3}]
+    # Wells: an n-well for each plain PMOS well, a p-well hole for each deep
+    # NMOS well, and the deep n-well later over each run of deep rows
+    foreach segment $segments {
+        lassign $segment net left segment_right segment_top
+        if {$mode eq "plain" && $type eq "p" && $net ne "vss"} {
+            rect nwell [expr {$left - $nwell_margin}] [expr {$base - $nwell_margin}] \
+                [expr {$segment_right + $nwell_margin}] [expr {$top + $nwell_margin}]
+        }
+        if {$mode eq "deep" && $type eq "n"} {
+            lappend holes [list [expr {$left - $nwell_margin}] [expr {$base - $nwell_margin}] \
+                [expr {$segment_right + $nwell_margin}] [expr {$segment_top + $nwell_margin}]]
+        }
+    }
+    if {$mode eq "deep"} {
+        if {[llength $deep_groups] && [lindex $deep_groups end 0] eq "open"} {
+            lassign [lindex $deep_groups end] state gx1 gy1 gx2 gy2
+            lset deep_groups end [list open [expr {min($gx1, 0)}] $gy1 [expr {max($gx2, $right)}] $top]
+        } else {
+            lappend deep_groups [list open 0 $base $right $top]
+        }
+        lappend wells [list deep [expr {$top + $deep_margin}] [expr {[llength $deep_groups] - 1}]]
+    } else {
+        if {[llength $deep_groups]} {lset deep_groups end 0 closed}
+        if {$type eq "p"} {lappend wells [list nwell [expr {$top + $nwell_margin}] -1]}
     }
 
     # Track positions, outward from the devices
@@ -416,8 +487,30 @@ foreach row $row_data {
 
     set y [expr {$top + $track_gap + [llength $tracks(up)] * $pitch + $row_gap}]
 }
-set core_right [tcl::mathfunc::max {*}[lmap extent $extents {lindex $extent 2}]]
-set core_top $y
+
+# DEEP N-WELL
+# The kit's procedure draws the deep n-well with its n-well ring and tap
+# ring. The n-well is filled in over the whole island and opened again over
+# each NMOS well. The ring reaches vdd_n through the n-well and the taps of
+# the PMOS row inside.
+foreach group $deep_groups {
+    lassign $group state x1 y1 x2 y2
+    box values [grid [expr {$x1 - $deep_margin}]]um [grid [expr {$y1 - $deep_margin}]]um \
+        [grid [expr {$x2 + $deep_margin}]]um [grid [expr {$y2 + $deep_margin}]]um
+    sky130::deep_nwell_draw
+    rect nwell [expr {$x1 - $deep_margin + 1.0}] [expr {$y1 - $deep_margin + 1.0}] \
+        [expr {$x2 + $deep_margin - 1.0}] [expr {$y2 + $deep_margin - 1.0}]
+}
+foreach hole $holes {
+    box values {*}[lmap value $hole {format %sum [grid $value]}]
+    erase nwell
+}
+
+# Taps go in last, because Magic turns a p-tap under new n-well into an
+# n-tap, and erasing the n-well again does not turn it back.
+foreach tap $taps {
+    tap {*}$tap
+}
 
 # CAPACITORS
 # MIM plates sit over the rows. Each bottom plate joins the vss trunk on
