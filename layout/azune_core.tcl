@@ -19,13 +19,13 @@ set ports {vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b k_gate}
 # instance with every terminal on one net, or a well tap.
 set rows {
     {p plain {well na_gate} {tap na_gate} kd_p s_p {tap na_gate} {well vss} {tap vss} rk {tap vss}}
-    {p plain {well syn_tail} {tap syn_tail} {dummy in_a syn_tail} in_a ref_a ref_b in_b {dummy in_a syn_tail} {tap syn_tail}}
-    {n plain {well vss} {tap vss} {dummy sink_a vss} sink_a diode_a diode_b sink_b {dummy sink_a vss} {tap vss}}
+    {p plain {well syn_tail} {tap syn_tail} {dummy in_a syn_tail} in_a ref_a ref_b in_b {dummy in_a syn_tail} {tap syn_tail}
+        {well vss} {tap vss} {dummy sink_a vss} sink_a diode_a diode_b sink_b {dummy sink_a vss} {tap vss}}
     {n deep {well k_gate} {tap k_gate} {group k1 k2} {tap k_gate}
         {well vss} {tap vss} n1 n2 n3 {tap vss}
         {well na_gate} {tap na_gate} kd_n s_n {tap na_gate}
         {well spike} {tap spike} sb_n {tap spike}}
-    {p deep {well vdd_n} {tap vdd_n} na p1 p2 p3 sb_p {tap vdd_n}}
+    {p deep {well vdd_n} {tap vdd_n} na kb p1 p2 p3 sb_p {tap vdd_n}}
 }
 set capacitors {cm ck}
 
@@ -207,7 +207,7 @@ proc mos_item {device nf nets} {
 # segment length is kept on a 0.01 um grid so that its half is on the
 # manufacturing grid.
 proc resistor_item {device} {
-    set segments [expr {2 * int(ceil([dict get $device l] / 16.0))}]
+    set segments [expr {2 * int(ceil([dict get $device l] / 18.0))}]
     set l [expr {round((([dict get $device l] + 4.29) / $segments - 0.13) * 100) / 100.0}]
     set cell [make_cell sky130_fd_pr__res_high_po_0p35 l $l nx $segments snake 1 guard 0]
     set rects [read_rects $cell]
@@ -255,6 +255,21 @@ dict for {name device} $devices {
     if {[dict exists $device w] && [string match *fet* [dict get $device model]]} {
         dict set devices $name fingers [finger_count [dict get $device w]]
     }
+}
+
+# Every device of the schematic is placed exactly once
+set placed_names $capacitors
+foreach row $rows {
+    foreach item [lrange $row 2 end] {
+        switch [lindex $item 0] {
+            tap - well - dummy {}
+            group {lappend placed_names {*}[lrange $item 1 end]}
+            default {lappend placed_names $item}
+        }
+    }
+}
+if {[lsort $placed_names] ne [lsort [dict keys $devices]]} {
+    error "placement does not match the schematic: placed [lsort $placed_names], schematic [lsort [dict keys $devices]]"
 }
 
 set row_data {}
