@@ -1,5 +1,3 @@
-# Run by make layout: magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/azune_core.tcl
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
 file delete -force $out
@@ -184,8 +182,8 @@ proc mos_cell {model w l nf} {
 # as {x bottom top net side}, with side "down" for straps to the tracks below
 # the row and "up" for straps to the tracks above it.
 proc mos_item {device nf nets} {
-    lassign $nets drain gate source body
-    set w [expr {[dict get $device w] / double([dict get $device fingers]) }]
+    lassign $nets drain gate source
+    set w [expr {[dict get $device w] / double([dict get $device fingers])}]
     lassign [mos_cell [dict get $device model] [grid $w] [dict get $device l] $nf] cell columns gates body
     set terminals {}
     set index 0
@@ -220,7 +218,7 @@ proc resistor_item {device} {
     return [list $cell [list [expr {$x1 - 0.3}] $y1 [expr {$x2 + 0.3}] $y2] $terminals [lindex [dict get $device nets] 2]]
 }
 
-proc row_item {item devices height type} {
+proc row_item {item devices height} {
     switch [lindex $item 0] {
         tap {
             return [list {} [list -0.2 0 0.2 $height] [list [list 0 0 $height [lindex $item 1] down tap]]]
@@ -285,7 +283,7 @@ foreach row $rows {
             }
         }
     }
-    lappend row_data [list $type $mode [lmap item $items {row_item $item $devices $height $type}]]
+    lappend row_data [list $type $mode [lmap item $items {row_item $item $devices $height}]]
 }
 
 set cap_cells {}
@@ -574,7 +572,7 @@ foreach net $ports {
 }
 
 select top cell
-puts "azune_core bounding box (um): [lmap value [box values] {expr {$value * 0.005}}]"
+puts "azune_core bounding box (um): [lmap value [box values] {magic::i2u $value}]"
 save azune_core
 gds write azune_core.gds
 quit -noprompt
