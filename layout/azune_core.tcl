@@ -436,7 +436,7 @@ foreach row $row_data {
         lassign $segment net left segment_right segment_top
         if {$mode eq "plain" && $type eq "p" && $net ne "vss"} {
             rect nwell [expr {$left - $nwell_margin}] [expr {$base - $nwell_margin}] \
-                [expr {$segment_right + $nwell_margin}] [expr {$top + $nwell_margin}]
+                [expr {$segment_right + $nwell_margin}] [expr {$segment_top + $nwell_margin}]
         }
         if {$mode eq "deep" && $type eq "n"} {
             lappend holes [list [expr {$left - $nwell_margin}] [expr {$base - $nwell_margin}] \
