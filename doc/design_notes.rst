@@ -192,3 +192,116 @@ spike, so a glitch during the ramp read as zero intervals and hid a slow
 start. It now counts only pulses that start after both rails are up, and
 prints the earlier ones apart as ``ramp_pulses``. The glitches stay pending
 until the shifter has a defined power-up state.
+
+Layout
+------
+
+``azune_core`` is drawn by ``layout/azune_core.tcl``, which Magic runs from
+``make layout`` to write ``build/layout/azune_core.mag`` and ``.gds``. Every
+device comes from the kit's generators. The script reads each size from the
+cells, so a re-size needs no layout edit, while the placement (rows, the ABBA
+order, the wells) is written in the script and checked against the
+schematic's device list. ``make layout-plot`` redraws ``doc/layout.png``.
+
+The devices stand in rows. Each source or drain column is strapped straight
+down on metal1 to a metal2 track of its own net below the row, and each gate
+contact straight up to a track above it, so no two straps cross. Nets that
+reach more than one track run on metal3 trunks in a channel left of the
+rows, with ``vmem`` between the ``vss`` and ``vdd_n`` trunks and ``k_drive``
+farthest from it. Tracks are ordered so that nets switching with ``na_gate``
+and nets switching against it are separated by ``vdd_n``. ``M_k`` is the
+first well of its row, beside the ``vmem`` trunk.
+
+We give each row one or more wells side by side, each named by its body net.
+Dynamic-threshold NMOS devices sit in p-well holes of the n-well over one
+deep n-well island, drawn by the kit's deep n-well procedure, one hole for
+each body net (``k_gate``, ``na_gate``, ``spike``) and one for the chain's
+plain NMOS on ``vss``. The ``vdd_n`` PMOS row shares the island, and its
+taps tie the island's n-well and tap ring to ``vdd_n``. PMOS devices whose
+body is ``na_gate`` or ``syn_tail`` have n-wells of their own outside the
+island, 4.5 um or more from the deep n-well. The synapse pair and mirror
+are ABBA groups with a dummy at each end, the PMOS dummies tied to
+``syn_tail`` and the NMOS dummies to ``vss``. ``C_m`` and ``C_k`` are
+cap_mim_m3_1 over the synapse row, their bottom plates joined to the
+``vss`` trunk on metal3 and their top plates to their trunks on metal4.
+
+Results from ``signoff run signoff/azune_core.toml --only drc,lvs,pex`` and
+``signoff extract`` (extracted, C only), with the chain and membrane of the
+dynamic-threshold loop (``R_k`` of 300 um, ``C_m`` 5 x 5 um, ``C_k``
+4 x 4 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - Core area
+     - 2223 um2 (44.7 x 49.7 um), budget 2500 um2
+   * - DRC (KLayout deck and Magic full rules)
+     - no error
+   * - LVS
+     - match, once the schematics drop their estimated wire loads
+   * - Wiring capacitance on ``vmem``
+     - 30 fF
+   * - Wiring capacitance on ``na_gate``
+     - 46 fF
+   * - Wiring capacitance on ``k_gate``
+     - 27 fF
+   * - Wiring capacitance on ``k_drive``
+     - 18 fF
+
+Note that the wiring figure of a dynamic-threshold body net includes its
+p-well to deep n-well capacitance (``na_gate`` to ``vdd_n`` 9 fF), which the
+schematic does not carry.
+
+Resistor drawn short
+~~~~~~~~~~~~~~~~~~~~
+
+The first ``R_k`` was drawn as a snake of 16 segments of the schematic's
+length over 16, and Magic extracted 97.8 um for 100 um. The extractor counts
+each segment 0.13 um longer than drawn and the whole snake 4.29 um shorter.
+A segment whose half length was off the manufacturing grid moved the result
+again (203.5 um for 200 um).
+
+Fix: the script draws each segment at ``(L + 4.29) / n - 0.13`` um on a
+0.01 um grid. LVS then reads 300.0 um for 300 um.
+
+Body taps that became n-taps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first deep n-well island left every p-well hole floating. LVS found the
+NMOS bodies on unnamed wells, and Magic flagged the holes as having no
+p-tap within 15 um (LU.2.1). The taps had been painted with their rows,
+before the n-well was filled in over the island. Magic turns a p-tap under
+new n-well into an n-tap, and erasing the n-well over the hole does not turn
+it back.
+
+Fix: taps are painted after all wells.
+
+Spacing errors of the first rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The row n-well stopped below the PMOS gate contacts, where the generator's
+  own n-well around each device goes higher, so notches between devices
+  broke the 1.27 um n-well spacing (nwell.2a). The row n-well now covers the
+  gate contacts.
+- Taps 0.5 um from the poly resistor broke its spacing to diffusion
+  (poly.9, rpm.3). The resistor keeps 0.8 um to its neighbours.
+- An NMOS row of 34 um with taps only at its ends left devices more than
+  15 um from a p-tap (LU.2). Every well now has a tap at each end.
+
+Ideal wire loads in the schematics
+----------------------------------
+
+LVS refuses the estimated wire loads (``cw_*``) of the synapse, membrane
+and chain, because ideal capacitors cannot be drawn. They must leave the
+schematics of the drawn core, whose wiring now comes from extraction. Until
+then the core's LVS fails on them.
+
+Reset level printed below zero
+------------------------------
+
+The lowest ``vmem`` is negative at most corners, because ``M_k`` pulls the
+membrane slightly below ``vss``. signoff refuses a figure that meets a lone
+maximum only by its sign, so the core bench lists ``vmem_min_mv`` as printed
+as it is.
