@@ -286,12 +286,12 @@ Spacing errors of the first rows
   broke the 1.27 um n-well spacing (nwell.2a). The row n-well now covers the
   gate contacts.
 - Taps 0.5 um from the poly resistor broke its spacing to diffusion
-  (poly.9, rpm.3). The resistor keeps 0.8 um to its neighbours.
+  (poly.9, rpm.3). The resistor now keeps 0.3 um more room on each side.
 - An NMOS row of 34 um with taps only at its ends left devices more than
   15 um from a p-tap (LU.2). Every well now has a tap at each end.
 
 Ideal wire loads in the schematics
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 LVS refuses the estimated wire loads (``cw_*``) of the synapse, membrane
 and chain, because ideal capacitors cannot be drawn. They must leave the
@@ -299,9 +299,9 @@ schematics of the drawn core, whose wiring now comes from extraction. Until
 then the core's LVS fails on them.
 
 Reset level printed below zero
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The lowest ``vmem`` is negative at most corners, because ``M_k`` pulls the
-membrane slightly below ``vss``. signoff refuses a figure that meets a lone
-maximum only by its sign, so the core bench lists ``vmem_min_mv`` as printed
-as it is.
+The lowest ``vmem`` is below ``vss`` at most corners (-32 mV at tt and
+0.40 V in the first cut's tonic run). signoff refuses a figure that meets a
+lone maximum only by its sign, so the core configuration lists
+``vmem_min_mv`` as printed as it is.
