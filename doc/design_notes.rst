@@ -266,6 +266,17 @@ again (203.5 um for 200 um).
 Fix: the script draws each segment at ``(L + 4.29) / n - 0.13`` um on a
 0.01 um grid. LVS then reads 300.0 um for 300 um.
 
+Resistor model of the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts the generator's resistor as the fixed-width
+``sky130_fd_pr__res_high_po_0p35``, while the schematic gives the general
+``sky130_fd_pr__res_high_po`` with ``w=0.35``. LVS matches either, but the
+two models differ: at tt, an operating point of 300 um gives 333 kOhm for the
+fixed-width model and 292 kOhm for the general one. The schematic should
+name ``sky130_fd_pr__res_high_po_0p35 l=300`` (no ``w``), so that schematic
+and extracted runs see the same ``R_k``. LVS matches that form too.
+
 Body taps that became n-taps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
