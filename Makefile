@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 SIGNOFF ?= signoff
 PYTHON ?= python3
 MAGIC ?= magic
@@ -5,8 +7,10 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/azune.toml
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_cold,ss_hot,ff_cold,ff_hot,sf,fs,ss_rc_low,ff_rc_high,tt_rc_high,tt_rc_low
 
-.PHONY: all typical shifter sweep-tt layout layout-plot test signoff pytest pending clean
+.PHONY: all typical shifter sweep-tt layout layout-plot mismatch crossings test signoff pytest pending clean
 
 all: typical
 
@@ -30,6 +34,16 @@ layout:
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/azune_core.gds doc/layout.png
+
+# OUTSIDE CI
+mismatch:
+	mkdir -p build
+	$(SIGNOFF) sim $(MAIN) tonic --corner tt --samples 300 --at vdd=0.40 --out build/mismatch | tee build/mismatch.log
+
+crossings:
+	mkdir -p build
+	$(SIGNOFF) sim $(CROSSINGS) tonic sweep shifter --corner $(CROSSING_CORNERS) --samples 0 \
+		--at vdd=0.36,0.44 --out build/crossings | tee build/crossings.log
 
 # CI
 test: signoff pending pytest
