@@ -18,11 +18,4 @@ xs_n spike na_gate vss na_gate sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=
 xsb_p spike_b spike vdd_n vdd_n sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsb_n spike_b spike vss spike sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRE LOAD ESTIMATE
-cw_upper upper vss 1f
-cw_lower lower vss 1f
-cw_na na_gate vss 4f
-cw_spike spike vss 5f
-cw_spike_b spike_b vss 5f
-
 .ends azune_chain

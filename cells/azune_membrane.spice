@@ -15,9 +15,4 @@ xrk k_drive k_gate vss sky130_fd_pr__res_high_po w=0.35 l=320
 xkb k_gate na_gate k_drive vdd_n sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xck k_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* WIRE LOAD ESTIMATE
-cw_vmem vmem vss 10f
-cw_kgate k_gate vss 5f
-cw_kdrive k_drive vss 3f
-
 .ends azune_membrane

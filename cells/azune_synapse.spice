@@ -14,8 +14,4 @@ xdiode_b mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.
 xsink_a vmem mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink_b vmem mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE LOAD ESTIMATE
-cw_tail syn_tail vss 3f
-cw_mirror mirror vss 2f
-
 .ends azune_synapse
