@@ -199,9 +199,12 @@ Layout
 ``azune_core`` is drawn by ``layout/azune_core.tcl``, which Magic runs from
 ``make layout`` to write ``build/layout/azune_core.mag`` and ``.gds``. Every
 device comes from the kit's generators. The script reads each size from the
-cells, so a re-size needs no layout edit, while the placement (rows, the ABBA
-order, the wells) is written in the script and checked against the
-schematic's device list. ``make layout-plot`` redraws ``doc/layout.png``.
+cells, so a re-size of ``C_m``, ``C_k``, ``R_k`` or any transistor needs no
+layout edit. The placement (rows, the ABBA order, the wells) is written in
+the script and checked against the schematic's device list and body nets.
+``make layout-plot`` redraws ``doc/layout.png`` from the built GDS.
+
+.. image:: layout.png
 
 The devices stand in rows. Each source or drain column is strapped straight
 down on metal1 to a metal2 track of its own net below the row, and each gate
@@ -209,26 +212,40 @@ contact straight up to a track above it, so no two straps cross. Nets that
 reach more than one track run on metal3 trunks in a channel left of the
 rows, with ``vmem`` between the ``vss`` and ``vdd_n`` trunks and ``k_drive``
 farthest from it. Tracks are ordered so that nets switching with ``na_gate``
-and nets switching against it are separated by ``vdd_n``. ``M_k`` is the
-first well of its row, beside the ``vmem`` trunk.
+and nets switching against it are separated by ``vdd_n``. ``M_k`` (four
+fingers of 3 um) is the first well of its row, beside the ``vmem`` trunk.
 
 We give each row one or more wells side by side, each named by its body net.
 Dynamic-threshold NMOS devices sit in p-well holes of the n-well over one
-deep n-well island, drawn by the kit's deep n-well procedure, one hole for
-each body net (``k_gate``, ``na_gate``, ``spike``) and one for the chain's
-plain NMOS on ``vss``. The ``vdd_n`` PMOS row shares the island, and its
-taps tie the island's n-well and tap ring to ``vdd_n``. PMOS devices whose
-body is ``na_gate`` or ``syn_tail`` have n-wells of their own outside the
-island, 4.5 um or more from the deep n-well. The synapse pair and mirror
-are ABBA groups with a dummy at each end, the PMOS dummies tied to
-``syn_tail`` and the NMOS dummies to ``vss``. ``C_m`` and ``C_k`` are
-cap_mim_m3_1 over the synapse row, their bottom plates joined to the
-``vss`` trunk on metal3 and their top plates to their trunks on metal4.
+deep n-well island, drawn by the kit's deep n-well procedure. There is one
+hole for each body net:
 
-Results from ``signoff run signoff/azune_core.toml --only drc,lvs,pex`` and
-``signoff extract`` (extracted, C only), with the chain and membrane of the
-dynamic-threshold loop (``R_k`` of 300 um, ``C_m`` 5 x 5 um, ``C_k``
-4 x 4 um):
+.. list-table::
+   :header-rows: 1
+
+   * - Body net
+     - Devices
+   * - ``k_gate``
+     - ``M_k`` (``xk1``, ``xk2``)
+   * - ``spike``
+     - Schmitt pull-down pair (``xn1``, ``xn2``), ``xsb_n``
+   * - ``vss``
+     - Schmitt feedback ``xn3``
+   * - ``na_gate``
+     - ``xkd_n``, ``xs_n``
+
+All four holes and the ``vdd_n`` PMOS row share the one island, and the
+PMOS row's taps tie the island's n-well and tap ring to ``vdd_n``. PMOS
+devices whose body is ``na_gate`` (``xkd_p``, ``xs_p``) or ``syn_tail`` (the
+pair) have n-wells of their own outside the island, 4.5 um or more from the
+deep n-well. The synapse pair and mirror are ABBA groups with a dummy at
+each end, the PMOS dummies tied to ``syn_tail`` and the NMOS dummies to
+``vss``. ``C_m`` and ``C_k`` are cap_mim_m3_1 over the synapse row, their
+bottom plates joined to the ``vss`` trunk on metal3 and their top plates to
+their trunks on metal4.
+
+Results from ``signoff run signoff/azune_core.toml`` (extracted, C only),
+with ``R_k`` of 320 um and ``C_m`` and ``C_k`` of 5 x 5 um:
 
 .. list-table::
    :header-rows: 1
@@ -236,23 +253,51 @@ dynamic-threshold loop (``R_k`` of 300 um, ``C_m`` 5 x 5 um, ``C_k``
    * - Item
      - Figure
    * - Core area
-     - 2223 um2 (44.7 x 49.7 um), budget 2500 um2
+     - 2308 um2 (46.4 x 49.7 um), budget 2500 um2
    * - DRC (KLayout deck and Magic full rules)
      - no error
    * - LVS
-     - match, once the schematics drop their estimated wire loads
+     - match, 27 devices and 9 ports
+   * - Wiring capacitance, whole core
+     - 279 fF
    * - Wiring capacitance on ``vmem``
-     - 30 fF
+     - 31 fF
    * - Wiring capacitance on ``na_gate``
-     - 46 fF
+     - 44 fF
+   * - Wiring capacitance on ``spike``
+     - 34 fF
    * - Wiring capacitance on ``k_gate``
-     - 27 fF
+     - 29 fF
    * - Wiring capacitance on ``k_drive``
-     - 18 fF
+     - 19 fF
+   * - Lowest ``vmem`` at the nominal tail (tonic bench, extracted core)
+     - -81 to -0.6 mV over the three corners at 0.36, 0.40 and 0.44 V,
+       highest at slow and 0.36 V, limit 40 mV
 
 Note that the wiring figure of a dynamic-threshold body net includes its
-p-well to deep n-well capacitance (``na_gate`` to ``vdd_n`` 9 fF), which the
-schematic does not carry.
+p-well to deep n-well capacitance (``na_gate``, ``spike`` and ``k_gate`` to
+``vdd_n`` 11, 12 and 8 fF), which the schematic does not carry. The
+schematics' estimates were 10 fF on ``vmem``, 5 fF on ``k_gate`` and
+``spike``, and 4 fF on ``na_gate``.
+
+With the extracted core the macro fires more slowly. The tonic bench at tt,
+14 nA nominal tail, gives these rates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - 0.36 V
+     - 0.40 V
+     - 0.44 V
+   * - Schematic with estimated wire loads
+     - 213.3 kHz
+     - 213.8 kHz
+     - 212.8 kHz
+   * - Extracted
+     - 181.6 kHz
+     - 183.6 kHz
+     - 183.9 kHz
 
 Resistor drawn short
 ~~~~~~~~~~~~~~~~~~~~
@@ -264,18 +309,21 @@ A segment whose half length was off the manufacturing grid moved the result
 again (203.5 um for 200 um).
 
 Fix: the script draws each segment at ``(L + 4.29) / n - 0.13`` um on a
-0.01 um grid. LVS then reads 300.0 um for 300 um.
+0.01 um grid. LVS then reads 320.07 um for 320 um.
 
 Resistor model of the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Magic extracts the generator's resistor as the fixed-width
 ``sky130_fd_pr__res_high_po_0p35``, while the schematic gives the general
-``sky130_fd_pr__res_high_po`` with ``w=0.35``. LVS matches either, but the
-two models differ: at tt, an operating point of 300 um gives 333 kOhm for the
-fixed-width model and 292 kOhm for the general one. The schematic should
-name ``sky130_fd_pr__res_high_po_0p35 l=300`` (no ``w``), so that schematic
-and extracted runs see the same ``R_k``. LVS matches that form too.
+``sky130_fd_pr__res_high_po`` with ``w=0.35``. LVS matches either. With the
+kit's ``libs.tech/ngspice`` library an operating point gives 356 kOhm for
+the fixed-width model and 312 kOhm for the general one at 320 um and tt.
+With the ``combined`` models that sign-off simulates, the two agree within
+0.1% (319 kOhm at tt, 364 kOhm at hh and 272 kOhm at ll, 0.4 V across), so
+the schematic can keep the general model and schematic and extracted runs
+see the same ``R_k``. A schematic simulated with the older library should
+name ``sky130_fd_pr__res_high_po_0p35`` instead.
 
 Body taps that became n-taps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -301,18 +349,40 @@ Spacing errors of the first rows
 - An NMOS row of 34 um with taps only at its ends left devices more than
   15 um from a p-tap (LU.2). Every well now has a tap at each end.
 
+Body well left on an old net
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the loop moved the body of the Schmitt pull-down pair from ``k_drive``
+to ``spike``, the script stopped with "a device with body spike is placed in
+the k_drive well". The placement still had a ``k_drive`` hole for that pair.
+
+Fix: the pair moved into the ``spike`` hole beside ``xsb_n``, and the
+``k_drive`` hole was removed. The island is one hole shorter.
+
 Ideal wire loads in the schematics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 LVS refuses the estimated wire loads (``cw_*``) of the synapse, membrane
-and chain, because ideal capacitors cannot be drawn. They must leave the
-schematics of the drawn core, whose wiring now comes from extraction. Until
-then the core's LVS fails on them.
+and chain, because ideal capacitors cannot be drawn. They were removed from
+those schematics once the core matched, and ``signoff/azune.toml`` now lists
+``azune_core`` as the extracted leaf in place of its three children.
+
+Core bench on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core bench read the ``M_k`` and leak currents by instance name
+(``@m.xdut.xcore.xmembrane.xk1...``). The extracted core is flat and its
+devices are renamed, so on the extracted core every run stopped with "no
+such vector as 'ik'" and the reset row had no value.
+
+Fix: the core configuration takes ``reset_level`` from the tonic bench,
+which probes only nets. The core bench must measure the potassium and leak
+currents without device names before it can run on the drawn core.
 
 Reset level printed below zero
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The lowest ``vmem`` is below ``vss`` at most corners (-32 mV at tt and
-0.40 V in the first cut's tonic run). signoff refuses a figure that meets a
-lone maximum only by its sign, so the core configuration lists
+The lowest ``vmem`` is below ``vss`` at most corners (-74 mV at tt and
+0.40 V on the tonic bench, extracted core). signoff refuses a figure that
+meets a lone maximum only by its sign, so the core configuration lists
 ``vmem_min_mv`` as printed as it is.
