@@ -253,7 +253,7 @@ with ``R_k`` of 320 um and ``C_m`` and ``C_k`` of 5 x 5 um:
    * - Item
      - Figure
    * - Core area
-     - 2308 um2 (46.4 x 49.7 um), budget 2500 um2
+     - 2309 um2 (46.4 x 49.7 um), budget 2500 um2
    * - DRC (KLayout deck and Magic full rules)
      - no error
    * - LVS
@@ -348,6 +348,20 @@ Spacing errors of the first rows
   (poly.9, rpm.3). The resistor now keeps 0.3 um more room on each side.
 - An NMOS row of 34 um with taps only at its ends left devices more than
   15 um from a p-tap (LU.2). Every well now has a tap at each end.
+
+Metal3 notches at a resize
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We rebuilt the core with ``C_m`` at 7 x 7 um and wider spike inverters, to
+check that the script follows a re-size. LVS matched, but DRC found metal3
+spacing errors (met3.2, m3.2) on the ``k_gate`` trunk. The larger ``C_m``
+moved the ``C_k`` plate via3 to 0.1 um below a via2 of the same trunk. Both
+metal3 pads are wider than the 0.3 um trunk, so the gap between them
+formed a notch.
+
+Fix: trunks are drawn 0.42 um wide, as wide as the via3 pad. The same
+resize, and ``C_m`` at 4 x 4 um and 9 x 9 um with other inverter widths,
+then pass DRC and LVS.
 
 Body well left on an old net
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -42,6 +42,7 @@ set track_gap 0.5
 set row_gap 1.0
 set segment_gap 2.0
 set trunk_pitch 0.75
+set trunk_half 0.21
 
 # Well edges from the devices, and the spacing rules between wells
 set nwell_margin 0.4
@@ -553,12 +554,14 @@ foreach name $capacitors cell $cap_cells {
 }
 
 # TRUNKS
+# A trunk is as wide as the metal3 pads of its via2 and via3. A narrower
+# trunk leaves notches between two pads closer than 0.3 um (met3.2).
 foreach net $trunk_nets {
     set tx [dict get $trunk_x $net]
     set low [expr {[dict get $trunk_low $net] - 0.3}]
     set high [expr {[dict get $trunk_high $net] + 0.3}]
-    rect m3 [expr {$tx - 0.15}] $low [expr {$tx + 0.15}] $high
-    dict set port_rects $net [list [expr {$tx - 0.15}] $low [expr {$tx + 0.15}] $high metal3]
+    rect m3 [expr {$tx - $trunk_half}] $low [expr {$tx + $trunk_half}] $high
+    dict set port_rects $net [list [expr {$tx - $trunk_half}] $low [expr {$tx + $trunk_half}] $high metal3]
 }
 
 # PORTS
