@@ -259,29 +259,30 @@ with ``R_k`` of 320 um and ``C_m`` and ``C_k`` of 5 x 5 um:
    * - LVS
      - match, 27 devices and 9 ports
    * - Wiring capacitance, whole core
-     - 279 fF
+     - 282 fF
    * - Wiring capacitance on ``vmem``
-     - 31 fF
+     - 32 fF, of which 0.2 fF to ``k_drive``
    * - Wiring capacitance on ``na_gate``
-     - 44 fF
+     - 45 fF
    * - Wiring capacitance on ``spike``
-     - 34 fF
+     - 35 fF
    * - Wiring capacitance on ``k_gate``
      - 29 fF
    * - Wiring capacitance on ``k_drive``
      - 19 fF
    * - Lowest ``vmem`` at the nominal tail (tonic bench, extracted core)
-     - -81 to -0.6 mV over the three corners at 0.36, 0.40 and 0.44 V,
+     - -80 to -0.5 mV over the three corners at 0.36, 0.40 and 0.44 V,
        highest at slow and 0.36 V, limit 40 mV
 
 Note that the wiring figure of a dynamic-threshold body net includes its
 p-well to deep n-well capacitance (``na_gate``, ``spike`` and ``k_gate`` to
-``vdd_n`` 11, 12 and 8 fF), which the schematic does not carry. The
+``vdd_n`` 11, 12 and 9 fF), which the schematic does not carry. The
 schematics' estimates were 10 fF on ``vmem``, 5 fF on ``k_gate`` and
 ``spike``, and 4 fF on ``na_gate``.
 
-With the extracted core the macro fires more slowly. The tonic bench at tt,
-14 nA nominal tail, gives these rates:
+With the extracted core the macro fires 15% more slowly, because every
+loop node carries several times its estimated load. The tonic bench of
+``signoff/azune.toml`` at tt, with the 14 nA nominal tail, gives these rates:
 
 .. list-table::
    :header-rows: 1
@@ -295,9 +296,9 @@ With the extracted core the macro fires more slowly. The tonic bench at tt,
      - 213.8 kHz
      - 212.8 kHz
    * - Extracted
-     - 181.6 kHz
-     - 183.6 kHz
-     - 183.9 kHz
+     - 180.7 kHz
+     - 182.7 kHz
+     - 183.0 kHz
 
 Resistor drawn short
 ~~~~~~~~~~~~~~~~~~~~
