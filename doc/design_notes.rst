@@ -280,7 +280,7 @@ p-well to deep n-well capacitance (``na_gate``, ``spike`` and ``k_gate`` to
 schematics' estimates were 10 fF on ``vmem``, 5 fF on ``k_gate`` and
 ``spike``, and 4 fF on ``na_gate``.
 
-With the extracted core the macro fires 15% more slowly, because every
+With the extracted core the macro fires about 15% more slowly, and every
 loop node carries several times its estimated load. The tonic bench of
 ``signoff/azune.toml`` at tt, with the 14 nA nominal tail, gives these rates:
 
