@@ -338,7 +338,7 @@ bottom plates joined to the ``vss`` trunk on metal3 and their top plates to
 their trunks on metal4.
 
 Results from ``signoff run signoff/azune_core.toml`` (extracted, C only),
-with ``R_k`` of 320 um and ``C_m`` and ``C_k`` of 5 x 5 um:
+with ``R_k`` of 320 um, ``C_m`` of 6.5 x 6.5 um and ``C_k`` of 5 x 5 um:
 
 .. list-table::
    :header-rows: 1
@@ -352,20 +352,17 @@ with ``R_k`` of 320 um and ``C_m`` and ``C_k`` of 5 x 5 um:
    * - LVS
      - match, 27 devices and 9 ports
    * - Wiring capacitance, whole core
-     - 282 fF
+     - 287 fF
    * - Wiring capacitance on ``vmem``
-     - 32 fF, of which 0.2 fF to ``k_drive``
+     - 34 fF, of which 0.2 fF to ``k_drive``
    * - Wiring capacitance on ``na_gate``
-     - 45 fF
+     - 46 fF
    * - Wiring capacitance on ``spike``
      - 35 fF
    * - Wiring capacitance on ``k_gate``
      - 29 fF
    * - Wiring capacitance on ``k_drive``
      - 19 fF
-   * - Lowest ``vmem`` at the nominal tail (tonic bench, extracted core)
-     - -80 to -0.5 mV over the three corners at 0.36, 0.40 and 0.44 V,
-       highest at slow and 0.36 V, limit 40 mV
 
 Note that the wiring figure of a dynamic-threshold body net includes its
 p-well to deep n-well capacitance (``na_gate``, ``spike`` and ``k_gate`` to
@@ -373,7 +370,7 @@ p-well to deep n-well capacitance (``na_gate``, ``spike`` and ``k_gate`` to
 schematics' estimates were 10 fF on ``vmem``, 5 fF on ``k_gate`` and
 ``spike``, and 4 fF on ``na_gate``.
 
-With the extracted core the macro fires about 15% more slowly, and every
+With the extracted core the macro fires about 13% more slowly, and every
 loop node carries several times its estimated load. The tonic bench of
 ``signoff/azune.toml`` at tt, with the 14 nA nominal tail, gives these rates:
 
@@ -385,13 +382,37 @@ loop node carries several times its estimated load. The tonic bench of
      - 0.40 V
      - 0.44 V
    * - Schematic with estimated wire loads
-     - 213.3 kHz
-     - 213.8 kHz
-     - 212.8 kHz
+     - 179.4 kHz
+     - 178.4 kHz
+     - 176.5 kHz
    * - Extracted
-     - 180.7 kHz
-     - 182.7 kHz
-     - 183.0 kHz
+     - 154.1 kHz
+     - 154.7 kHz
+     - 154.2 kHz
+
+The reset row of the core configuration runs the tonic bench on the
+extracted core at every corner and supply. The lowest ``vmem`` (limit
+40 mV) and the rate at the 14 nA nominal tail are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.36 V
+     - 0.40 V
+     - 0.44 V
+   * - tt
+     - -48 mV, 154 kHz
+     - -61 mV, 155 kHz
+     - -60 mV, 154 kHz
+   * - slow
+     - 0.6 mV, 98 kHz
+     - -39 mV, 114 kHz
+     - -65 mV, 122 kHz
+   * - fast
+     - -42 mV, 190 kHz
+     - -40 mV, 181 kHz
+     - -28 mV, 176 kHz
 
 Resistor drawn short
 ~~~~~~~~~~~~~~~~~~~~
@@ -490,7 +511,7 @@ currents without device names before it can run on the drawn core.
 Reset level printed below zero
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The lowest ``vmem`` is below ``vss`` at most corners (-74 mV at tt and
+The lowest ``vmem`` is below ``vss`` at most corners (-61 mV at tt and
 0.40 V on the tonic bench, extracted core). signoff refuses a figure that
 meets a lone maximum only by its sign, so the core configuration lists
 ``vmem_min_mv`` as printed as it is.
