@@ -2,12 +2,15 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 SIGNOFF ?= signoff
 PYTHON ?= python3
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/azune.toml
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold,ss_hot,ff_cold,ff_hot,sf,fs,ss_rc_low,ff_rc_high,tt_rc_high,tt_rc_low
 
-.PHONY: all typical shifter sweep-tt mismatch crossings test signoff pytest pending clean
+.PHONY: all typical shifter sweep-tt layout layout-plot mismatch crossings test signoff pytest pending clean
 
 all: typical
 
@@ -22,6 +25,16 @@ shifter:
 sweep-tt:
 	$(SIGNOFF) sim $(MAIN) sweep --corner tt --at vdd=0.40
 
+# LAYOUT
+# Magic reads the script from its command line; stdin is closed so that an
+# error in the script ends the run instead of waiting at the prompt.
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/azune_core.tcl </dev/null
+	test -s build/layout/azune_core.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/azune_core.gds doc/layout.png
+
 # OUTSIDE CI
 mismatch:
 	mkdir -p build
@@ -35,7 +48,7 @@ crossings:
 # CI
 test: signoff pending pytest
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

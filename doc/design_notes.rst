@@ -304,3 +304,233 @@ spike, so a glitch during the ramp read as zero intervals and hid a slow
 start. It now counts only pulses that start after both rails are up, and
 prints the earlier ones apart as ``ramp_pulses``. The glitches stay pending
 until the shifter has a defined power-up state.
+
+Layout
+------
+
+``azune_core`` is drawn by ``layout/azune_core.tcl``, which Magic runs from
+``make layout`` to write ``build/layout/azune_core.mag`` and ``.gds``. Every
+device comes from the kit's generators. The script reads each size from the
+cells, so a re-size of ``C_m``, ``C_k``, ``R_k`` or any transistor needs no
+layout edit. The placement (rows, the ABBA order, the wells) is written in
+the script and checked against the schematic's device list and body nets.
+``make layout-plot`` redraws ``doc/layout.png`` from the built GDS.
+
+.. image:: layout.png
+
+The devices stand in rows. Each source or drain column is strapped straight
+down on metal1 to a metal2 track of its own net below the row, and each gate
+contact straight up to a track above it, so no two straps cross. Nets that
+reach more than one track run on metal3 trunks in a channel left of the
+rows, with ``vmem`` between the ``vss`` and ``vdd_n`` trunks and ``k_drive``
+farthest from it. Tracks are ordered so that nets switching with ``na_gate``
+and nets switching against it are separated by ``vdd_n``. ``M_k`` (four
+fingers of 3 um) is the first well of its row, beside the ``vmem`` trunk.
+
+We give each row one or more wells side by side, each named by its body net.
+Dynamic-threshold NMOS devices sit in p-well holes of the n-well over one
+deep n-well island, drawn by the kit's deep n-well procedure. There is one
+hole for each body net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Body net
+     - Devices
+   * - ``k_gate``
+     - ``M_k`` (``xk1``, ``xk2``)
+   * - ``spike``
+     - Schmitt pull-down pair (``xn1``, ``xn2``), ``xsb_n``
+   * - ``vss``
+     - Schmitt feedback ``xn3``
+   * - ``na_gate``
+     - ``xkd_n``, ``xs_n``
+
+All four holes and the ``vdd_n`` PMOS row share the one island, and the
+PMOS row's taps tie the island's n-well and tap ring to ``vdd_n``. PMOS
+devices whose body is ``na_gate`` (``xkd_p``, ``xs_p``) or ``syn_tail`` (the
+pair) have n-wells of their own outside the island, 4.5 um or more from the
+deep n-well. The synapse pair and mirror are ABBA groups with a dummy at
+each end, the PMOS dummies tied to ``syn_tail`` and the NMOS dummies to
+``vss``. ``C_m`` and ``C_k`` are cap_mim_m3_1 over the synapse row, their
+bottom plates joined to the ``vss`` trunk on metal3 and their top plates to
+their trunks on metal4.
+
+Results from ``signoff run signoff/azune_core.toml`` (extracted, C only),
+with ``R_k`` of 320 um, ``C_m`` of 6.5 x 6.5 um and ``C_k`` of 5 x 5 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - Core area
+     - 2309 um2 (46.4 x 49.7 um), budget 2500 um2
+   * - DRC (KLayout deck and Magic full rules)
+     - no error
+   * - LVS
+     - match, 27 devices and 9 ports
+   * - Wiring capacitance, whole core
+     - 287 fF
+   * - Wiring capacitance on ``vmem``
+     - 34 fF, of which 0.2 fF to ``k_drive``
+   * - Wiring capacitance on ``na_gate``
+     - 46 fF
+   * - Wiring capacitance on ``spike``
+     - 35 fF
+   * - Wiring capacitance on ``k_gate``
+     - 29 fF
+   * - Wiring capacitance on ``k_drive``
+     - 19 fF
+
+Note that the wiring figure of a dynamic-threshold body net includes its
+p-well to deep n-well capacitance (``na_gate``, ``spike`` and ``k_gate`` to
+``vdd_n`` 11, 12 and 9 fF), which the schematic does not carry. The
+schematics' estimates were 10 fF on ``vmem``, 5 fF on ``k_gate`` and
+``spike``, and 4 fF on ``na_gate``.
+
+With the extracted core the macro fires about 13% more slowly, and every
+loop node carries several times its estimated load. The tonic bench of
+``signoff/azune.toml`` at tt, with the 14 nA nominal tail, gives these rates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - 0.36 V
+     - 0.40 V
+     - 0.44 V
+   * - Schematic with estimated wire loads
+     - 179.4 kHz
+     - 178.4 kHz
+     - 176.5 kHz
+   * - Extracted
+     - 154.1 kHz
+     - 154.7 kHz
+     - 154.2 kHz
+
+The reset row of the core configuration runs the tonic bench on the
+extracted core at every corner and supply. The lowest ``vmem`` (limit
+40 mV) and the rate at the 14 nA nominal tail are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.36 V
+     - 0.40 V
+     - 0.44 V
+   * - tt
+     - -48 mV, 154 kHz
+     - -61 mV, 155 kHz
+     - -60 mV, 154 kHz
+   * - slow
+     - 0.6 mV, 98 kHz
+     - -39 mV, 114 kHz
+     - -65 mV, 122 kHz
+   * - fast
+     - -42 mV, 190 kHz
+     - -40 mV, 181 kHz
+     - -28 mV, 176 kHz
+
+Resistor drawn short
+~~~~~~~~~~~~~~~~~~~~
+
+The first ``R_k`` was drawn as a snake of 16 segments of the schematic's
+length over 16, and Magic extracted 97.8 um for 100 um. The extractor counts
+each segment 0.13 um longer than drawn and the whole snake 4.29 um shorter.
+A segment whose half length was off the manufacturing grid moved the result
+again (203.5 um for 200 um).
+
+Fix: the script draws each segment at ``(L + 4.29) / n - 0.13`` um on a
+0.01 um grid. LVS then reads 320.07 um for 320 um.
+
+Resistor model of the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts the generator's resistor as the fixed-width
+``sky130_fd_pr__res_high_po_0p35``, while the schematic gives the general
+``sky130_fd_pr__res_high_po`` with ``w=0.35``. LVS matches either. With the
+kit's ``libs.tech/ngspice`` library an operating point gives 356 kOhm for
+the fixed-width model and 312 kOhm for the general one at 320 um and tt.
+With the ``combined`` models that sign-off simulates, the two agree within
+0.1% (319 kOhm at tt, 364 kOhm at hh and 272 kOhm at ll, 0.4 V across), so
+the schematic can keep the general model and schematic and extracted runs
+see the same ``R_k``. A schematic simulated with the older library should
+name ``sky130_fd_pr__res_high_po_0p35`` instead.
+
+Body taps that became n-taps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first deep n-well island left every p-well hole floating. LVS found the
+NMOS bodies on unnamed wells, and Magic flagged the holes as having no
+p-tap within 15 um (LU.2.1). The taps had been painted with their rows,
+before the n-well was filled in over the island. Magic turns a p-tap under
+new n-well into an n-tap, and erasing the n-well over the hole does not turn
+it back.
+
+Fix: taps are painted after all wells.
+
+Spacing errors of the first rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The row n-well stopped below the PMOS gate contacts, where the generator's
+  own n-well around each device goes higher, so notches between devices
+  broke the 1.27 um n-well spacing (nwell.2a). The row n-well now covers the
+  gate contacts.
+- Taps 0.5 um from the poly resistor broke its spacing to diffusion
+  (poly.9, rpm.3). The resistor now keeps 0.3 um more room on each side.
+- An NMOS row of 34 um with taps only at its ends left devices more than
+  15 um from a p-tap (LU.2). Every well now has a tap at each end.
+
+Metal3 notches at a resize
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We rebuilt the core with ``C_m`` at 7 x 7 um and wider spike inverters, to
+check that the script follows a re-size. LVS matched, but DRC found metal3
+spacing errors (met3.2, m3.2) on the ``k_gate`` trunk. The larger ``C_m``
+moved the ``C_k`` plate via3 to 0.1 um below a via2 of the same trunk. Both
+metal3 pads are wider than the 0.3 um trunk, so the gap between them
+formed a notch.
+
+Fix: trunks are drawn 0.42 um wide, as wide as the via3 pad. The same
+resize, and ``C_m`` at 4 x 4 um and 9 x 9 um with other inverter widths,
+then pass DRC and LVS.
+
+Body well left on an old net
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the loop moved the body of the Schmitt pull-down pair from ``k_drive``
+to ``spike``, the script stopped with "a device with body spike is placed in
+the k_drive well". The placement still had a ``k_drive`` hole for that pair.
+
+Fix: the pair moved into the ``spike`` hole beside ``xsb_n``, and the
+``k_drive`` hole was removed. The island is one hole shorter.
+
+Ideal wire loads in the schematics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LVS refuses the estimated wire loads (``cw_*``) of the synapse, membrane
+and chain, because ideal capacitors cannot be drawn. They were removed from
+those schematics once the core matched, and ``signoff/azune.toml`` now lists
+``azune_core`` as the extracted leaf in place of its three children.
+
+Core bench on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core bench read the ``M_k`` and leak currents by instance name
+(``@m.xdut.xcore.xmembrane.xk1...``). The extracted core is flat and its
+devices are renamed, so on the extracted core every run stopped with "no
+such vector as 'ik'" and the reset row had no value.
+
+Fix: the core configuration takes ``reset_level`` from the tonic bench,
+which probes only nets. The core bench must measure the potassium and leak
+currents without device names before it can run on the drawn core.
+
+Reset level printed below zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lowest ``vmem`` is below ``vss`` at most corners (-61 mV at tt and
+0.40 V on the tonic bench, extracted core). signoff refuses a figure that
+meets a lone maximum only by its sign, so the core configuration lists
+``vmem_min_mv`` as printed as it is.
