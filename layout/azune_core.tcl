@@ -19,7 +19,8 @@ set rows {
     {p plain {well syn_tail} {tap syn_tail} {dummy in_a syn_tail} in_a ref_a ref_b in_b {dummy in_a syn_tail} {tap syn_tail}
         {well vss} {tap vss} {dummy sink_a vss} sink_a diode_a diode_b sink_b {dummy sink_a vss} {tap vss}}
     {n deep {well k_gate} {tap k_gate} {group k1 k2} {tap k_gate}
-        {well spike} {tap spike} n1 n2 sb_n {tap spike}
+        {well k_drive} {tap k_drive} n1 n2 {tap k_drive}
+        {well spike} {tap spike} sb_n {tap spike}
         {well vss} {tap vss} n3 {tap vss}
         {well na_gate} {tap na_gate} kd_n s_n {tap na_gate}}
     {p deep {well vdd_n} {tap vdd_n} na kb p1 p2 p3 sb_p {tap vdd_n}}
