@@ -1,1 +1,1 @@
-.param tail_nominal = 7.5n $ gives 100 kHz at tt and 0.40 V
+.param tail_nominal = 7.6n $ gives 100 kHz at tt and 0.40 V on the extracted core

@@ -1,7 +1,7 @@
 .subckt azune_membrane vdd_n vss vmem na_gate k_drive k_gate
 
 * MEMBRANE CAPACITOR
-xcm vmem vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ about 48 fC a spike at tt, 0.36 V and 87 fC at slow, inside the charge window
+xcm vmem vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ with the extracted wiring, 17 kHz at 2 nA at tt and 0.36 V
 
 * SODIUM BRANCH
 xna vmem na_gate vdd_n vdd_n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ under 0.2 nA off at fast

@@ -243,6 +243,52 @@ Both ends meet their limits on the schematic (the sweep at slow, 0.36 V gives
 neither has the 20% margin of the budget. A shorter first phase is the lever
 for both, since it cuts the overshoot charge and ``t_s`` at once.
 
+On the extracted core (C only) the loop is slower. The wiring adds 24 fF
+to ``vmem``, and each dynamic-threshold body adds its p-well to deep n-well
+capacitance, 9 to 12 fF, to ``k_drive``, ``na_gate``, ``k_gate`` and
+``spike``. Both ends of the sweep (``sweep_ends`` of the crossings
+configuration, extracted, 0.36 V) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant, extracted
+     - slow, 40 nA
+     - slow, 2 nA
+     - tt, 2 nA
+     - fast, 2 nA
+   * - Attempt 4, ``C_m`` 6.5 x 6.5 um (full sweep)
+     - 170 kHz
+     - 12.6 kHz
+     -
+     -
+   * - Attempt 5, Schmitt pair body at ``vss``, ``C_m`` 6.5 um
+     - 188 kHz
+     - 12.9 kHz
+     -
+     -
+   * - Attempt 5 with ``C_m`` 5.5 x 5.5 um
+     - 202 kHz
+     - 14.7 kHz
+     - 17.8 kHz
+     - 29.9 kHz, 14 spikes missed
+   * - Attempt 6 (kept), attempt 4 with ``C_m`` 5.5 x 5.5 um
+     - 182 kHz
+     - 14.4 kHz
+     - 17.2 kHz
+     - 11.7 kHz
+
+Without the body on ``k_drive`` the Schmitt stage loses the hysteresis that
+holds ``vmem`` down at fast, as in attempt 1, so attempt 5 fails at the low
+end there. Attempt 6 meets every low-end limit and leaves rate_highest at
+182 kHz at slow, 0.36 V, 9% short, which stays pending. The remaining
+levers are a smaller potassium gate (``C_k`` and the ``M_k`` fingers) and a
+Schmitt body driven by its own small inverter, so that no loop node carries
+the pair's well.
+
+The nominal tail was found again on the extracted core with the tonic bench
+at tt and 0.40 V: 7.6 nA gives 100.1 kHz.
+
 Level shifter that is not a Wilson mirror
 -----------------------------------------
 
@@ -339,14 +385,16 @@ hole for each body net:
      - Devices
    * - ``k_gate``
      - ``M_k`` (``xk1``, ``xk2``)
+   * - ``k_drive``
+     - Schmitt pull-down pair (``xn1``, ``xn2``)
    * - ``spike``
-     - Schmitt pull-down pair (``xn1``, ``xn2``), ``xsb_n``
+     - ``xsb_n``
    * - ``vss``
      - Schmitt feedback ``xn3``
    * - ``na_gate``
      - ``xkd_n``, ``xs_n``
 
-All four holes and the ``vdd_n`` PMOS row share the one island, and the
+All five holes and the ``vdd_n`` PMOS row share the one island, and the
 PMOS row's taps tie the island's n-well and tap ring to ``vdd_n``. PMOS
 devices whose body is ``na_gate`` (``xkd_p``, ``xs_p``) or ``syn_tail`` (the
 pair) have n-wells of their own outside the island, 4.5 um or more from the
@@ -505,7 +553,9 @@ to ``spike``, the script stopped with "a device with body spike is placed in
 the k_drive well". The placement still had a ``k_drive`` hole for that pair.
 
 Fix: the pair moved into the ``spike`` hole beside ``xsb_n``, and the
-``k_drive`` hole was removed. The island is one hole shorter.
+``k_drive`` hole was removed. When the loop later put the pair's body back
+on ``k_drive`` (attempt 4), the ``k_drive`` hole returned in the placement
+list, and the core area stayed at 2309 um2.
 
 Ideal wire loads in the schematics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
