@@ -8,6 +8,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/azune.toml
 CROSSINGS := benches/crossings.toml
+JOBS ?= 2
 CROSSING_CORNERS := ss_cold,ss_hot,ff_cold,ff_hot,sf,fs,ss_rc_low,ff_rc_high,tt_rc_high,tt_rc_low
 
 .PHONY: all typical shifter sweep-tt layout layout-plot mismatch crossings test signoff pytest pending clean
@@ -36,14 +37,12 @@ layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/azune_core.gds doc/layout.png
 
 # OUTSIDE CI
-mismatch:
-	mkdir -p build
-	$(SIGNOFF) sim $(MAIN) tonic --corner tt --samples 300 --at vdd=0.40 --out build/mismatch | tee build/mismatch.log
+mismatch: layout
+	$(SIGNOFF) sim $(MAIN) tonic --corner tt --samples 300 --at vdd=0.40 -j $(JOBS) --out build/mismatch | tee build/mismatch.log
 
-crossings:
-	mkdir -p build
+crossings: layout
 	$(SIGNOFF) sim $(CROSSINGS) tonic sweep_ends shifter --corner $(CROSSING_CORNERS) --samples 0 \
-		--at vdd=0.36,0.44 --out build/crossings | tee build/crossings.log
+		--at vdd=0.36,0.44 -j $(JOBS) --out build/crossings | tee build/crossings.log
 
 # CI
 test: signoff pending pytest
