@@ -2,25 +2,34 @@
 
 * SET INPUT
 * The body is tied to the gate in a p-well of its own inside a deep n-well, so the
-* threshold drops while spike is high. At ss, 0 C and 0.36 V this gives about eight
-* times the current of a grounded body for the same gate area.
-xset mirror_in spike vss spike sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two fingers, shared drain
-xset_well spike vdd_io sky130_fd_pr__model__parasitic__diode_pw2dn area=9 perim=12 $ p-well to deep n-well, 3 x 3 um
+* threshold falls while spike is high. Its well junction is the capacitor below,
+* because the kit's diode model of that junction stalls the time step.
+xset mirror_in spike vss spike sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two 1 um fingers, shared drain
+cset_well spike vdd_io 9f $ p-well to deep n-well, 3 x 3 um at zero bias
 
 * WILSON MIRROR
 xdiode1 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode2 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror mirror_in mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output current twice the input
-* The output device sits in an n-well tied to its source, which keeps its threshold
-* low with mirror_rail a diode drop under the rail.
-xoutput ls_out mirror_in mirror_rail mirror_rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiode3 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode4 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode5 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode6 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode7 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode8 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror mirror_in mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit against eight, ls_out charges at eight times the set current
+xoutput ls_out mirror_in mirror_rail mirror_rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least gate on mirror_in
+
+* GATE CLAMP
+* Once ls_out is up, the clamp holds mirror_in a threshold below it, so the output
+* device is not left fully on when the reset input takes over. It is off while
+* ls_out is low and shares the output device's n-well.
+xclamp mirror_in mirror_in ls_out mirror_rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as the output device
 
 * RESET INPUT
-xreset1 ls_out spike_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two fingers, shared drain
-xreset2 ls_out spike_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xreset ls_out spike_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two 2 um fingers, the pin's whole gate budget
 
 * WIRE LOADS
 cmirror_in mirror_in vss 1f
-cmirror_rail mirror_rail vss 1f
+cmirror_rail mirror_rail vss 2f $ with the n-well of the output device and clamp
 cls_out ls_out vss 1f
 .ends azune_shifter
