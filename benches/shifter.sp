@@ -7,13 +7,6 @@ vn vn 0 {vdd}
 * STIMULUS
 * Pulses (start, width): 3u 1u settling; 10u 20u 30u 40u 1u at 100 kHz; 45u 50u 100u 600n
 * at 5 us and 50 us intervals; 105u 110u 150n, counted apart in pulses_missed_150.
-vsrc src 0 pwl(
-+ 0 0  3u 0  3.005u {vdd}  4.005u {vdd}  4.01u 0  10u 0  10.005u {vdd}  11.005u {vdd}
-+ 11.01u 0  20u 0  20.005u {vdd}  21.005u {vdd}  21.01u 0  30u 0  30.005u {vdd}
-+ 31.005u {vdd}  31.01u 0  40u 0  40.005u {vdd}  41.005u {vdd}  41.01u 0  45u 0
-+ 45.005u {vdd}  45.605u {vdd}  45.61u 0  50u 0  50.005u {vdd}  50.605u {vdd}  50.61u 0
-+ 100u 0  100.005u {vdd}  100.605u {vdd}  100.61u 0  105u 0  105.005u {vdd}
-+ 105.155u {vdd}  105.16u 0  110u 0  110.005u {vdd}  110.155u {vdd}  110.16u 0 )
 vsrcb srcb 0 pwl(
 + 0 {vdd}  3u {vdd}  3.005u 0  4.005u 0  4.01u {vdd}  10u {vdd}  10.005u 0  11.005u 0
 + 11.01u {vdd}  20u {vdd}  20.005u 0  21.005u 0  21.01u {vdd}  30u {vdd}  30.005u 0
@@ -23,18 +16,23 @@ vsrcb srcb 0 pwl(
 + 105.16u {vdd}  110u {vdd}  110.005u 0  110.155u 0  110.16u {vdd} )
 
 * INPUT DRIVERS
-* Each pin has its own lvt inverter. The pfet is 4 x (w=2 l=0.5) because the shifter
-* switches on the rising edge of each pin and one w=2 pfet gives only about 17 nA at ss 0 C.
-xdpn spike srcb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* spike comes from an lvt inverter and spike_b from a second one on spike, in the
+* order the neuron's chain gives them, so the set and reset inputs never overlap
+* with both pins high. The pfets are 4 x (w=2 l=0.5) because one w=2 pfet gives only
+* about 17 nA at ss 0 C, and the nfets match them because the set input lets go
+* only on the falling edge of spike.
+xdpn1 spike srcb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpn2 spike srcb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpn3 spike srcb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpn4 spike srcb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpp1 spike srcb vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpp2 spike srcb vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpp3 spike srcb vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpp4 spike srcb vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbn spike_b src 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbp1 spike_b src vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbp2 spike_b src vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbp3 spike_b src vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbp4 spike_b src vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbn1 spike_b spike 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbn2 spike_b spike 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbp1 spike_b spike vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbp2 spike_b spike vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire_spike spike 0 5f $ about 50 um from the neuron
 cwire_spike_b spike_b 0 5f $ about 50 um from the neuron
 
