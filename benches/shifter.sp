@@ -18,9 +18,9 @@ vsrcb srcb 0 pwl(
 * INPUT DRIVERS
 * spike comes from an lvt inverter and spike_b from a second one on spike, in the
 * order the neuron's chain gives them, so the set and reset inputs never overlap
-* with both pins high. The pfets are 4 x (w=2 l=0.5) because one w=2 pfet gives only
-* about 17 nA at ss 0 C, and the nfets match them because the set input lets go
-* only on the falling edge of spike.
+* with both pins high. Every device is 4 x (w=2 l=0.5) except the spike_b pull-up,
+* because one w=2 device gives only about 17 nA (pfet) or 5 nA (nfet) at ss 0 C, and
+* the shifter needs both edges of each pin.
 xdpn1 spike srcb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpn2 spike srcb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpn3 spike srcb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -31,6 +31,8 @@ xdpp3 spike srcb vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=
 xdpp4 spike srcb vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdbn1 spike_b spike 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdbn2 spike_b spike 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbn3 spike_b spike 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbn4 spike_b spike 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdbp1 spike_b spike vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdbp2 spike_b spike vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire_spike spike 0 5f $ about 50 um from the neuron
