@@ -2,10 +2,10 @@
 
 * SET INPUT
 * The body is tied to the gate in a p-well of its own inside a deep n-well, so the
-* threshold falls while spike is high. Its well junction is the capacitor below,
-* because the kit's diode model of that junction stalls the time step.
+* threshold falls while spike is high. The well junction is drawn as a capacitor
+* because the kit's diode model of it stalls the time step.
 xset mirror_in spike vss spike sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two 1 um fingers, shared drain
-cset_well spike vdd_io 9f $ p-well to deep n-well, 3 x 3 um at zero bias
+cset_well spike vdd_io 7f $ 3 x 3 um p-well to deep n-well, kit value at slow with 1.2 V across it
 
 * WILSON MIRROR
 xdiode1 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -16,7 +16,15 @@ xdiode5 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 
 xdiode6 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode7 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode8 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror mirror_in mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit against eight, ls_out charges at eight times the set current
+xdiode9 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode10 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode11 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode12 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode13 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode14 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode15 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode16 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror mirror_in mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit against sixteen, so ls_out charges at sixteen times the set current
 xoutput ls_out mirror_in mirror_rail mirror_rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least gate on mirror_in
 
 * GATE CLAMP
