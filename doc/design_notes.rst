@@ -254,56 +254,229 @@ the lvt reset input carries about 0.4 uA there and 40 nA at slow and 0.36 V.
 Without the pull-up the Wilson output settles near ``vdd_io - |Vgs|``, about
 0.8 V at slow, and takes about 1 us to get there.
 
-Fix for the first cut: ``azune_shifter`` is a current-mirror chain with
-self cut-off. Each input pair drives a chain of pfet_01v8 and nfet_01v8
-mirrors onto a state node, a footer gated by the state stops the input
-current once the state has switched, and keepers built from long diodes hold
-the state with only nanoamperes near mid-rail. It draws no static current at
-tt. The shifter bench (``benches/shifter.sp``, schematic) gives these delays
-from ``spike`` to ``spike_out``:
+The first cut then used a chain of current mirrors with self cut-off, a
+footer on each input and keepers on a state node. Its delays on the shifter
+bench were 47, 23 and 12 ns at tt, 353, 150 and 68 ns at slow and 10, 7 and
+5 ns at fast (0.36, 0.40 and 0.44 V), but it was not the Wilson mirror of the
+specification and its state node caused the ramp pulses below. It is replaced
+by the shifter of the next section, which has no pull-up at all and reads
+the Wilson output's low high level with the buffer.
+
+Level shifter
+-------------
+
+The shifter follows S. Lütkemeier and U. Rückert, "A subthreshold to
+above-threshold level shifter comprising a Wilson current mirror" (IEEE
+Transactions on Circuits and Systems II, 2010). When ``spike`` rises, the set
+input pulls ``mirror_in`` down and turns on the output device, whose current
+comes through sixteen diode-connected pfet_01v8 units on ``mirror_rail``. The
+mirror unit returns a sixteenth of that current to ``mirror_in``, so the loop
+settles with ``ls_out`` charged at sixteen times the set current, and the
+current dies away as ``ls_out`` reaches ``mirror_rail``, a diode drop under
+``vdd_io``. When ``spike_b`` rises the reset input pulls ``ls_out`` to ``vss``.
+With ``spike`` low the mirror carries only leakage, so the shifter holds no
+state and its output follows the pins from power-up. The set input has its
+body on ``spike``, which lowers its threshold while the spike is high, and a
+clamp from ``ls_out`` to ``mirror_in`` keeps the output device near its
+threshold while ``ls_out`` is up, so it lets go as soon as ``spike`` falls.
+The buffer's first inverter (L=0.5 um, equal widths) trips at 0.65 V at slow
+and 0.79 V at fast, against the 0.82 to 0.92 V that ``ls_out`` holds during
+a spike at slow and 0.36 V, and draws 2.3 nA with ``ls_out`` at 0.9 V. At tt the power bench gives 28, 30 and
+37 nW on ``vdd_io`` at 0.36, 0.40 and 0.44 V.
+
+Figures on the schematic shifter and buffer with the extracted core (runs r6
+of ``tonic``, ``shifter`` and ``startup``). The shifter bench column is the
+worst delay over pulse width of its seven counted pulses, which are 0.6 to
+1.4 us wide. The fight column is the largest ratio of the output device's
+current to the reset input's current, each averaged over twentieths of the
+time from ``spike_b`` at 90% of its rail to ``ls_out`` below 0.1 V, on a copy
+of the tonic deck run to 60 us.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - 0.36 V
-     - 0.40 V
-     - 0.44 V
-   * - tt
-     - 47 ns
-     - 23 ns
-     - 12 ns
-   * - slow
-     - 353 ns
-     - 150 ns
-     - 68 ns
-   * - fast
-     - 10 ns
-     - 7 ns
-     - 5 ns
+   * - Corner, supply
+     - Spike width
+     - Tonic ``delay_to_width``
+     - Shifter bench
+     - Fight
+     - ``ramp_pulses``
+   * - tt, 0.36 V
+     - 532 ns
+     - 0.282
+     - 0.043
+     - 0.17
+     - 1
+   * - tt, 0.40 V
+     - 325 ns
+     - 0.312
+     - 0.023
+     - 0.15
+     - 1
+   * - tt, 0.44 V
+     - 213 ns
+     - 0.323
+     - 0.013
+     - 0.13
+     - 1
+   * - slow, 0.36 V
+     - 3098 ns
+     - 0.094
+     - 0.297
+     - 0.12
+     - 1
+   * - slow, 0.40 V
+     - 1430 ns
+     - 0.107
+     - 0.171
+     - 0.13
+     - 1
+   * - slow, 0.44 V
+     - 750 ns
+     - 0.132
+     - 0.118
+     - 0.11
+     - 1
+   * - fast, 0.36 V
+     - 212 ns
+     - 0.314
+     - 0.010
+     - 0.25
+     - 1
+   * - fast, 0.40 V
+     - 127 ns
+     - 0.304
+     - 0.007
+     - 0.20
+     - 1
+   * - fast, 0.44 V
+     - 82 ns
+     - 0.287
+     - 0.005
+     - 0.17
+     - 1
 
-The shifter is not the Wilson mirror of the specification, so that item stays
-pending. The 353 ns at slow and 0.36 V is well inside a third of the spike
-there (several microseconds in the first cut), but it will bind once the
-chain is fast enough at slow. At ff the chain draws 80 to 180 nA from
-``vdd_io``, which the power row at tt does not see.
+No pulse is missed on the shifter bench, and the sweep at slow and 0.36 V and
+at fast and 0.44 V misses no spike, with output edges of 1.5 ns rising and
+4.7 ns falling at slow and 0.29 ns both ways at fast. The falling edge at
+slow is inside the 5 ns limit but not the 2.5 ns budget. The tonic bench's
+operating point converges without gmin or source stepping at every corner
+and supply.
+
+The set input loads ``spike`` with 11.8 fF at fast and 10.7 fF at slow
+(charge over swing with its drain held at 1.2 V, well included), against 8.0
+and 6.2 fF for 4 um of gate at L=0.5 um, which is the pin's budget. Its body
+also draws 29 nA from ``spike`` at ff, 70 C and 0.44 V while the spike is
+high. The well junction is 7 fF of that, so a set input in the same p-well as
+the chain's ``spike_b`` pull-down, whose body is also ``spike``, would fit the
+budget.
+
+Time step stalled by the deep n-well diode
+------------------------------------------
+
+The first Wilson shifter tied the set input's body to ``spike`` and gave its
+p-well to deep n-well junction as the kit's
+``sky130_fd_pr__model__parasitic__diode_pw2dn`` (3 x 3 um). In the whole
+neuron at slow and 0.36 V the time step collapsed near 2.2 us, and at fast the
+start-up bench wrote time points that did not increase. On the shifter bench
+at slow and 0.36 V the step fell to 2 to 20 ps as soon as ``spike`` rose, and
+``spike`` alternated by 0.4 mV from one time point to the next. The junction is
+reverse biased throughout, so the fault is numerical. The kit's model has
+``rs`` of 9e-10 Ohm, which ngspice divides by the instance's area of 9, so the
+diode's inner node hangs on about 1e10 S and rings under trapezoidal
+integration. With the diode replaced by a capacitor, the same run to 5 us
+took 327 time points and 0.3 s.
+
+Fix: the junction is a 7 fF capacitor from ``spike`` to ``vdd_io``. The kit's
+diode gives 6.5 to 6.8 fF at slow and 4.3 to 4.6 fF at fast with 1.2 to 1.6 V
+across it, which is the range in operation. Its leakage is left out, because
+``spike`` never rises above ``vdd_n``. The start-up bench at fast now writes
+increasing time points at every supply (runs r6).
+
+Set input too slow without the body tie
+---------------------------------------
+
+With the body at ``vss`` the set input was a 4 um nfet_01v8_lvt at L=0.5 um,
+the pin's whole gate budget. On a copy of the tonic deck run to 60 us the
+delay was 0.40 of the spike width at fast and 0.36 V, 0.44 at tt and 0.44 V
+and 0.38 at fast and 0.44 V. ``spike`` rises at about 1.3 mV/ns at fast and
+0.36 V, and ``ls_out`` only moves once sixteen times the set current exceeds
+the reset current, while ``spike_b`` is still near its rail.
+
+Fix: the body is tied to ``spike`` and the set input is 2 um at L=0.35 um,
+which gives 0.31, 0.32 and 0.29 at those three points. A shorter or narrower
+set input, a wider output device or a lower buffer trip made them worse or
+moved them by less than 0.01, and 24 mirror units instead of 16 gained 0.015
+at fast and 0.36 V.
+
+Output device left on after a spike
+-----------------------------------
+
+In the plain Wilson mirror the set input pulls ``mirror_in`` to ``vss`` once
+``ls_out`` is up, because the output device then carries nothing and the
+mirror returns nothing. When ``spike`` falls the output device is fully on,
+and as the reset input pulls ``ls_out`` down it sources the whole reset
+current until the mirror has lifted ``mirror_in``, at a sixteenth of that
+current. At slow and 0.36 V it sourced more than a third of the reset
+current for 1.8 us, and ``spike_out`` fell 3.5 us after ``spike``. At fast and
+0.36 V it was over a third for 69 ns.
+
+Fix: a clamp the size of the output device, a pfet_01v8 with its source on
+``ls_out`` and gate and drain on ``mirror_in``. While ``ls_out`` is low it is
+off and the mirror keeps its full gain. Once ``ls_out`` is up it carries the
+set current and holds the output device's gate about a threshold below
+``ls_out``, so the output device recovers within tens of nanoseconds of the
+fall of ``spike``. The largest fight is now 0.25 of the reset current, and
+``spike_out`` falls 1.44 us after ``spike`` at slow and 0.36 V. The cost is the
+set current drawn from ``vdd_io`` for the length of each spike. In the reset
+state the output device leaks 10 nA at fast (2 to 6% of the reset current)
+and 0.2 nA at slow.
+
+Slow output fall at slow
+------------------------
+
+With the first buffer (first inverter pfet at L=1 um and nfet of 0.84 um,
+output inverter of 1 and 2 um) the fall of ``spike_out`` took 6.1 ns at slow
+and 0.36 V. There ``ls_out`` falls at about 1 V/us, and the long pfet charged
+the output inverter's 4 fF of gate slowly. Fix: both first-inverter devices
+are 0.42 um at L=0.5 um and the output inverter is 0.42 and 0.84 um. The fall
+is 4.7 ns in the sweep at slow and 0.36 V and 0.29 ns at fast and 0.44 V.
+
+Shifter bench that fought its own inputs
+----------------------------------------
+
+The shifter bench drove ``spike`` and ``spike_b`` from two independent
+inverters with 8 um pfets and 2 um nfets. At slow each pin fell in about
+1 us, so ``spike`` was still high long after ``spike_b`` had risen, and the
+set and reset inputs fought, which the chain never does. For the 600 ns
+pulses at slow and 0.36 V ``spike_b`` never fell below half its rail, and the
+bench stopped with "the measure tsb found nothing". Fix: ``spike_b`` is an
+inverter on ``spike``, as in the chain, and every driver device is
+4 x (w=2 l=0.5) except the ``spike_b`` pull-up, which is 2 x (w=2 l=0.5).
+The 150 ns pulses, counted apart, are still missed at slow and 0.36 V, where
+the tonic spike is 3.1 us wide.
 
 Output pulses while the rails ramp
 ----------------------------------
 
 The start-up bench showed one output pulse at tt and slow, and four at fast,
-while both rails were still ramping (for example at 4.5 to 6.2 us at fast
-and 0.40 V). The shifter's state node has no defined level until ``vdd_io``
-is up. For the same reason the operating point of the tonic bench at slow
-0.36 V, slow 0.40 V and fast 0.36 V converges only through ngspice's
-transient fallback, as the sign-off run notes. The first counted spike came 1.2 to 2.6 intervals after the ramp,
-inside the limit of three but above the budget of 1.5.
+while both rails were still ramping, with the first-cut shifter, whose state
+node had no defined level until ``vdd_io`` was up.
 
 The start-up measurement first took the earliest output pulse as the first
 spike, so a glitch during the ramp read as zero intervals and hid a slow
 start. It now counts only pulses that start after both rails are up, and
-prints the earlier ones apart as ``ramp_pulses``. The glitches stay pending
-until the shifter has a defined power-up state.
+prints the earlier ones apart as ``ramp_pulses``.
+
+With the Wilson shifter, which has no state, the bench still gives one pulse
+at every corner and supply (runs r6), because the chain asserts ``spike``
+during the ramp and the shifter follows it. At slow and 0.36 V ``spike`` sits
+at ``vdd_n`` and ``spike_b`` at 0.6 of it from the start of the ramp until
+about 7 us, and ``spike`` only falls at 11 us. At tt and 0.40 V ``spike`` is at
+``vdd_n`` and ``spike_b`` at 0.7 of it until 5 us. At fast and 0.44 V both pins
+sit at 0.9 to 1.0 of ``vdd_n`` for the first 4 us, where the set input wins.
+The pulse stays pending until the chain holds ``spike`` low while the rails
+ramp.
 
 Layout
 ------
