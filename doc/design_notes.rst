@@ -259,8 +259,8 @@ footer on each input and keepers on a state node. Its delays on the shifter
 bench were 47, 23 and 12 ns at tt, 353, 150 and 68 ns at slow and 10, 7 and
 5 ns at fast (0.36, 0.40 and 0.44 V), but it was not the Wilson mirror of the
 specification and its state node caused the ramp pulses below. It is replaced
-by the shifter of the next section, which has no pull-up at all and reads
-the Wilson output's low high level with the buffer.
+by the shifter of the next section, which has no pull-up at all. Its output
+stays a diode drop under ``vdd_io``, and the buffer is sized to read it.
 
 Level shifter
 -------------
@@ -281,11 +281,12 @@ clamp from ``ls_out`` to ``mirror_in`` keeps the output device near its
 threshold while ``ls_out`` is up, so it lets go as soon as ``spike`` falls.
 The buffer's first inverter (L=0.5 um, equal widths) trips at 0.65 V at slow
 and 0.79 V at fast, against the 0.82 to 0.92 V that ``ls_out`` holds during
-a spike at slow and 0.36 V, and draws 2.3 nA with ``ls_out`` at 0.9 V. At tt the power bench gives 28, 30 and
-37 nW on ``vdd_io`` at 0.36, 0.40 and 0.44 V.
+a spike at slow and 0.36 V, and draws 2.3 nA with ``ls_out`` at 0.9 V. At tt
+the power bench gives 28, 30 and 37 nW on ``vdd_io`` at 0.36, 0.40 and
+0.44 V.
 
-Figures on the schematic shifter and buffer with the extracted core (runs r6
-of ``tonic``, ``shifter`` and ``startup``). The shifter bench column is the
+Figures on the schematic shifter and buffer with the extracted core, from the
+``tonic``, ``shifter`` and ``startup`` benches. The shifter bench column is the
 worst delay over pulse width of its seven counted pulses, which are 0.6 to
 1.4 us wide. The fight column is the largest ratio of the output device's
 current to the reset input's current, each averaged over twentieths of the
@@ -391,7 +392,7 @@ Fix: the junction is a 7 fF capacitor from ``spike`` to ``vdd_io``. The kit's
 diode gives 6.5 to 6.8 fF at slow and 4.3 to 4.6 fF at fast with 1.2 to 1.6 V
 across it, which is the range in operation. Its leakage is left out, because
 ``spike`` never rises above ``vdd_n``. The start-up bench at fast now writes
-increasing time points at every supply (runs r6).
+increasing time points at every supply.
 
 Set input too slow without the body tie
 ---------------------------------------
@@ -432,8 +433,8 @@ set current drawn from ``vdd_io`` for the length of each spike. In the reset
 state the output device leaks 10 nA at fast (2 to 6% of the reset current)
 and 0.2 nA at slow.
 
-Slow output fall at slow
-------------------------
+Slow output fall at the slow corner
+-----------------------------------
 
 With the first buffer (first inverter pfet at L=1 um and nfet of 0.84 um,
 output inverter of 1 and 2 um) the fall of ``spike_out`` took 6.1 ns at slow
@@ -469,7 +470,7 @@ start. It now counts only pulses that start after both rails are up, and
 prints the earlier ones apart as ``ramp_pulses``.
 
 With the Wilson shifter, which has no state, the bench still gives one pulse
-at every corner and supply (runs r6), because the chain asserts ``spike``
+at every corner and supply, because the chain asserts ``spike``
 during the ramp and the shifter follows it. At slow and 0.36 V ``spike`` sits
 at ``vdd_n`` and ``spike_b`` at 0.6 of it from the start of the ramp until
 about 7 us, and ``spike`` only falls at 11 us. At tt and 0.40 V ``spike`` is at
