@@ -17,7 +17,7 @@ xn3 vdd_n na_gate lower vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.7
 * POTASSIUM DRIVER
 * Both devices have their body on na_gate (dynamic threshold). Each is strong
 * while on and has its normal threshold while off.
-xkd_p k_drive na_gate vdd_n na_gate sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ charges k_gate and the Schmitt body; leaks little enough at fast
+xkd_p k_drive na_gate vdd_n na_gate sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ charges k_gate and the Schmitt body; leaks little enough at fast
 xkd_n k_drive na_gate vss na_gate sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turns M_k off through R_k at the release
 
 * SPIKE BUFFERS
