@@ -280,11 +280,48 @@ configuration, extracted, 0.36 V) gave:
 
 Without the body on ``k_drive`` the Schmitt stage loses the hysteresis that
 holds ``vmem`` down at fast, as in attempt 1, so attempt 5 fails at the low
-end there. Attempt 6 meets every low-end limit and leaves rate_highest at
-182 kHz at slow, 0.36 V, 9% short, which stays pending. The remaining
-levers are a smaller potassium gate (``C_k`` and the ``M_k`` fingers) and a
-Schmitt body driven by its own small inverter, so that no loop node carries
-the pair's well.
+end there.
+
+From attempt 6, with the Wilson shifter in place, single changes were tried
+at slow, 0.36 V and 40 nA (``sweep_ends``, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - slow, 40 nA
+     - Outcome
+   * - Potassium pull-up from 5 to 8 um (attempt 7, kept)
+     - 192 kHz
+     - fast, 2 nA still fires (12.0 kHz); ``k_gate`` rests at 0.86 mV at
+       fast, 0.36 V
+   * - Schmitt PMOS pair from 2 to 3 um
+     - 204 kHz
+     - no spike at fast, 0.36 V and 2 nA, since ``V_H`` rises
+   * - Both of the above
+     - 218 kHz
+     - no spike at fast, 0.36 V and 2 nA
+   * - Both, with the Schmitt NMOS pair at 18 um to hold ``V_H``
+     - 197 kHz
+     - fast, 2 nA at 8.5 kHz
+   * - ``C_k`` from 5 x 5 to 4 x 4 um
+     - 195 kHz
+     - potassium time constant nearer its 50 ns floor at fast
+   * - ``M_k`` fingers from 6 to 5 um
+     - 194 kHz
+     -
+   * - Schmitt pair body on its own small inverter from ``na_gate``
+     - 224 kHz
+     - the spike is low for under 1 us, ``spike_b`` reaches only 0.32 V, and
+       the shifter never resets (15 of 15 pulses missed)
+
+The second and third rows ran with the first-cut shifter. The shifter does
+not move this figure (192.0 kHz with the first-cut shifter and 191.9 kHz with
+the Wilson shifter for the first row). Attempt 7 is kept. rate_highest stays pending at 192 kHz at slow, 0.36 V on
+the extracted core, 4% short. The last row shows the next limit: above
+about 200 kHz at slow the low phase of ``spike`` is shorter than the
+shifter's reset input needs, so a faster loop must come with a stronger
+reset path.
 
 The nominal tail was found again on the extracted core with the tonic bench
 at tt and 0.40 V: 7.6 nA gives 100.1 kHz.
@@ -488,6 +525,15 @@ and 0.36 V. There ``ls_out`` falls at about 1 V/us, and the long pfet charged
 the output inverter's 4 fF of gate slowly. Fix: both first-inverter devices
 are 0.42 um at L=0.5 um and the output inverter is 0.42 and 0.84 um. The fall
 is 4.7 ns in the sweep at slow and 0.36 V and 0.29 ns at fast and 0.44 V.
+
+With the loop of attempt 7 the fall at slow, 0.36 V read 4.9 ns, 2% inside
+the limit. It is set by how fast the reset input pulls ``ls_out`` through
+the first inverter's trip, not by the output inverter. A 1 um output nfet
+gave 5.5 ns (more gate on ``ls_out_b``), and first-inverter devices at
+L=0.25 um or 0.84 um wide gave 5.0 and 6.2 ns (``sweep_ends``, extracted
+core, slow, 0.36 V). Fix: the reset input went from 4 to 8 um, which gives
+4.4 ns there and, at tt and 0.44 V, a delay of 0.28 of the spike width
+instead of 0.31 (tonic bench).
 
 Shifter bench that fought its own inputs
 ----------------------------------------
