@@ -568,8 +568,37 @@ at ``vdd_n`` and ``spike_b`` at 0.6 of it from the start of the ramp until
 about 7 us, and ``spike`` only falls at 11 us. At tt and 0.40 V ``spike`` is at
 ``vdd_n`` and ``spike_b`` at 0.7 of it until 5 us. At fast and 0.44 V both pins
 sit at 0.9 to 1.0 of ``vdd_n`` for the first 4 us, where the set input wins.
-The pulse stays pending until the chain holds ``spike`` low while the rails
-ramp.
+The runs below probed the cause at tt and 0.40 V, each giving one pulse:
+
+- The spike inverter's nfet from 3 to 6 um, or its pfet at L=0.75 um, or
+  its pfet's body on ``vdd_n``.
+- The ``spike_b`` pull-down's body on ``vss``.
+- The reset input with its body on ``spike_b``, like the set input.
+- The set input's well capacitance returned to ``vss`` instead of
+  ``vdd_io`` (a probe, not a layout that can be drawn).
+- The reset input at 8 um (kept, for the output fall).
+
+Two effects add up. The set input's p-well sits in a deep n-well on
+``vdd_io``, so the ramp of 0.18 V/us drives about 1.3 nA through its 7 fF
+into ``spike``, more than the spike inverter sinks while ``vdd_n`` is under
+0.25 V. Without that current ``spike`` stays lower than ``spike_b``, but the
+Wilson mirror multiplies the set current by 16, so at inputs of 0.1 to 0.2 V
+the set side still wins and ``ls_out`` follows ``vdd_io`` past the buffer's
+trip. A fix needs either a set input whose well is biased from ``vdd_n``,
+which adds a ``vdd_n`` pin to the shifter, or a reset path that overpowers
+the mirror while ``vdd_n`` is low. Both change the block's interface or its
+sizing against the delay, so the pulse stays pending.
+
+First spike held back by the bench's tail mirror
+------------------------------------------------
+
+With the nominal tail at 7.6 nA the start-up bench gave its first spike 3.7
+to 4.3 intervals after the ramp, over the limit of three. The bench's tail
+mirror was 64 um2, and its gate follows the bench supply up during the ramp
+and then slews down by the reference current alone, about 0.8 V on 0.3 pF
+at 7.6 nA, so the tail arrived some 30 us after the ramp. Fix: the tail
+mirror is 16 um2 (w=1, L=16). The first spike then comes 1.4 intervals after
+the ramp at tt, 0.40 V and at fast, 0.44 V.
 
 Layout
 ------
