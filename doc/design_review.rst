@@ -136,7 +136,9 @@ again from the specification and the plan alone (DR13 to DR16).
      - Blocks a named requirement; false events at power-up
      - Wilson current mirror with set and reset inputs and no unconditional
        pull-up, so it holds no state.
-     - ``shifter`` bench at every corner and supply; ``ramp_pulses`` row
+     - ``shifter`` bench at every corner and supply; ``shifter_delay`` row
+       on the tonic bench; ``ramp_pulses`` of the startup bench, still one
+       pulse at every corner and pending (design notes)
    * - R3
      - A larger leak takes margin from the 2 nA step at fast, where ``M_k``
        and the mirrors leak as well.
