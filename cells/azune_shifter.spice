@@ -34,7 +34,7 @@ xoutput ls_out mirror_in mirror_rail mirror_rail sky130_fd_pr__pfet_01v8 w=0.42 
 xclamp mirror_in mirror_in ls_out mirror_rail sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same size as the output device
 
 * RESET INPUT
-xreset ls_out spike_b vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two 4 um fingers; pulls ls_out down fast enough for a 5 ns output fall at slow
+xreset ls_out spike_b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ two 3 um fingers, for the output fall at slow
 
 * WIRE LOADS
 cmirror_in mirror_in vss 1f

@@ -531,9 +531,12 @@ the limit. It is set by how fast the reset input pulls ``ls_out`` through
 the first inverter's trip, not by the output inverter. A 1 um output nfet
 gave 5.5 ns (more gate on ``ls_out_b``), and first-inverter devices at
 L=0.25 um or 0.84 um wide gave 5.0 and 6.2 ns (``sweep_ends``, extracted
-core, slow, 0.36 V). Fix: the reset input went from 4 to 8 um, which gives
-4.4 ns there and, at tt and 0.44 V, a delay of 0.28 of the spike width
-instead of 0.31 (tonic bench).
+core, slow, 0.36 V). A reset input of 8 um gave 4.4 ns there, but the
+shifter bench's ``spike_b`` driver, sized like the chain's, then no longer
+lifted ``spike_b`` within the bench's short pulses at ss, 0 C and 0.36 V
+("the measure tsb found nothing" in the crossings run). Fix: the reset input
+went from 4 to 6 um, which gives 4.4 ns in the sweep at slow and 0.36 V and
+passes the shifter bench there.
 
 Shifter bench that fought its own inputs
 ----------------------------------------
@@ -576,7 +579,7 @@ The runs below probed the cause at tt and 0.40 V, each giving one pulse:
 - The reset input with its body on ``spike_b``, like the set input.
 - The set input's well capacitance returned to ``vss`` instead of
   ``vdd_io`` (a probe, not a layout that can be drawn).
-- The reset input at 8 um (kept, for the output fall).
+- The reset input at 8 um (6 um kept, for the output fall).
 
 Two effects add up. The set input's p-well sits in a deep n-well on
 ``vdd_io``, so the ramp of 0.18 V/us drives about 1.3 nA through its 7 fF
