@@ -82,30 +82,47 @@ phases and the variants tried. Everything still open is listed in
 | azune_chain | `cells/azune_chain.spice` | vdd_n vss vmem na_gate k_drive spike spike_b |
 | azune_shifter | `cells/azune_shifter.spice` | vdd_io vss spike spike_b ls_out |
 | azune_buffer | `cells/azune_buffer.spice` | vdd_io vss ls_out spike_out |
-| azune_core | `cells/azune_core.spice` | vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b |
+| azune_core | `cells/azune_core.spice`, `layout/azune_core.tcl` | vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b k_gate |
 | azune | `cells/azune.spice` | vdd_n vdd_io vss syn_tail syn_in syn_ref ibias_leak spike_out |
 
-Every cell is hand-written SPICE. The schematics carry junction areas on every
-MOS and estimated wire loads, because no block is drawn yet.
+Every cell is hand-written SPICE. `k_gate` is a probe pin of the core, left
+open in the macro. The chain, `M_k` and the potassium driver use
+dynamic-threshold devices, lvt transistors with the body on a signal net,
+each body net in a p-well or n-well of its own.
+
+`azune_core` (synapse, membrane and chain) is drawn by `layout/azune_core.tcl`,
+a Magic script that places the kit's device generators, and built into
+`build/layout` by `make layout`. The drawn core is 2309 um2 against a
+budget of 2500 um2, with the MIM capacitors `C_m` and `C_k` over the synapse
+row and every dynamic-threshold NMOS well in one deep n-well island.
+Sign-off simulates it extracted, with capacitance only. Leak, shifter and
+buffer stay schematics with junction areas and estimated wire loads.
+
+![azune_core layout](doc/layout.png)
+
+The plot is drawn by `make layout-plot` (KLayout's Python, `layout/plot.py`).
 
 ## Testbenches
 
 The benches in `benches/` are plain ngspice decks around the whole macro.
 `benches/testbench.inc` holds what they share: bench-side pfet_01v8 mirrors on
-a separate 1.8 V bench supply for the tail and the 0.3 nA leak reference, the
+a separate 1.8 V bench supply for the tail and the 1.2 nA leak reference, the
 synapse inputs through 10 kOhm, and a `sky130_fd_sc_hd__inv_1` plus 10 fF on
-`spike_out`. The nominal tail, the one that gives 100 kHz at tt and 0.40 V, is
-`tail_nominal` in `benches/nominal.inc`. Each deck writes its waveforms, and
-`benches/measure.py` turns them into figures by the counting rules below.
+`spike_out`. The nominal tail, the one that gives 100 kHz at tt and 0.40 V on
+the extracted core, is `tail_nominal` (7.6 nA) in `benches/nominal.inc`. Each
+deck writes its waveforms, and `benches/measure.py` turns them into figures
+by the counting rules below.
 
 | Bench | Run | Figures |
 |---|---|---|
-| tonic | nominal tail, 300 us | rate_khz at spike_out, vmem_min_mv |
+| tonic | nominal tail, 300 us | rate_khz at spike_out, vmem_min_mv, spike_width_ns, output_delay_ns, delay_to_width |
 | sweep | ten tails 2 nA x 20^(k/9), ten intervals each | rate_lowest_khz, rate_highest_khz, steps_not_rising, missed_spikes, extra_pulses, rise_ns, fall_ns, and rate_K_khz and tail_K_na for each step |
 | jitter | nominal tail, 20 mV peak-to-peak at 1.3 MHz on vdd_n, 800 us | interval_jitter_pct |
 | startup | both rails and both references ramp from zero in 10 us | first_spike_intervals, first_spike_us, ramp_pulses |
 | power | nominal tail, 100 us | neuron_nw, io_nw |
-| rest | no tail, 200 us | spikes |
+| rest | no tail, 200 us | spikes, kgate_rest_mv |
+| shifter | shifter and buffer alone, driven by lvt inverters | delays, edges, missed pulses (while designing) |
+| core | one steady spike at a fixed tail | phases of the spike (while designing, schematic only: it reads device currents by name, so it needs `signoff sim --schematic`) |
 
 Counting rules:
 - Spikes are counted on `spike` at half of `vdd_n`, output pulses on
@@ -115,16 +132,22 @@ Counting rules:
 - Missed spikes and extra pulses are separate figures.
 - Tonic, jitter and power leave out the first pulses as settling, and print no
   figure when too few pulses follow.
+- The shifter delay is taken per spike, from `spike` at half rail to
+  `spike_out` at 0.9 V, over the width of that spike at half rail.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | the main job: the whole macro at the nominal tail at tt and 0.40 V, printing rate, `vmem` minimum and power |
-| `make test` | what CI runs: `signoff run` on every configuration in `signoff/`, then `signoff/pending`, then the project's own tests |
+| `make layout` | draws `azune_core` into `build/layout` (GDS and Magic views) |
+| `make layout-plot` | redraws `doc/layout.png` from the built GDS |
+| `make mismatch` | 300 mismatch samples of the tonic bench at tt and 0.40 V (outside CI) |
+| `make crossings` | the tonic bench, both ends of the sweep and the shifter bench at the process, temperature and R/C crossings (outside CI) |
+| `make test` | what CI runs: `make layout`, `signoff run` on every configuration in `signoff/`, then `signoff/pending`, then the project's own tests |
 
-The project needs these tools, installed on the machine: ngspice, the sky130A
-PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run`
+The project needs these tools, installed on the machine: ngspice, Magic, the
+sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run`
 judges every row of the specification at every corner and prints a verdict on
 its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, with its figure and reason.
