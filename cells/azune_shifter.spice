@@ -4,8 +4,8 @@
 * The body is tied to the gate in a p-well of its own inside a deep n-well, so the
 * threshold falls while spike is high. The well junction is drawn as a capacitor
 * because the kit's diode model of it stalls the time step.
-xset mirror_in spike vss spike sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ two 1 um fingers, shared drain
-cset_well spike vdd_io 7f $ 3 x 3 um p-well to deep n-well, kit value at slow with 1.2 V across it
+xset mirror_in spike vss spike sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ four 1 um fingers, for a third of the spike width at fast
+cset_well spike vdd_io 9f $ 3 x 4 um p-well to deep n-well, scaled from the kit value at slow with 1.2 V across it
 
 * WILSON MIRROR
 xdiode1 mirror_rail mirror_rail vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -216,4 +216,11 @@ Misses
   and at ss, 70 C, 0.44 V (0.3334). At fs and 0.36 V the delay is 297 ns
   while the spike is 686 ns wide.
 
+After this run the shifter's set input went from 2 to 4 um for the same
+row at the fast corner (design notes). The tonic bench at the crossings
+where shifter_delay missed then gave 0.398 and 0.394 at fs, 0.321 at ff,
+70 C, 0.36 V and 0.314 at ss, 70 C, 0.44 V (``signoff sim
+benches/crossings.toml tonic --corner fs,ff_hot,ss_hot --samples 0 --at
+vdd=0.36,0.44``), so only fs still misses.
+
 Each miss stands in ``signoff/pending`` under a key of its own.
