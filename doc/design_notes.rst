@@ -678,7 +678,9 @@ with ``R_k`` of 320 um, ``C_m`` of 6.5 x 6.5 um and ``C_k`` of 5 x 5 um:
    * - Item
      - Figure
    * - Core area
-     - 2309 um2 (46.4 x 49.7 um), budget 2500 um2
+     - 2309 um2 (46.4 x 49.7 um), budget 2500 um2; 2348 um2 (47.2 x
+       49.7 um) in the final CI run, with ``C_m`` of 5.5 um and the
+       ``k_drive`` well
    * - DRC (KLayout deck and Magic full rules)
      - no error
    * - LVS
@@ -820,7 +822,7 @@ the k_drive well". The placement still had a ``k_drive`` hole for that pair.
 Fix: the pair moved into the ``spike`` hole beside ``xsb_n``, and the
 ``k_drive`` hole was removed. When the loop later put the pair's body back
 on ``k_drive`` (attempt 4), the ``k_drive`` hole returned in the placement
-list, and the core area stayed at 2309 um2.
+list. The core area then read 2348 um2 in the final CI run.
 
 Ideal wire loads in the schematics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

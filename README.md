@@ -7,8 +7,9 @@ membrane capacitor, and an inverter chain, whose first stage is a Schmitt
 trigger, drives the potassium gate through a poly resistor onto its own MIM
 capacitor. The neuron runs from one rail `vdd_n` of 0.36 to 0.44 V and fires
 tonically at a rate set by the synaptic tail current, from about 20 kHz at
-2 nA to 200 kHz at 40 nA. A level shifter and buffer on `vdd_io` (1.8 V) give
-one pulse per spike to the spike-routing logic.
+2 nA to 200 kHz at 40 nA. A Wilson current-mirror level shifter and a
+two-inverter buffer on `vdd_io` (1.8 V) give one pulse per spike to the
+spike-routing logic.
 
 ```
  syn_tail (from bench)  syn_in  syn_ref                  ibias_leak (from bench)
@@ -32,45 +33,76 @@ one pulse per spike to the spike-routing logic.
 
 ## Results
 
-Every figure here comes from one whole `signoff run signoff/azune.toml` on
-the schematic, at the corners tt (0.40 V, 27 C, 1.8 V), slow (ss, 0 C,
-1.62 V, high R and C) and fast (ff, 70 C, 1.98 V, low R and C), each at
-0.36, 0.40 and 0.44 V on `vdd_n`. No layout is drawn yet, so the rows that
-the specification states on the extracted layout are judged on the
-schematic with estimated wire loads. The worst value over all runs is given.
+Every figure in this table comes from the CI run of `.ci/run` in a fresh
+clone at the commit "Widen the shifter's set input to 4 um for its delay at
+fast". `signoff run signoff/azune.toml` ran the benches at the corners tt
+(0.40 V, 27 C, 1.8 V), slow (ss, 0 C, 1.62 V, high R and C) and fast (ff,
+70 C, 1.98 V, low R and C), each at 0.36, 0.40 and 0.44 V on `vdd_n`. The
+drawn core is simulated extracted from its layout (capacitance only), and
+leak, shifter and buffer as schematics, so every figure below is from the
+extracted core with schematic periphery. The worst value over all runs is
+given.
 
-| Row | Limit | Worst (schematic) | Where | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| main_typical | 97 to 103 kHz | 99.7 kHz | tt | met |
-| main_corners | 20 to 200 kHz | 38.1 kHz | slow 0.36 V | met |
-| rate_lowest | 20 kHz or less at 2 nA | 16.5 kHz | tt 0.36 V | met |
-| rate_highest | 200 kHz or more at 40 nA | no rate (2 spikes in the run) | slow 0.36 V | pending |
-| rate_monotonic | 0 steps not rising | 5 | slow 0.36 V | pending |
+| main_typical | 97 to 103 kHz | 101.3 kHz | tt | met |
+| main_corners | 20 to 200 kHz | 69.3 kHz | slow 0.36 V | met |
+| rate_lowest | 20 kHz or less at 2 nA | 17.6 kHz | tt 0.36 V | met |
+| rate_highest | 200 kHz or more at 40 nA | 192.2 kHz | slow 0.36 V | pending |
+| rate_monotonic | 0 steps not rising | 0 | every run | met |
 | output_missed | 0 | 0 | every run | met |
-| output_rise | 5 ns or less | 0.19 ns | slow 0.36 V | met |
-| output_fall | 5 ns or less | 0.27 ns | slow 0.44 V | met |
-| jitter | 5% or less | 0.79% | fast 0.44 V | met |
-| startup | 3 intervals or less | 2.59 | fast 0.36 V | met |
-| rate_spread | 15% or less sigma over mean | 2.2% (30 samples) | tt 0.36 V | met |
-| power_neuron | 50 nW or less | 11.4 nW | tt 0.44 V | met |
-| power_io | 1000 nW or less | 36.6 nW | tt 0.44 V | met |
+| output_rise | 5 ns or less | 1.55 ns | slow 0.44 V | met |
+| output_fall | 5 ns or less | 4.92 ns | slow 0.36 V | met |
+| jitter | 5% or less | 0.62% | fast 0.44 V | met |
+| startup | 3 intervals or less | 1.48 | fast 0.36 V | met |
+| rate_spread | 15% or less sigma over mean | 4.96% (30 samples) | tt 0.44 V | met |
+| power_neuron | 50 nW or less | 19.4 nW | tt 0.44 V | met |
+| power_io | 1000 nW or less | 50.8 nW | tt 0.44 V | met |
 | model_agreement | 10% or less | no model yet | | pending |
 | rest_silent (project row) | 0 spikes at zero tail | 0 | every run | met |
+| kgate_rest (project row) | 20 mV or less | 0.86 mV | fast 0.36 V | met |
+| shifter_delay (project row) | 0.333 of the spike width or less | 0.321 | fast 0.36 V | met |
+| ramp_pulses (project row) | 0 | 1 | every run | pending |
 
-The nominal tail is 14 nA. At the nominal tail the tonic bench gives these
-rates and lowest `vmem` values, from the same run:
+`signoff run signoff/azune_core.toml` in the same CI run gave SIGNOFF PASS
+on the drawn core alone: DRC clean, LVS match, capacitance extracted, the
+layout fault caught by LVS, and the lowest `vmem` in steady firing (the
+reset level) at 40 mV or less at every corner and supply. The core's area
+is 2348 um2 (budget 2500 um2). `signoff run signoff/azune.toml` ended
+SIGNOFF OPEN: every row that failed is listed in `signoff/pending`.
+
+At the nominal tail of 7.6 nA the tonic bench gave these rates and lowest
+`vmem` values in the same run:
 
 | Corner | 0.36 V | 0.40 V | 0.44 V |
 |---|---|---|---|
-| tt | 95.9 kHz, -18 mV | 99.7 kHz, -32 mV | 98.6 kHz, -41 mV |
-| slow | 38.1 kHz, 2 mV | 56.8 kHz, -7 mV | 69.0 kHz, -25 mV |
-| fast | 127.3 kHz, -33 mV | 119.8 kHz, -40 mV | 113.1 kHz, -43 mV |
+| tt | 100.7 kHz, -44 mV | 101.3 kHz, -38 mV | 101.7 kHz, -26 mV |
+| slow | 69.3 kHz, -24 mV | 77.0 kHz, -48 mV | 80.7 kHz, -52 mV |
+| fast | 117.1 kHz, -24 mV | 111.6 kHz, -16 mV | 106.0 kHz, -12 mV |
 
-The slow corner is the open item. Its NMOS devices carry about a tenth of
-their tt current, so the chain stretches every spike to several microseconds
-and the rate saturates near 48 kHz at 0.36 V. The design notes record the
-phases and the variants tried. Everything still open is listed in
-`signoff/pending`, which CI prints.
+The 40 nA step at slow and 0.36 V is the open rate row. The design notes
+record the phases of a spike there and every loop attempt. Everything still
+open is listed in `signoff/pending`, which CI prints.
+
+### Mismatch
+
+`make mismatch JOBS=3` ran 300 mismatch samples of the tonic bench at tt and
+0.40 V on the extracted core, at the commit "Take the shifter's reset input
+to 6 um so the shifter bench still sees spike_b at slow", before the set
+input was widened (which does not move the rate). The rate had a sigma over
+mean of 3.86%, with the lowest sample at 90.5 kHz and the highest at
+113.4 kHz around 101.3 kHz at nominal. In the same samples, with the 2 um
+set input of that commit, the shifter delay reached 0.349 of the spike
+width against 0.270 at nominal.
+
+### Crossings
+
+`make crossings` puts the tonic bench, both ends of the sweep and the shifter
+bench at ss and ff at 0 C and 70 C, at sf and fs, and at tt with opposite R
+and C. The results, failures too, are in `doc/crossings.rst`. Three limits
+miss there: the 2 nA rate at sf and 0.36 V (20.26 kHz), the output fall at
+ss, 0 C and low R and C (5.006 ns) and the shifter delay at fs (0.398). Each
+is listed in `signoff/pending`.
 
 ## Blocks
 
@@ -92,7 +124,7 @@ each body net in a p-well or n-well of its own.
 
 `azune_core` (synapse, membrane and chain) is drawn by `layout/azune_core.tcl`,
 a Magic script that places the kit's device generators, and built into
-`build/layout` by `make layout`. The drawn core is 2309 um2 against a
+`build/layout` by `make layout`. The drawn core is 2348 um2 against a
 budget of 2500 um2, with the MIM capacitors `C_m` and `C_k` over the synapse
 row and every dynamic-threshold NMOS well in one deep n-well island.
 Sign-off simulates it extracted, with capacitance only. Leak, shifter and
@@ -153,8 +185,7 @@ its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, with its figure and reason.
 Python 3 needs numpy, scipy, matplotlib and pytest, which `.ci/run` installs.
 
-`.ci/run` took 6 min 27 s in a fresh clone on an 8-core machine with an
-empty HOME, of which `make test` took 380 s. Most of that is the sign-off
-run, whose 30-sample mismatch run of the tonic bench and ten-step sweep run
-in parallel on every core. A 2-core machine will take about four times as
-long.
+`.ci/run` took 2 min 12 s in a fresh clone on an 8-core machine with an
+empty HOME, of which `make test` took 129 s. Most of that is the sign-off
+run of `signoff/azune.toml`, whose benches run in parallel on every core. A
+2-core machine will take about four times as long.
