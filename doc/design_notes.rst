@@ -312,16 +312,24 @@ at slow, 0.36 V and 40 nA (``sweep_ends``, extracted):
      -
    * - Schmitt pair body on its own small inverter from ``na_gate``
      - 224 kHz
-     - the spike is low for under 1 us, ``spike_b`` reaches only 0.32 V, and
-       the shifter never resets (15 of 15 pulses missed)
+     - the inverter's 1 um pull-down never took the body below 0.3 V, so the
+       upper trip fell, ``spike`` stayed high most of each interval and
+       ``spike_b`` reached only 0.22 to 0.32 V; the shifter never reset (15 of
+       15 pulses missed, also with the 6 um reset input and a 4 um
+       ``spike_b`` pull-up)
+   * - The same inverter with a 4 um pull-down, so the body swings
+     - 218 kHz
+     - 14 of 15 pulses missed at the output at 40 nA
 
 The second and third rows ran with the first-cut shifter. The shifter does
-not move this figure (192.0 kHz with the first-cut shifter and 191.9 kHz with
-the Wilson shifter for the first row). Attempt 7 is kept. rate_highest stays pending at 192 kHz at slow, 0.36 V on
-the extracted core, 4% short. The last row shows the next limit: above
-about 200 kHz at slow the low phase of ``spike`` is shorter than the
-shifter's reset input needs, so a faster loop must come with a stronger
-reset path.
+not move this figure (192.0 kHz with the first-cut shifter and 191.9 kHz
+with the Wilson shifter for the first row). Attempt 7 is kept. rate_highest
+stays pending at 192 kHz at slow, 0.36 V on the extracted core, 4% short.
+The last two rows show the next limit. Once the loop runs above about 200
+kHz at slow, the low phase of ``spike`` shrinks under about 1 us,
+``spike_b`` does not reach its rail in it and the shifter's reset input
+cannot pull ``ls_out`` down, so a faster loop must come with a faster
+``spike_b`` and reset path.
 
 The nominal tail was found again on the extracted core with the tonic bench
 at tt and 0.40 V: 7.6 nA gives 100.1 kHz.
