@@ -464,7 +464,7 @@ the chain's ``spike_b`` pull-down, whose body is also ``spike``, would fit the
 budget.
 
 The table is for the first Wilson cut, with a 2 um set input and a 4 um
-reset input, on the loop of attempt 6. The set input is now 4 um and the
+reset input, on an earlier loop. The set input is now 4 um and the
 reset input 6 um (notes below), and the README gives the tonic bench's
 delay ratio from the last CI run.
 
