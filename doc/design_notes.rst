@@ -564,6 +564,17 @@ shifter bench's own drivers at slow and 0.36 V, where ``spike_b`` no longer
 crosses half its rail in some short pulses. The deck already counts such a
 pulse as unmeasured, so the bench lists those measures as ones that may fail.
 
+Operating point of the tonic bench
+----------------------------------
+
+With the first-cut shifter the tonic bench's operating point at slow, 0.36
+and 0.40 V and at fast, 0.36 V converged only through ngspice's transient
+fallback, because the shifter's state node had no defined level. With the
+Wilson shifter, which holds no state, the last CI run's tonic bench
+converged directly at all nine corner and supply points. Of its 90 mismatch
+samples, 7 needed ngspice's dynamic gmin stepping and none the transient
+fallback or source stepping.
+
 Shifter bench that fought its own inputs
 ----------------------------------------
 
