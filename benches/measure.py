@@ -183,16 +183,23 @@ class Report:
         self.notes.append(text)
 
 
+def _spike_windows(spike_rise, spike_fall, pulses):
+    """Rise, fall and output pulses, from this rise to the next, of each spike whose fall is in the data."""
+    for index, start in enumerate(spike_rise):
+        after = spike_fall[spike_fall > start]
+        if len(after) == 0:
+            continue
+        stop = spike_rise[index + 1] if index + 1 < len(spike_rise) else math.inf
+        yield start, after[0], pulses[(pulses >= start) & (pulses < stop)]
+
+
 def _output_delays(spike_rise, spike_fall, pulses):
     """Width of each whole spike and the delay from its rise to the first output pulse within it or after it."""
     widths, delays = [], []
-    for index, start in enumerate(spike_rise):
-        after = spike_fall[spike_fall > start]
-        stop = spike_rise[index + 1] if index + 1 < len(spike_rise) else math.inf
-        answer = pulses[(pulses >= start) & (pulses < stop)]
-        if len(after) == 0 or len(answer) == 0:
+    for start, end, answer in _spike_windows(spike_rise, spike_fall, pulses):
+        if len(answer) == 0:
             continue
-        widths.append(after[0] - start)
+        widths.append(end - start)
         delays.append(answer[0] - start)
     return np.array(widths), np.array(delays)
 
@@ -230,15 +237,11 @@ def tonic(wave, vdd, vdd_io, skip=2, intervals=6):
 def _match_pulses(spike_rise, spike_fall, pulses):
     """Missed spikes and extra pulses. A spike whose fall is not in the data is not judged."""
     missed = extra = 0
-    for index, start in enumerate(spike_rise):
-        if not np.any(spike_fall > start):
-            continue
-        stop = spike_rise[index + 1] if index + 1 < len(spike_rise) else math.inf
-        count = int(np.count_nonzero((pulses >= start) & (pulses < stop)))
-        if count == 0:
+    for _, _, answer in _spike_windows(spike_rise, spike_fall, pulses):
+        if len(answer) == 0:
             missed += 1
         else:
-            extra += count - 1
+            extra += len(answer) - 1
     return missed, extra
 
 
