@@ -1,22 +1,7 @@
 .include "$ROOT/cells/azune_core.spice"
 .include "$ROOT/cells/azune.spice"
 
-.param leak_reference = 1.2n
-
-* BIAS MIRRORS
-* pfet_01v8 1:1 mirrors on the bench supply, L=16 to stay flat against the
-* pin voltage. The tail mirror is 16 um2: its gate slews by the reference
-* current alone at power-up, so 64 um2 held the first spike back by about
-* 30 us at the nominal tail. The leak mirror keeps 64 um2 for about 1% sigma.
-xtail_diode ref_tail ref_tail vbench vbench sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_out tail_meter ref_tail vbench vbench sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vtail_meter tail_meter syn_tail 0
-xleak_diode ref_leak ref_leak vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xleak_out ibias_leak ref_leak vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* SYNAPSE INPUTS
-rsyn_in syn_in_source syn_in 10k
-rsyn_ref vdd_n syn_ref 10k
+.include "$ROOT/benches/inputs.inc"
 
 * MACRO
 xdut vdd_n vdd_io 0 syn_tail syn_in syn_ref ibias_leak out azune

@@ -1,0 +1,30 @@
+Azune membrane capacitance from small-signal runs below the upper trip
+
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/benches/nominal.inc"
+.include "@ROOT@/benches/inputs.inc"
+
+xcore vdd_n 0 syn_tail syn_in syn_ref vmem spike spike_b k_gate azune_core
+xleak 0 ibias_leak vmem azune_leak
+
+vneuron vdd_n 0 {vdd}
+vbench vbench 0 1.8
+iref_tail ref_tail 0 {tail_nominal}
+iref_leak ref_leak 0 {leak_reference}
+vsyn_in syn_in_source 0 0
+
+vmem vmem 0 dc 0 ac 1
+
+.control
+set num_threads=1
+foreach level @VMEM_LEVELS@
+  alter vmem dc = $level
+  ac lin 1 1meg 1meg
+  let capacitance = -imag(i(vmem)) / (2 * pi * 1e6)
+  echo "capacitance $level $&capacitance"
+  destroy all
+end
+.endc
+
+.end
