@@ -81,9 +81,9 @@ def crossing(start, rise, high, level):
 def test_hysteresis_counts_a_dip_once():
     time = np.arange(8.0)
     signal = np.array([0, 1, 0.45, 1, 0, 1, 0.35, 1])
-    rising, falling = measure.crossings(time, signal, 0.5, 0.1)
-    assert rising == pytest.approx([0.5, 4.5, 6 + 0.15 / 0.65])
-    assert falling == pytest.approx([1 + 0.5 / 0.55, 3.5, 5 + 0.5 / 0.65])
+    assert measure.crossings(time, signal, 0.5, 0.1) == pytest.approx([0.5, 4.5, 6 + 0.15 / 0.65])
+    assert measure.crossings(time, -signal, -0.5, 0.1) == pytest.approx([1 + 0.5 / 0.55, 3.5, 5 + 0.5 / 0.65])
+    assert measure.crossings(time, signal, 0.5) == pytest.approx([0.5, 2 + 0.05 / 0.55, 4.5, 6 + 0.15 / 0.65])
 
 
 def test_edges_are_complete_and_not_swapped():
@@ -91,8 +91,8 @@ def test_edges_are_complete_and_not_swapped():
     corners = [(0, 0.5 * rail), (30, rail), (100, rail), (105, 0), (200, 0), (202.5, rail), (300, rail), (340, 0.5 * rail)]
     time = np.unique(np.concatenate((np.linspace(0, 340, 97), [point for point, _ in corners])))
     signal = np.interp(time, *zip(*corners))
-    assert measure.rising_edges(time, signal, rail) == pytest.approx([2.0])
-    assert measure.falling_edges(time, signal, rail) == pytest.approx([4.0])
+    assert measure.edges(time, signal, 0.1 * rail, 0.9 * rail) == pytest.approx([2.0])
+    assert measure.edges(time, -signal, -0.9 * rail, -0.1 * rail) == pytest.approx([4.0])
 
 
 def test_a_rise_that_falls_back_is_not_an_edge():
@@ -100,8 +100,8 @@ def test_a_rise_that_falls_back_is_not_an_edge():
     corners = [(0, 0), (10, 0), (12, 1.0), (14, 0), (20, 0), (25, rail), (40, rail)]
     time = np.unique(np.concatenate((np.linspace(0, 40, 33), [point for point, _ in corners])))
     signal = np.interp(time, *zip(*corners))
-    assert measure.rising_edges(time, signal, rail) == pytest.approx([4.0])
-    assert len(measure.falling_edges(time, signal, rail)) == 0
+    assert measure.edges(time, signal, 0.1 * rail, 0.9 * rail) == pytest.approx([4.0])
+    assert len(measure.edges(time, -signal, -0.9 * rail, -0.1 * rail)) == 0
 
 
 # TONIC
@@ -147,12 +147,28 @@ def test_tonic_takes_the_slowest_output_in_either_order(tmp_path, capsys, late):
     assert found["delay_to_width"] == pytest.approx(118.75 / 205.0, rel=1e-6)
 
 
-def test_tonic_with_too_few_intervals_gives_no_rate(tmp_path, capsys):
-    write_tonic(tmp_path, [3 * US, 15 * US] + [(25 + 10 * k) * US for k in range(6)], 100 * US)
+@pytest.mark.parametrize("narrow", [2, 8])
+def test_tonic_takes_the_narrowest_spike_in_either_order(tmp_path, capsys, narrow):
+    starts = [3 * US, 15 * US] + [(25 + 10 * k) * US for k in range(8)]
+    spike = [(0.0, 0.0)]
+    for index, start in enumerate(starts):
+        spike += trapezoids([start], VDD, 5 * NS, 5 * NS, width=95 * NS if index == narrow else 200 * NS)[1:]
+    write_wave(tmp_path / "tonic.dat", 100 * US, vmem=constant(0.1, 100 * US), spike=spike,
+               spike_out=output_pulses([start + 20 * NS for start in starts]))
+
+    # Half rail to half rail, the narrow spike is 100 ns wide
     found = figures(capsys, "tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO)
-    assert "rate_khz" not in found
+    assert found["spike_width_ns"] == pytest.approx(100.0, rel=1e-6)
+    assert found["output_delay_ns"] == pytest.approx(18.75, rel=1e-6)
+    assert found["delay_to_width"] == pytest.approx(18.75 / 100.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("kept, rate", [(6, None), (7, 100.0)])
+def test_tonic_needs_six_intervals_after_settling(tmp_path, capsys, kept, rate):
+    write_tonic(tmp_path, [3 * US, 15 * US] + [(25 + 10 * k) * US for k in range(kept)], 100 * US)
+    found = figures(capsys, "tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO)
+    assert found.get("rate_khz") == (pytest.approx(rate, rel=1e-7) if rate else None)
     assert found["vmem_min_mv"] == pytest.approx(25.0, rel=1e-6)
-    assert figures(capsys, "tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO, "--intervals", 5)["rate_khz"] == pytest.approx(100.0, rel=1e-7)
 
 
 # SWEEP
@@ -197,13 +213,13 @@ def test_sweep_missed_and_extra_pulses(tmp_path, capsys):
     pulses = [1 * US] + [start + 20 * NS for index, start in enumerate(spikes) if index != 4]
     write_step(tmp_path, 0, spikes, pulses, spikes[-1] + period / 2)
 
-    # Step 1: spike 4 with two pulses, and a last spike cut off at its top with no pulse
-    pulses = sorted([start + 20 * NS for start in spikes] + [spikes[3] + 2 * US])
+    # Step 1: spike 4 with three pulses, and a last spike cut off at its top with no pulse
+    pulses = sorted([start + 20 * NS for start in spikes] + [spikes[3] + 2 * US, spikes[3] + 4 * US])
     write_step(tmp_path, 1, spikes + [spikes[-1] + period], pulses, spikes[-1] + period + 100 * NS)
 
     found = figures(capsys, "sweep", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO, "--steps", 2)
     assert found["missed_spikes"] == 1
-    assert found["extra_pulses"] == 1
+    assert found["extra_pulses"] == 2
 
 
 @pytest.mark.parametrize("rates, not_rising", [
@@ -230,20 +246,23 @@ def test_sweep_steps_not_rising(tmp_path, capsys, rates, not_rising):
 
 # JITTER, STARTUP, POWER, REST
 
+def write_jitter(folder, starts):
+    write_wave(folder / "jitter.dat", starts[-1] + 5 * US, spike_out=output_pulses(starts))
+
+
 def test_jitter_of_alternating_intervals(tmp_path, capsys):
     starts = [1 * US, 4 * US, 20 * US]
     for index in range(21):
         starts.append(30 * US + sum(9 * US if k % 2 == 0 else 11 * US for k in range(index)))
-    starts += [starts[-1] + 30 * US]
-    write_wave(tmp_path / "jitter.dat", starts[-1] + 5 * US, spike=trapezoids(starts, VDD, 5 * NS, 5 * NS),
-               spike_out=output_pulses(starts))
+    write_jitter(tmp_path, starts + [starts[-1] + 30 * US])
 
     # Intervals alternate 9 and 11 us: mean 10 us, sample deviation sqrt(20 / 19) us
     found = figures(capsys, "jitter", "--dir", tmp_path, "--vdd-io", VDD_IO)
     assert found["interval_jitter_pct"] == pytest.approx(10 * math.sqrt(20 / 19), rel=1e-6)
 
-    found = figures(capsys, "jitter", "--dir", tmp_path, "--vdd-io", VDD_IO, "--skip", 5)
-    assert "interval_jitter_pct" not in found
+    # Three settling pulses and 19 intervals are too few
+    write_jitter(tmp_path, starts[:-1])
+    assert figures(capsys, "jitter", "--dir", tmp_path, "--vdd-io", VDD_IO) == {}
 
 
 @pytest.mark.parametrize("first, ramp_pulses", [(8 * US, 1), (25 * US, 0)])
@@ -263,8 +282,11 @@ def test_startup_first_spike(tmp_path, capsys, first, ramp_pulses):
     assert found["first_spike_us"] == pytest.approx(first_crossing / US, rel=1e-7)
     assert found["first_spike_intervals"] == pytest.approx((first_crossing - 10 * US) / (10 * US), abs=1e-7)
 
-    found = figures(capsys, "startup", "--dir", tmp_path, "--vdd-io", vdd_io, "--ramp-end", 10e-6, "--steady", 5)
-    assert "first_spike_intervals" not in found
+    # Five pulses after the ramp are needed
+    write_wave(tmp_path / "startup.dat", starts[-2] + 5 * US,
+               spike_out=trapezoids(starts[:-1], vdd_io, rise, 5 * NS, width=1 * US))
+    found = figures(capsys, "startup", "--dir", tmp_path, "--vdd-io", vdd_io, "--ramp-end", 10e-6)
+    assert ("first_spike_intervals" in found) == (ramp_pulses == 0)
 
 
 def test_startup_pulse_only_during_ramp(tmp_path, capsys):
@@ -292,8 +314,9 @@ def test_power_over_whole_intervals(tmp_path, capsys):
     assert found["neuron_nw"] == pytest.approx(20.0, rel=1e-6)
     assert found["io_nw"] == pytest.approx(300.0, rel=1e-6)
 
-    found = figures(capsys, "power", "--dir", tmp_path, "--vdd-io", VDD_IO, "--skip", 4)
-    assert "neuron_nw" not in found and "io_nw" not in found
+    # Two settling pulses and three whole intervals are needed
+    write_wave(tmp_path / "power.dat", starts[4] + 7 * US, spike_out=output_pulses(starts[:5]), p_neuron=neuron, p_io=io)
+    assert figures(capsys, "power", "--dir", tmp_path, "--vdd-io", VDD_IO) == {}
 
 
 @pytest.mark.parametrize("spikes, count", [([], 0), ([40 * US, 120 * US], 2)])
@@ -341,6 +364,8 @@ def garble(kind, folder):
         replace_line(path, 5, lines[5].replace("e+00", "e+0x", 1))
     elif kind == "field count":
         replace_line(path, 5, lines[5].rsplit(maxsplit=1)[0])
+    elif kind == "header count":
+        replace_line(path, 0, lines[0] + " vextra")
     elif kind == "time repeated":
         replace_line(path, 6, lines[5])
     elif kind == "time falling":
@@ -353,15 +378,16 @@ def garble(kind, folder):
 
 
 GARBLED = {
-    "missing file": "no such file",
+    "missing file": "No such file",
     "missing column": "no column vmem",
-    "empty file": "empty file",
-    "no data rows": "0 data rows",
-    "not a number": "line 6 has a token that is not a number",
-    "field count": "line 6 has 3 fields",
+    "empty file": "no column time",
+    "no data rows": "fewer than 2 data rows",
+    "not a number": "could not convert string",
+    "field count": "number of columns",
+    "header count": "4 columns under a header of 5",
     "time repeated": "time does not increase at line 7",
     "time falling": "time does not increase at line 7",
-    "nan": "line 6 has a value that is not finite",
+    "nan": "not finite at line 6",
 }
 
 
@@ -371,18 +397,19 @@ def test_cli_fails_on_garbled_input(tmp_path, kind):
     done = run_cli("tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO)
     assert done.returncode == 2
     assert done.stdout == ""
-    assert done.stderr.startswith("measure: tonic: failed")
+    assert done.stderr.startswith("measure: tonic: failed") and done.stderr.count("\n") == 1
     assert GARBLED[kind] in done.stderr
 
 
 def test_cli_fails_on_missing_settings_and_steps(tmp_path):
     good_tonic(tmp_path)
     for argv, message in [
-        (["tonic", "--vdd", VDD, "--vdd-io", VDD_IO], "no run folder"),
-        (["tonic", "--dir", tmp_path, "--vdd-io", VDD_IO], "no neuron rail"),
-        (["tonic", "--dir", tmp_path, "--vdd", VDD], "no 1.8 V rail"),
-        (["tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", "abc"], "1.8 V rail (--vdd-io) is not a number"),
-        (["startup", "--dir", tmp_path, "--vdd-io", VDD_IO], "--ramp-end"),
+        (["tonic", "--vdd", VDD, "--vdd-io", VDD_IO], "no --dir given"),
+        (["tonic", "--dir", tmp_path, "--vdd-io", VDD_IO], "no --vdd given"),
+        (["tonic", "--dir", tmp_path, "--vdd", VDD], "no --vdd-io given"),
+        (["tonic", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", "abc"], "--vdd-io: invalid float value"),
+        (["tonic", "--dir", tmp_path, "--vdd", "nan", "--vdd-io", VDD_IO], "--vdd is not a supply voltage"),
+        (["startup", "--dir", tmp_path, "--vdd-io", VDD_IO], "no --ramp-end given"),
     ]:
         done = run_cli(*argv)
         assert done.returncode == 2 and message in done.stderr and done.stdout == ""
@@ -398,7 +425,8 @@ def test_cli_fails_on_a_short_rest_run(tmp_path):
     write_wave(tmp_path / "rest.dat", 150 * US, spike=constant(0.0, 150 * US))
     done = run_cli("rest", "--dir", tmp_path, "--vdd", VDD)
     assert done.returncode == 2 and "short of 200 us" in done.stderr and done.stdout == ""
-    assert run_cli("rest", "--dir", tmp_path, "--vdd", VDD, "--min-time", 150e-6).stdout == "spikes = 0\n"
+    write_wave(tmp_path / "rest.dat", 200 * US, spike=constant(0.0, 200 * US))
+    assert run_cli("rest", "--dir", tmp_path, "--vdd", VDD).stdout == "spikes = 0\n"
 
 
 # NGSPICE
