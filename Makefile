@@ -9,9 +9,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/azune.toml
 CROSSINGS := benches/crossings.toml
 JOBS ?= 2
+RUNS ?= build/datasheet
 CROSSING_CORNERS := ss_cold,ss_hot,ff_cold,ff_hot,sf,fs,ss_rc_low,ff_rc_high,tt_rc_high,tt_rc_low
 
-.PHONY: all typical shifter sweep-tt layout layout-plot mismatch crossings test signoff pytest pending clean
+.PHONY: all typical shifter sweep-tt layout layout-plot plots mismatch crossings test signoff pytest pending clean
 
 all: typical
 
@@ -35,6 +36,11 @@ layout:
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/azune_core.gds doc/layout.png
+
+# DATASHEET
+# RUNS holds the sweep and synapse runs of signoff sim, each under a folder of its own.
+plots:
+	$(PYTHON) doc/plots.py $(RUNS)
 
 # OUTSIDE CI
 mismatch: layout
