@@ -26,9 +26,11 @@ rsyn_ref syn_ref_source syn_ref 10k
 
 * HELD MEMBRANE
 * vmem at a quarter of vdd_n lies between the reset level near vss and the upper
-* trip, so the chain rests, M_k is off and both the pair and the mirror's output
-* device keep their headroom. The source then carries the synapse's output, with
+* trip, so the chain rests and M_k is off, and the mirror's output device has about
+* four kT/q of drain voltage. The source then carries the synapse's output, with
 * only the zero-gate currents of M_na and M_k beside it. The leak block is left out.
+* At fast the pair's common node sits only a few mV above vmem at full steering,
+* so part of the tail returns through the reference side at that end of the sweep.
 vhold vmem 0 {vdd/4}
 .nodeset v(spike)=0 v(k_gate)=0
 
@@ -44,9 +46,10 @@ dc vsyn_in 0 $&rail $&step
 let difference = v(syn_in) - v(syn_ref)
 let i_out = i(vhold)
 let itail = vtail_meter#branch
+let tail_node = v(syn_tail)
 set wr_singlescale
 set wr_vecnames
-wrdata synapse.dat difference i_out itail
+wrdata synapse.dat difference i_out itail tail_node
 
 * CHAIN AT REST
 * A chain that has tripped puts M_k on vmem, so the curve would not be the synapse.
@@ -63,6 +66,7 @@ let middle = rail / 2
 let last = length(i_out) - 1
 let i_low = i_out[0]
 let i_high = i_out[$&last]
+let syn_tail_mv = tail_node[0] * 1e3
 meas dc tail_mid find itail at=$&middle
 let conductance = deriv(i_out)
 meas dc slope find conductance at=$&middle
@@ -81,6 +85,7 @@ echo "steering_pct = $&steering_pct"
 echo "slope_ns = $&slope_ns"
 echo "offset_mv = $&offset_mv"
 echo "kgate_max_mv = $&kgate_max_mv"
+echo "syn_tail_mv = $&syn_tail_mv"
 .endc
 
 .end
