@@ -552,7 +552,7 @@ went from 4 to 6 um, which gives 4.4 ns in the sweep at slow and 0.36 V and
 passes the shifter bench there.
 
 Shifter delay at fast after the loop changes
--------------------------------------------
+--------------------------------------------
 
 With the loop of attempt 7 the spike at fast, 0.36 V is 133 ns wide, and the
 first whole sign-off run gave a shifter delay of 0.349 of it there, over the
@@ -639,6 +639,28 @@ and then slews down by the reference current alone, about 0.8 V on 0.3 pF
 at 7.6 nA, so the tail arrived some 30 us after the ramp. Fix: the tail
 mirror is 16 um2 (w=1, L=16). The first spike then comes 1.4 intervals after
 the ramp at tt, 0.40 V and at fast, 0.44 V.
+
+Synapse bench
+-------------
+
+The synapse bench holds ``vmem`` with a source and sweeps ``syn_in`` around
+``syn_ref`` at the nominal tail, on the extracted core. Its first runs
+stopped twice. ngspice's ``meas`` has no ``deriv`` for a DC sweep ("function
+'deriv' currently not supported"), so the slope is now taken with the
+``deriv()`` function of the vector and read with ``find``. At fast and
+0.44 V a ``find`` at ``vdd_n``, the last point of the sweep, was "out of
+interval" because the summed steps fall just short of it, so both ends are
+now read by index.
+
+With ``vmem`` held at a quarter of ``vdd_n`` the output at full steering is
+98.3% of the tail at tt and slow but 94.7% at fast and 0.44 V. There the
+pair's common node is at 123 mV against 110 mV on ``vmem``, so the input
+device has little drain voltage and the reference side, at half of
+``vdd_n``, takes the rest. Held at an eighth of ``vdd_n`` it gave 98.2%, but
+the mirror's output device then has less drain voltage and the offset grew
+from 24 to 33 mV. We kept a quarter. This is not a fault of the macro,
+because in operation ``syn_ref`` is at ``vdd_n`` and the reference side is
+off.
 
 Layout
 ------
