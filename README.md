@@ -155,6 +155,7 @@ by the counting rules below.
 | rest | no tail, 200 us | spikes, kgate_rest_mv |
 | shifter | shifter and buffer alone, driven by lvt inverters | delays, edges, missed pulses (while designing) |
 | core | one steady spike at a fixed tail | phases of the spike (while designing, schematic only: it reads device currents by name, so it needs `signoff sim --schematic`) |
+| synapse | the core alone with `vmem` held at a quarter of `vdd_n`, `syn_in` swept from `vss` to `vdd_n` against `syn_ref` at half of it, nominal tail | i_full_na, i_opposite_na, steering_pct, slope_ns, offset_mv, syn_tail_mv (for the datasheet) |
 
 Counting rules:
 - Spikes are counted on `spike` at half of `vdd_n`, output pulses on
@@ -174,6 +175,7 @@ Counting rules:
 | `make` | the main job: the whole macro at the nominal tail at tt and 0.40 V, printing rate, `vmem` minimum and power |
 | `make layout` | draws `azune_core` into `build/layout` (GDS and Magic views) |
 | `make layout-plot` | redraws `doc/layout.png` from the built GDS |
+| `make plots RUNS=DIR` | redraws `doc/rate_vs_tail.png` and `doc/synapse.png` from the sweep and synapse runs of `signoff sim` under `DIR` |
 | `make mismatch` | 300 mismatch samples of the tonic bench at tt and 0.40 V (outside CI) |
 | `make crossings` | the tonic bench, both ends of the sweep and the shifter bench at the process, temperature and R/C crossings (outside CI) |
 | `make test` | what CI runs: `make layout`, `signoff run` on every configuration in `signoff/`, then `signoff/pending`, then the project's own tests |
