@@ -10,8 +10,7 @@ gain and drives the potassium gate ``k_gate`` through a poly resistor ``R_k``
 onto its own MIM capacitor ``C_k``. A PMOS transconductance synapse steers a
 tail current from the chip's bias network into ``vmem``, and a current-mirror
 leak drains a bias reference from it. The neuron fires tonically at a rate
-set by the tail, from under 20 kHz at 2 nA to about 200 kHz or more at
-40 nA. A Wilson current-mirror level shifter and a two-inverter buffer on the
+set by the tail, from under 20 kHz at 2 nA to 192 kHz or more at 40 nA. A Wilson current-mirror level shifter and a two-inverter buffer on the
 1.8 V rail give one pulse at ``spike_out`` for every spike.
 
 The neuron core (synapse, membrane and chain) is drawn in Magic. Leak,
@@ -44,9 +43,10 @@ Pins
    * - ``syn_tail``
      - input, current
      - tail current of 2 to 40 nA sourced into the pin. At the nominal tail
-       and full steering the pin sits at 0.12 V (fast) to 0.38 V (slow). With
-       both synapse inputs at ``vdd_n`` it rises to 0.86 V (slow, 0.44 V,
-       40 nA), so the source needs a compliance of about 0.9 V.
+       and full steering the pin sits at 0.12 V (fast) to 0.38 V (slow) in
+       the synapse bench. With both synapse inputs at ``vdd_n`` it rises to
+       0.86 V (operating point of the sweep bench at slow, 0.44 V, 40 nA), so
+       the source needs a compliance of about 0.9 V.
    * - ``syn_in``
      - input, voltage
      - 0 to ``vdd_n``, a PMOS gate. Below ``syn_ref`` it steers the tail into
@@ -64,8 +64,8 @@ Pins
      - one ``vdd_io`` pulse per spike, into a sky130_fd_sc_hd__inv_1 and
        10 fF
 
-The core also has the probe pins ``vmem``, ``spike``, ``spike_b`` and
-``k_gate``, which the macro leaves inside.
+The core's own pins ``vmem``, ``spike``, ``spike_b`` and ``k_gate`` stay
+inside the macro.
 
 Operating conditions
 --------------------
