@@ -1,17 +1,18 @@
 Azune datasheet
 ===============
 
-Azune is a subthreshold spiking neuron for SKY130, built as a hard macro for
-a neuromorphic processing chip. It follows the Morris-Lecar conductance
-model. A PMOS sodium branch (``M_na``) and an NMOS potassium branch (``M_k``)
-charge and discharge a MIM membrane capacitor ``C_m`` on ``vmem``. An
-inverter chain, whose first stage is a Schmitt trigger, gives the loop its
-gain and drives the potassium gate ``k_gate`` through a poly resistor ``R_k``
-onto its own MIM capacitor ``C_k``. A PMOS transconductance synapse steers a
-tail current from the chip's bias network into ``vmem``, and a current-mirror
-leak drains a bias reference from it. The neuron fires tonically at a rate
-set by the tail, from under 20 kHz at 2 nA to 192 kHz or more at 40 nA. A Wilson current-mirror level shifter and a two-inverter buffer on the
-1.8 V rail give one pulse at ``spike_out`` for every spike.
+Azune is a subthreshold spiking neuron for SKY130, built as a hard macro for a
+neuromorphic processing chip. It follows the Morris-Lecar conductance model. A
+PMOS sodium branch (``M_na``) and an NMOS potassium branch (``M_k``) charge
+and discharge a MIM membrane capacitor ``C_m`` on ``vmem``. An inverter chain,
+whose first stage is a Schmitt trigger, gives the loop its gain and drives the
+potassium gate ``k_gate`` through a poly resistor ``R_k`` onto its own MIM
+capacitor ``C_k``. A PMOS transconductance synapse steers a tail current from
+the chip's bias network into ``vmem``, and a current-mirror leak drains a bias
+reference from it. The neuron fires tonically at a rate set by the tail, from
+under 20 kHz at 2 nA to 192 kHz or more at 40 nA. A Wilson current-mirror
+level shifter and a two-inverter buffer on the 1.8 V rail give one pulse at
+``spike_out`` for every spike.
 
 The neuron core (synapse, membrane and chain) is drawn in Magic. Leak,
 shifter and buffer are schematic cells. Every figure below is from
@@ -177,8 +178,9 @@ The offset is systematic. The mirror's output device sits at the held
 less than the diode carries. At fast the pair's common node is only a few
 mV above the held ``vmem`` at full steering, so part of the tail returns
 through the reference side at that end of the sweep. In operation
-``syn_ref`` is at ``vdd_n`` and the reference side stays off, so the whole
-tail reaches ``vmem``.
+``syn_ref`` is at ``vdd_n``, which holds the reference side much further
+off. The sweep bench measures the rate against the tail delivered in that
+condition.
 
 Power and energy per spike
 --------------------------

@@ -658,9 +658,9 @@ pair's common node is at 123 mV against 110 mV on ``vmem``, so the input
 device has little drain voltage and the reference side, at half of
 ``vdd_n``, takes the rest. Held at an eighth of ``vdd_n`` it gave 98.2%, but
 the mirror's output device then has less drain voltage and the offset grew
-from 24 to 33 mV. We kept a quarter. This is not a fault of the macro,
-because in operation ``syn_ref`` is at ``vdd_n`` and the reference side is
-off.
+from 24 to 33 mV. We kept a quarter. We do not count this as a fault of
+the macro, because in operation ``syn_ref`` is at ``vdd_n``, which holds the
+reference side much further off.
 
 Layout
 ------
