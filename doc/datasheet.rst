@@ -234,18 +234,20 @@ and 0.40 V on the extracted core, at the commit "Take the shifter's reset
 input to 6 um so the shifter bench still sees spike_b at slow". The rate had
 a sigma over mean of 3.86%, from 90.5 to 113.4 kHz around 101.3 kHz at
 nominal. The shifter's set input was widened after that run, which does not
-move the rate. In the CI run the rate_spread row (30 samples at each corner
-and supply) gave 4.96% at worst, at tt and 0.44 V, against a limit of 15%.
+move the rate. In the README's CI run the rate_spread row (30 samples at
+each corner and supply) gave 4.96% at worst, at tt and 0.44 V, against a
+limit of 15%.
 
 Crossings
 ---------
 
 ``make crossings JOBS=3`` ran the tonic bench, both ends of the sweep and the
 shifter bench at ss and ff at 0 C and 70 C, at sf and fs, and at tt with
-opposite R and C, each at 0.36 and 0.44 V, at the same commit as the
-mismatch run. The nominal rate stayed between 69.4 and 117.1 kHz, the 2 nA
-rate between 11.3 and 20.26 kHz and the 40 nA rate between 192 and 598 kHz.
-No output pulse was missed. Four limits miss there:
+opposite R and C, each at 0.36 and 0.44 V, at the same commit as the mismatch
+run, with the core extracted and the other cells as schematics. The nominal
+rate stayed between 69.4 and 117.1 kHz, the 2 nA rate between 11.3 and
+20.26 kHz and the 40 nA rate between 192 and 598 kHz. No output pulse was missed.
+Four limits miss there:
 
 .. list-table::
    :header-rows: 1
