@@ -246,8 +246,8 @@ shifter bench at ss and ff at 0 C and 70 C, at sf and fs, and at tt with
 opposite R and C, each at 0.36 and 0.44 V, at the same commit as the mismatch
 run, with the core extracted and the other cells as schematics. The nominal
 rate stayed between 69.4 and 117.1 kHz, the 2 nA rate between 11.3 and
-20.26 kHz and the 40 nA rate between 192 and 598 kHz. No output pulse was missed.
-Four limits miss there:
+20.26 kHz and the 40 nA rate between 192 and 598 kHz. No output pulse was
+missed. Four limits miss there:
 
 .. list-table::
    :header-rows: 1
