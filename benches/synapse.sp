@@ -16,9 +16,10 @@ vtail_meter tail_meter syn_tail 0
 
 * SYNAPSE INPUTS
 * syn_ref sits at half of vdd_n and syn_in sweeps from vss to vdd_n, so both gates
-* stay inside the rail that drives them. The span of +-vdd_n/2 steers 95% of the
-* tail or more to one side at every corner. The other benches hold the inputs
-* twice as far apart (syn_in at vss, syn_ref at vdd_n).
+* stay inside the rail that drives them. At the ends of the span of +-vdd_n/2 the
+* output is 95 to 98% of the tail sourced and 87 to 92% sunk over the corners, which
+* is near enough to the plateaus. The other benches hold the inputs twice as far
+* apart (syn_in at vss, syn_ref at vdd_n).
 vsyn_ref syn_ref_source 0 {vdd/2}
 vsyn_in syn_in_source 0 {vdd/2}
 rsyn_in syn_in_source syn_in 10k
