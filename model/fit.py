@@ -89,25 +89,46 @@ def chain(data, vdd):
 
 
 def _response(time, k_gate, start, first, second, rising, vdd):
-    """Delay and time constant of a first-order step from start, from the times of two fractions of vdd."""
+    """Delay and time constant of a first-order step from start, from the times of two fractions of vdd.
+
+    The second fraction's first crossing is taken, and the first fraction's
+    last crossing before it, so a glitch at the step is passed over.
+    """
     # k_gate may start to move before the Schmitt output reaches half rail
     after = time > start - 2e-6
-    times = []
-    for fraction in (first, second):
+    crossed = []
+    for fraction in (second, first):
         up, down = crossings(time[after], k_gate[after], fraction * vdd)
         found = up if rising else down
+        if crossed:
+            found = found[found <= crossed[0]]
         if len(found) == 0:
-            raise ModelError(f"k_gate never reached {fraction:.0%} of the rail after the trip")
-        times.append(found[0])
+            raise ModelError(f"k_gate never passed {fraction:.0%} of the rail after the trip")
+        crossed.append(found[-1] if crossed else found[0])
+    later, earlier = crossed
     remaining = [(1 - first), (1 - second)] if rising else [first, second]
-    tau = (times[1] - times[0]) / np.log(remaining[0] / remaining[1])
-    delay = times[0] - start + tau * np.log(remaining[0])
+    tau = (later - earlier) / np.log(remaining[0] / remaining[1])
     if tau <= 0:
         raise ModelError("the potassium gate moved the wrong way")
+    delay = earlier - start + tau * np.log(remaining[0])
     return float(max(delay, 0.0)), float(tau)
 
 
 # CAPACITANCES
+
+def membrane(rows, vdd, least=3):
+    """C(V) from the levels where the chain's operating point is the one it has while vmem charges.
+
+    Between the trips the operating point may be the tripped one, whose
+    capacitance is not the membrane's while it charges. Those levels are
+    left out and C is held at the last level kept.
+    """
+    resting = rows[rows[:, 2] > vdd / 2]
+    if len(resting) < least or not np.array_equal(resting, rows[:len(resting)]):
+        raise ModelError(f"the chain rests at {len(resting)} of {len(rows)} capacitance levels, "
+                         f"the lowest {least} at least are needed")
+    return levels_curve(resting[:, :2], "membrane capacitance")
+
 
 def levels_curve(rows, what):
     """A capacitance against the level it was taken at, from rows of level and value, held at its ends."""

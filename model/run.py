@@ -37,7 +37,7 @@ def fitted_neuron(corner):
 
     # Membrane capacitance up to just under the upper trip, where the chain's gain sets in
     levels = np.linspace(-0.05, 0.97 * v_high, 8)
-    capacitance = fit.levels_curve(simulate.capacitance(corner, levels), "membrane capacitance")
+    capacitance = fit.membrane(simulate.capacitance(corner, levels), corner.vdd)
     coupling_rows, release = simulate.coupling(corner, np.linspace(0, corner.vdd, 9))
     coupling = fit.levels_curve(coupling_rows, "potassium gate coupling")
 

@@ -116,6 +116,7 @@ def chain(corner):
 
 
 def capacitance(corner, levels):
+    """Rows of vmem level, capacitance and the Schmitt output's level in the operating point."""
     log = run_deck(corner, "capacitance.sp", "capacitance", VMEM_LEVELS=" ".join(f"{level:.4f}" for level in levels))
     return read_echoes(log, "capacitance", len(levels))
 
