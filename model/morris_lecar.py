@@ -65,66 +65,68 @@ class Neuron:
     coupling: object  # C_k(V_k), F from k_gate into vmem
     release_charge: float  # C taken out of vmem when the Schmitt output rises, given back when it falls
     levels: tuple = field(default=(-1.0, 2.0))  # V range of the fitted tables
+    noise: object = None  # membrane noise current against time, A, with its sample step
 
     def _clip(self, vmem):
         return min(max(vmem, self.levels[0]), self.levels[1])
 
-    def derivatives(self, state, sodium_on, potassium_on):
+    def derivatives(self, time, state, spiking):
         vmem, k_gate = state
         inside = self._clip(vmem)
-        na_gate = 0.0 if sodium_on else float(self.activation(inside))
+        na_gate = 0.0 if spiking else float(self.activation(inside))
         current = (float(self.inputs(inside)) - self.potassium.current(k_gate, vmem)
                    + self.sodium.current(na_gate, vmem))
-        tau = self.tau_on if potassium_on else self.tau_off
-        target = self.vdd if potassium_on else 0.0
-        k_slope = (target - k_gate) / tau
+        if self.noise is not None:
+            current += self.noise(time)
+        k_slope = ((self.vdd if spiking else 0.0) - k_gate) / (self.tau_on if spiking else self.tau_off)
         return [(current + float(self.coupling(k_gate)) * k_slope) / float(self.capacitance(inside)), k_slope]
 
-    def intervals(self, spikes=12, limit=50e-3):
-        """Times between upper trips over a run of the given number of spikes, from rest at vmem = 0."""
+    def trips(self, spikes, limit=50e-3):
+        """Times of the first upper trips from rest at vmem = 0."""
         time, state = 0.0, np.array([0.0, 0.0])
         trips = []
         self.trace = []
-        while len(trips) < spikes:
+        while True:
             # Charging up to the upper trip
-            time, state = self._segment(time, state, False, False, rising=self.v_high, limit=limit)
+            time, state = self._run(time, state, False, limit, rising=self.v_high)
             trips.append(time)
-            time, state = self._hold(time, state, False, False, self.delay_on)
+            if len(trips) == spikes:
+                return np.array(trips)
+            time, state = self._run(time, state, False, self.delay_on)
             state = self._kick(state, self.release_charge)
 
             # Spike and reset down to the lower trip
-            time, state = self._segment(time, state, True, True, falling=self.v_low, limit=limit)
-            time, state = self._hold(time, state, True, True, self.delay_off)
+            time, state = self._run(time, state, True, limit, falling=self.v_low)
+            time, state = self._run(time, state, True, self.delay_off)
             state = self._kick(state, -self.release_charge)
-        return np.diff(trips)
+
+    def intervals(self, spikes=12):
+        return np.diff(self.trips(spikes))
 
     def _kick(self, state, charge):
         return np.array([state[0] + charge / float(self.capacitance(self._clip(state[0]))), state[1]])
 
-    def _hold(self, time, state, sodium_on, potassium_on, duration):
+    def _run(self, time, state, spiking, duration, rising=None, falling=None):
+        """Integrate for a duration, or until vmem crosses a level rising or falling within it."""
         if duration <= 0:
             return time, state
-        result = solve_ivp(lambda _, y: self.derivatives(y, sodium_on, potassium_on),
-                           (time, time + duration), state, method="LSODA", rtol=1e-6, atol=[1e-7, 1e-7])
+        events = None
+        if rising is not None or falling is not None:
+            level = rising if rising is not None else falling
+
+            def events(_, y):
+                return y[0] - level
+            events.terminal = True
+            events.direction = 1 if rising is not None else -1
+
+        step = duration / 1000 if self.noise is None else min(duration / 1000, self.noise.step)
+        result = solve_ivp(lambda t, y: self.derivatives(t, y, spiking), (time, time + duration), state,
+                           method="LSODA", events=events, rtol=1e-6, atol=[1e-7, 1e-7], max_step=step)
         if not result.success:
             raise ModelError(result.message)
         self.trace.append(np.vstack([result.t, result.y]))
-        return result.t[-1], result.y[:, -1]
-
-    def _segment(self, time, state, sodium_on, potassium_on, rising=None, falling=None, limit=50e-3):
-        level = rising if rising is not None else falling
-
-        def crossing(_, y):
-            return y[0] - level
-        crossing.terminal = True
-        crossing.direction = 1 if rising is not None else -1
-
-        result = solve_ivp(lambda _, y: self.derivatives(y, sodium_on, potassium_on),
-                           (time, time + limit), state, method="LSODA", events=crossing,
-                           rtol=1e-6, atol=[1e-7, 1e-7], max_step=limit / 1000)
-        if not result.success:
-            raise ModelError(result.message)
-        self.trace.append(np.vstack([result.t, result.y]))
+        if events is None:
+            return result.t[-1], result.y[:, -1]
         if len(result.t_events[0]) == 0:
-            raise ModelError(f"vmem never crossed {level:.3f} V within {limit * 1e3:.0f} ms")
+            raise ModelError(f"vmem never crossed {level:.3f} V within {duration * 1e3:.0f} ms")
         return result.t_events[0][0], result.y_events[0][0]

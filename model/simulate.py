@@ -8,7 +8,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
 TAILS = ("tail_50khz", "tail_nominal", "tail_150khz")
-ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|singular matrix|timestep too small|could not find", re.IGNORECASE | re.MULTILINE)
+ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|singular matrix|timestep too small|could not find|"
+                   r"no such command|no such variable|is not available|failed!", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(Exception):
