@@ -30,6 +30,30 @@ class Branch:
         return float(np.sinh(self._table(point)[0]) * self.SCALE)
 
 
+# DEVICE NOISE
+
+class MembraneNoise:
+    """A seeded noise current with a given one-sided density, held over each sample step.
+
+    White samples are shaped in frequency by the density taken from .noise,
+    held at its end values outside the frequencies it was taken at.
+    """
+
+    def __init__(self, frequency, density, step, duration, seed):
+        count = int(np.ceil(duration / step))
+        white = np.random.default_rng(seed).standard_normal(count)
+        bins = np.fft.rfftfreq(count, step)
+        shape = np.interp(np.log(np.maximum(bins, frequency[0])), np.log(frequency), density)
+        self.samples = np.fft.irfft(np.fft.rfft(white) * shape / np.sqrt(2 * step), n=count)
+        self.step = step
+
+    def __call__(self, time):
+        index = int(time / self.step)
+        if index >= len(self.samples):
+            raise ModelError(f"the noise record ends at {len(self.samples) * self.step * 1e6:.0f} us")
+        return self.samples[index]
+
+
 # THE NEURON
 
 @dataclass

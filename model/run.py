@@ -1,15 +1,19 @@
 #!/usr/bin/env python3
+import dataclasses
 import sys
 
 import numpy as np
 
 import fit
 import simulate
-from morris_lecar import ModelError, Neuron
+from morris_lecar import MembraneNoise, ModelError, Neuron
 
 TAILS = {"50khz": "tail_50khz", "100khz": "tail_nominal", "150khz": "tail_150khz"}
 SPIKES = 12
 SETTLING = 2  # intervals dropped before the statistics
+JITTER_INTERVALS = 20
+NOISE_STEP = 50e-9  # s, samples of the noise current, 10 MHz wide
+NOISE_SEED = 1
 
 
 def worst_error_pct(model, transistors):
@@ -37,7 +41,8 @@ def fitted_neuron(corner):
 
     # Membrane capacitance up to just under the upper trip, where the chain's gain sets in
     levels = np.linspace(-0.05, 0.97 * v_high, 8)
-    capacitance = fit.membrane(simulate.capacitance(corner, levels), corner.vdd)
+    capacitance_rows = simulate.capacitance(corner, levels)
+    capacitance = fit.membrane(capacitance_rows, corner.vdd)
     coupling_rows, release = simulate.coupling(corner, np.linspace(0, corner.vdd, 9))
     coupling = fit.levels_curve(coupling_rows, "potassium gate coupling")
 
@@ -64,16 +69,36 @@ def fitted_neuron(corner):
                       inputs=fit.curve(inputs["vmem"], inputs["current"]), coupling=coupling,
                       release_charge=-release, levels=(inputs["vmem"].min(), inputs["vmem"].max()))
 
-    return neuron, figures
+    resting = capacitance_rows[capacitance_rows[:, 2] > corner.vdd / 2]
+    return neuron, figures, float(resting[-1, 0])
+
+
+def noise_jitter(corner, neuron, level, figures):
+    """Interval jitter of the neuron with the membrane noise current that .noise gives at level."""
+    spectrum, (body, head, total) = simulate.noise(corner, level)
+    figures["noise_level_mv"] = level * 1e3
+    figures["noise_density_fa"] = float(np.interp(1e5, spectrum["frequency"], spectrum["current_density"])) * 1e15
+    figures["kgate_noise_uv"] = total * 1e6
+    figures["resistor_noise_uv"] = float(np.hypot(body, head)) * 1e6
+
+    spikes = SETTLING + JITTER_INTERVALS + 1
+    mean, _ = statistics(neuron.intervals(spikes))
+    noise = MembraneNoise(spectrum["frequency"], spectrum["current_density"], NOISE_STEP,
+                          1.5 * (spikes + 1) * mean, NOISE_SEED)
+    _, spread = statistics(dataclasses.replace(neuron, noise=noise).intervals(spikes))
+    return spread * 100
 
 
 def main():
     try:
         corner = simulate.Corner()
-        neuron, figures = fitted_neuron(corner)
+        neuron, figures, noise_level = fitted_neuron(corner)
         model, transistors = {}, {}
         for label, tail in TAILS.items():
-            mean, spread = statistics(neuron(tail).intervals(SPIKES))
+            fitted = neuron(tail)
+            mean, spread = statistics(fitted.intervals(SPIKES))
+            if label == "100khz":
+                figures["noise_jitter_pct"] = noise_jitter(corner, fitted, noise_level, figures)
             model[label] = mean
             transistors[label] = simulate.macro(corner, tail)
             figures[f"model_interval_us_{label}"] = mean * 1e6

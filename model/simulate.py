@@ -137,3 +137,24 @@ def coupling(corner, levels):
     """Capacitance from k_gate into vmem at each k_gate level, and the charge into vmem at the release."""
     log = run_deck(corner, "coupling.sp", "coupling", KGATE_LEVELS=" ".join(f"{level:.4f}" for level in levels))
     return read_echoes(log, "coupling", len(levels)), read_echoes(log, "release", 1)[0, 0]
+
+
+def resistor(corner):
+    """Instance name of the poly resistor R_k inside the core, as the netlist gives it."""
+    inside = False
+    for line in corner.netlist.read_text().splitlines():
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", "azune_core"]:
+            inside = True
+        elif fields[:1] == [".ends"]:
+            inside = False
+        elif inside and fields and any("res_high_po" in field for field in fields):
+            return fields[0]
+    raise SimulationError(f"{corner.netlist}: no res_high_po in azune_core")
+
+
+def noise(corner, level):
+    """Noise current density on the membrane held at level, and R_k's and all noise at k_gate in V."""
+    log = run_deck(corner, "noise.sp", "noise", LEVEL=f"{level:.4f}", RESISTOR=resistor(corner))
+    spectrum = read_table(corner.folder / "noise.dat", ["frequency", "current_density"])
+    return spectrum, read_echoes(log, "resistor", 1)[0]

@@ -9,7 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import fit  # noqa: E402
 import run  # noqa: E402
 import simulate  # noqa: E402
-from morris_lecar import Branch, ModelError, Neuron  # noqa: E402
+import dataclasses  # noqa: E402
+
+from morris_lecar import Branch, MembraneNoise, ModelError, Neuron  # noqa: E402
 
 VDD = 0.4
 CAPACITANCE = 100e-15
@@ -65,6 +67,37 @@ def test_statistics_of_known_intervals():
 def test_statistics_needs_steady_intervals():
     with pytest.raises(ModelError):
         run.statistics([1.0, 2.0, 3.0])
+
+
+# NOISE
+
+def white(density, step=50e-9, duration=1e-3, seed=1):
+    return MembraneNoise(np.array([1e3, 1e8]), np.array([density, density]), step, duration, seed)
+
+
+def test_white_noise_has_the_density_it_was_given():
+    noise = white(1e-13)
+    assert np.std(noise.samples) == pytest.approx(1e-13 / np.sqrt(2 * 50e-9), rel=0.03)
+
+
+def test_noise_repeats_with_its_seed_and_not_with_another():
+    assert np.array_equal(white(1e-13).samples, white(1e-13).samples)
+    assert not np.array_equal(white(1e-13).samples, white(1e-13, seed=2).samples)
+
+
+def test_noise_fails_past_its_record():
+    with pytest.raises(ModelError):
+        white(1e-13, duration=1e-6)(2e-6)
+
+
+def test_noise_jitter_of_the_charging_ramp():
+    # Charging C by dV at I through white noise S: sigma_T = sqrt(S T_charge / 2) / I
+    density = 2e-13
+    charging = CAPACITANCE * 0.15 / TAIL
+    noisy = dataclasses.replace(neuron(), noise=white(density, duration=1e-3))
+    intervals = noisy.intervals(81)[1:]
+    expected = np.sqrt(density ** 2 * charging / 2) / TAIL
+    assert np.std(intervals) == pytest.approx(expected, rel=0.25)
 
 
 # WORST ERROR
