@@ -897,3 +897,97 @@ The lowest ``vmem`` is below ``vss`` at most corners (-61 mV at tt and
 0.40 V on the tonic bench, extracted core). signoff refuses a figure that
 meets a lone maximum only by its sign, so the core configuration lists
 ``vmem_min_mv`` as printed as it is.
+
+Model
+-----
+
+The Morris-Lecar model in ``model/`` is fitted at each corner from block
+runs of the netlist that sign-off simulates, with the drawn core extracted.
+Its first cut fell short of the transistors, and each step below is a
+failure that the comparison showed. The figures are from the model bench
+(``signoff sim signoff/azune.toml model``) or from the same scripts run by
+hand on the bench's netlist, with the errors at the 50, 100 and 150 kHz
+tails.
+
+Chain delay at the trip
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the Schmitt stage switching at its trip and no delay, the model's
+intervals were 6 to 13% short at tt and 0.40 V (18.8, 8.8 and 5.8 us against
+20.0, 9.9 and 6.7 us). On the macro's waveform ``na_gate`` crosses half rail
+about 0.7 us after ``vmem`` passes the trip found on a slow ramp, and the
+tail keeps charging ``vmem`` all that time, to a peak of 0.36 V against a
+trip of 0.31 V.
+
+Fix: the chain bench ramps ``vmem`` a second time at about the slope of the
+nominal tail, and the model holds the old state for the delay measured
+there (0.80 us at tt). The model came to 3 to 4% long at tt.
+
+Coupling from the potassium gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's ``vmem`` stopped at 0 V after each spike, while the macro's
+falls to -38 mV at tt. ``M_k`` has its body on ``k_gate``, so its drain
+junction and gate together tie ``k_gate`` to ``vmem`` with 12 to 32 fF,
+and the fall of ``k_gate`` pulls ``vmem`` below ``vss``. The rise of the
+Schmitt output at the release takes another 6.7 fC out of ``vmem`` at tt,
+through the ``k_drive`` swing on the Schmitt pull-down bodies.
+
+Fix: a coupling capacitance against ``k_gate`` from small-signal runs at
+nine levels, and the release charge from a 50 ns step of the Schmitt output
+with ``k_gate`` held. A single coupling of 23.5 fF, the large-signal value,
+overshot the undershoot at fast (-32 mV in the model against -12 mV in
+the macro), because below about 0.2 V on ``k_gate`` the capacitance is half
+as large and ``M_k`` no longer holds ``vmem``.
+
+Branch currents that do not fit one EKV form
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An EKV fit of ``M_k`` (specific current, threshold, slope and DIBL) missed
+its own DC table by 14% rms at tt and 28% at fast, and by 40% at 0.1 V on
+``k_gate``, where the potassium current turns off. A body-effect term or a
+bend of the threshold with the gate left it at 20 to 30%. A device with its
+body on its gate has a threshold that moves with the gate, and the slope
+and drain dependence that follow do not take one set of constants.
+
+Fix: both branches are tabulated on a 10 mV grid of gate and ``vmem`` and
+interpolated as ``asinh(I / 1 pA)``. The sodium gate follows the Schmitt
+stage's rising transfer below the trip, which removed 2% of the error at
+fast, where ``na_gate`` droops 60 mV before the trip.
+
+Capacitance from a tripped operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Between the trips the chain has two operating points, and ngspice found the
+tripped one at some levels, where ``vmem`` sees 250 to 310 fF instead of
+150 to 200 fF. Which one it found changed with the ngspice settings:
+the same decks gave 4.4% at slow when run by hand and 11.6% under sign-off,
+whose settings select the HSPICE compatibility mode.
+
+Fix: a nodeset starts each operating point in the resting state, the deck
+prints the Schmitt output with each capacitance, and only the levels where
+the chain rests are kept. The capacitance is held at the last of them up to
+the trip. The model then came to 7% short at tt and 8.5% short at slow, and
+the fit of the potassium gate's decay was mended next.
+
+Glitch at the reset step
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the fit of the potassium gate's decay gave no delay and 4 us,
+against 1.8 us and 0.84 us on the waveform. The 50 ns fall of ``vmem`` kicks
+``k_gate`` through the same coupling for a few nanoseconds below 90% of the
+rail, and the fit took that as the start of the decay.
+
+Fix: the fit takes the first crossing of the lower level and the last
+crossing of the upper level before it. The errors became 6.9% at tt, 5.9%
+at slow and 5.6% at fast, all with the model long at fast and short at tt.
+
+Planted fault that moved too little
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first slip planted in the leak block drew its output device at half the
+reference's length. The lvt device's current does not follow 1/L at these
+lengths, and the nominal rate at tt only fell to 97.7 kHz, inside the
+main_typical row. The fault draws the output device at twice the width
+instead, which doubles the leak (80.8 kHz at tt). The model's net input at
+the 50 kHz tail then falls from 2.91 to 1.45 nA.
