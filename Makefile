@@ -12,7 +12,7 @@ JOBS ?= 2
 RUNS ?= build/datasheet
 CROSSING_CORNERS := ss_cold,ss_hot,ff_cold,ff_hot,sf,fs,ss_rc_low,ff_rc_high,tt_rc_high,tt_rc_low
 
-.PHONY: all typical shifter sweep-tt layout layout-plot plots mismatch crossings test signoff pytest pending clean
+.PHONY: all typical shifter sweep-tt model layout layout-plot plots mismatch crossings test signoff pytest pending clean
 
 all: typical
 
@@ -26,6 +26,9 @@ shifter:
 
 sweep-tt:
 	$(SIGNOFF) sim $(MAIN) sweep --corner tt --at vdd=0.40
+
+model:
+	$(SIGNOFF) sim $(MAIN) model --corner tt
 
 # LAYOUT
 # Magic reads the script from its command line; stdin is closed so that an

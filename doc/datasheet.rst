@@ -353,3 +353,117 @@ following:
   reach 200 kHz at 40 nA. ``C_m`` is a 5.5 x 5.5 um MIM and ``C_k`` a
   5 x 5 um MIM, many times the 4 and 8 fF of the published fast neuron,
   because the charge per spike must keep the 2 nA rate under 20 kHz.
+
+Model
+-----
+
+The Morris-Lecar model in ``model/`` stands beside the transistors for
+records too long to simulate, and sign-off compares the two at every
+corner. Its two equations are
+
+.. code-block:: text
+
+   C(V) dV/dt = I_in(V) + I_Na(V_na, V) - I_K(V_k, V) + C_k(V_k) dV_k/dt
+   tau_s dV_k/dt = s vdd_n - V_k
+
+with ``s`` the Schmitt stage's state. Every term is taken at the corner
+from block runs of the netlist that sign-off simulates, with the core
+extracted: the branch currents as DC tables, the trips and delays from
+ramps of ``vmem``, ``C(V)`` and ``C_k`` from small-signal runs, the
+synaptic current less the leak at each tail, and the charge that the
+Schmitt output's release couples into ``vmem``. The table gives the fitted
+parameters from ``signoff sim signoff/azune.toml model --corner
+tt,slow,fast``, each corner at its own rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt, 0.40 V
+     - slow, 0.36 V
+     - fast, 0.44 V
+   * - Upper trip
+     - 309 mV
+     - 340 mV
+     - 310 mV
+   * - Lower trip
+     - 151 mV
+     - 49 mV
+     - 213 mV
+   * - Chain delay at the upper trip
+     - 0.80 us
+     - 1.50 us
+     - 0.22 us
+   * - Potassium gate rise, time constant
+     - 104 ns
+     - 332 ns
+     - 39 ns
+   * - Delay after the lower trip
+     - 119 ns
+     - 1.76 us
+     - 38 ns
+   * - Potassium gate decay, time constant
+     - 68 ns
+     - 844 ns
+     - 39 ns
+   * - Mean ``C(V)`` from 0 V to the upper trip
+     - 157 fF
+     - 157 fF
+     - 186 fF
+   * - Mean ``C_k`` from ``k_gate`` into ``vmem``
+     - 20 fF
+     - 37 fF
+     - 22 fF
+   * - Charge taken out of ``vmem`` at the release
+     - 6.7 fC
+     - 0.24 fC
+     - 5.9 fC
+   * - ``I_K`` with ``k_gate`` at the rail and ``vmem`` at the upper trip
+     - 2.79 uA
+     - 0.29 uA
+     - 17.6 uA
+   * - Net input current at half the upper trip, nominal tail
+     - 6.48 nA
+     - 6.48 nA
+     - 6.39 nA
+
+In the same run the model's mean interval agreed with the transistor macro
+within the 10% of the specification at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 4.05 nA (50 kHz at tt)
+     - 7.6 nA (100 kHz at tt)
+     - 11.3 nA (150 kHz at tt)
+     - Worst error
+   * - tt, 0.40 V
+     - 18.63 us against 20.00 us
+     - 9.27 us against 9.90 us
+     - 6.39 us against 6.67 us
+     - 6.9%
+   * - slow, 0.36 V
+     - 24.52 us against 26.06 us
+     - 14.06 us against 14.44 us
+     - 10.76 us against 10.61 us
+     - 5.9%
+   * - fast, 0.44 V
+     - 21.35 us against 20.75 us
+     - 9.89 us against 9.45 us
+     - 6.45 us against 6.11 us
+     - 5.6%
+
+The model runs short at tt and at slow's low tails and long at fast. It
+holds the membrane capacitance at its value in the chain's resting state up
+to the trip, so the chain's own input charge near the trip is left to the
+delay term.
+
+The noise estimate takes the noise current on ``vmem`` from ``.noise``
+with ``vmem`` held just under the upper trip in the resting state (about
+61 fA per root hertz at 100 kHz at tt), adds it as a seeded random current,
+and gives an interval jitter of 0.18% at tt at the nominal tail, over 20
+intervals, against the stretch goal of 2%. It is an estimate: ngspice has
+no periodic noise analysis and its devices are silent in transient. In the
+same run the poly resistor ``R_k`` gave 187 uV of the 193 uV of integrated
+noise at ``k_gate``, so the kit's res_high_po is noisy in ngspice.

@@ -137,10 +137,10 @@ The plot is drawn by `make layout-plot` (KLayout's Python, `layout/plot.py`).
 ## Testbenches
 
 The benches in `benches/` are plain ngspice decks around the whole macro.
-`benches/testbench.inc` holds what they share: bench-side pfet_01v8 mirrors on
-a separate 1.8 V bench supply for the tail and the 1.2 nA leak reference, the
-synapse inputs through 10 kOhm, and a `sky130_fd_sc_hd__inv_1` plus 10 fF on
-`spike_out`. The nominal tail, the one that gives 100 kHz at tt and 0.40 V on
+`benches/inputs.inc` holds the bench-side pfet_01v8 mirrors on a separate
+1.8 V bench supply for the tail and the 1.2 nA leak reference, and the
+synapse inputs through 10 kOhm. `benches/testbench.inc` adds the macro and a
+`sky130_fd_sc_hd__inv_1` plus 10 fF on `spike_out`. The nominal tail, the one that gives 100 kHz at tt and 0.40 V on
 the extracted core, is `tail_nominal` (7.6 nA) in `benches/nominal.inc`. Each
 deck writes its waveforms, and `benches/measure.py` turns them into figures
 by the counting rules below.
@@ -153,6 +153,7 @@ by the counting rules below.
 | startup | both rails and both references ramp from zero in 10 us | first_spike_intervals, first_spike_us, ramp_pulses |
 | power | nominal tail, 100 us | neuron_nw, io_nw |
 | rest | no tail, 200 us | spikes, kgate_rest_mv |
+| model | block runs, the Morris-Lecar fit, and the macro at three tails (a command bench, `model/run.py`) | interval_error_pct, noise_jitter_pct, the fitted parameters, and each tail's intervals from the model and the transistors |
 | shifter | shifter and buffer alone, driven by lvt inverters | delays, edges, missed pulses (while designing) |
 | core | one steady spike at a fixed tail | phases of the spike (while designing, schematic only: it reads device currents by name, so it needs `signoff sim --schematic`) |
 | synapse | the core alone with `vmem` held at a quarter of `vdd_n`, `syn_in` swept from `vss` to `vdd_n` against `syn_ref` at half of it, nominal tail | i_full_na, i_opposite_na, steering_pct, slope_ns, offset_mv, syn_tail_mv (for the datasheet) |
@@ -168,11 +169,45 @@ Counting rules:
 - The shifter delay is taken per spike, from `spike` at half rail to
   `spike_out` at 0.9 V, over the width of that spike at half rail.
 
+## Model
+
+`model/` is the Morris-Lecar model of the neuron, fitted at each corner from
+block runs of the same netlist that sign-off simulates (the drawn core
+extracted). `model/morris_lecar.py` holds the two equations,
+
+```
+C(V) dV/dt = I_in(V) + I_Na(V_na, V) - I_K(V_k, V) + C_k(V_k) dV_k/dt
+tau_s dV_k/dt = s vdd_n - V_k
+```
+
+where `s` is the Schmitt stage's state, set when `V` rises through the upper
+trip and cleared when it falls through the lower trip, each after the
+chain's delay. `model/simulate.py` runs the decks in `model/decks/`:
+
+| Deck | What it gives |
+|---|---|
+| branches | `I_K` against `k_gate` and `vmem`, `I_Na` against `na_gate` and `vmem` (DC tables) |
+| chain | both trips on slow ramps, the chain's delay at the nominal tail's slope, and the potassium gate's delay and time constant after each trip |
+| capacitance | `C(V)` from small-signal runs in the chain's resting state |
+| coupling | `C_k(V_k)` from `k_gate` into `vmem`, and the charge that the Schmitt output's release takes out of `vmem` |
+| inputs | the synaptic current less the leak against `vmem`, at each of the three tails |
+| noise | the noise current on `vmem` near the upper trip from `.noise`, and the poly resistor's noise at `k_gate` |
+| macro | the transistor macro's mean interval at one tail |
+
+`model/run.py` fits, integrates the equations with scipy, and compares the
+mean interval with the macro at `tail_50khz`, `tail_nominal` and
+`tail_150khz` (4.05, 7.6 and 11.3 nA, which give 50, 100 and 150 kHz at tt
+and 0.40 V on the extracted core). It prints the worst error as
+`interval_error_pct`, and the interval jitter at the nominal tail with the
+`.noise` current added as a seeded random current as `noise_jitter_pct`,
+an estimate. A failed run or fit makes it exit non-zero.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | the main job: the whole macro at the nominal tail at tt and 0.40 V, printing rate, `vmem` minimum and power |
+| `make model` | the model bench at tt: block runs, fit, and the comparison with the macro |
 | `make layout` | draws `azune_core` into `build/layout` (GDS and Magic views) |
 | `make layout-plot` | redraws `doc/layout.png` from the built GDS |
 | `make plots RUNS=DIR` | redraws `doc/rate_vs_tail.png` and `doc/synapse.png` from the sweep and synapse runs of `signoff sim` under `DIR` |
