@@ -99,6 +99,168 @@ on ``vdd_n``. In the testbenches the tail and the leak reference come from
 pfet_01v8 mirrors on a separate 1.8 V bench supply, and both synapse inputs
 are driven through 10 kOhm.
 
+Results
+-------
+
+Every figure in this table comes from ``signoff run signoff/azune.toml`` in
+the CI run of ``.ci/run`` in a fresh clone at the commit "Describe the model
+in the README and the datasheet, and add make model". Each row ran at the
+three corners, and the binding rows at 0.36, 0.40 and 0.44 V at each. The
+source is the extracted core with leak, shifter and buffer as schematics,
+except for the two model rows, which compare the model with that netlist.
+The margin is the distance from the worst figure to the limit, as a share of
+the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 12 16 10 14 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Margin
+     - Source
+     - Status
+   * - main_typical
+     - 97 to 103 kHz
+     - 101.3 kHz
+     - tt, 0.40 V
+     - 1.7%
+     - extracted core
+     - met
+   * - main_corners
+     - 20 to 200 kHz
+     - 69.3 kHz
+     - slow, 0.36 V
+     - 41% to 200 kHz (117.1 kHz at fast, 0.36 V)
+     - extracted core
+     - met
+   * - rate_lowest
+     - 20 kHz or less at 2 nA
+     - 17.6 kHz
+     - tt, 0.36 V
+     - 12%
+     - extracted core
+     - met
+   * - rate_highest
+     - 200 kHz or more at 40 nA
+     - 192.2 kHz
+     - slow, 0.36 V
+     - -3.9%
+     - extracted core
+     - open
+   * - rate_monotonic
+     - no step that does not rise
+     - 0
+     - every run
+     -
+     - extracted core
+     - met
+   * - output_missed
+     - no missed spike
+     - 0
+     - every run
+     -
+     - extracted core
+     - met
+   * - output_rise
+     - 5 ns or less
+     - 1.55 ns
+     - slow, 0.44 V
+     - 69%
+     - extracted core
+     - met
+   * - output_fall
+     - 5 ns or less
+     - 4.92 ns
+     - slow, 0.36 V
+     - 1.7%
+     - extracted core
+     - met
+   * - jitter
+     - 5% or less
+     - 0.62%
+     - fast, 0.44 V
+     - 88%
+     - extracted core
+     - met
+   * - startup
+     - 3 intervals or less
+     - 1.48
+     - fast, 0.36 V
+     - 51%
+     - extracted core
+     - met
+   * - rate_spread
+     - 15% or less
+     - 4.96%, 30 samples
+     - tt, 0.44 V
+     - 67%
+     - extracted core
+     - met
+   * - power_neuron
+     - 50 nW or less
+     - 19.4 nW
+     - tt, 0.44 V
+     - 61%
+     - extracted core
+     - met
+   * - power_io
+     - 1 uW or less
+     - 50.8 nW
+     - tt, 0.44 V
+     - 95%
+     - schematic shifter and buffer
+     - met
+   * - model_agreement
+     - 10% or less
+     - 6.87%
+     - tt, 0.40 V
+     - 31%
+     - model against extracted core
+     - met
+   * - model_noise_jitter (stretch)
+     - 2% or less
+     - 0.18%, an estimate
+     - tt, 0.40 V
+     - 91%
+     - model with .noise
+     - met
+   * - rest_silent (project row)
+     - no spike at zero tail
+     - 0
+     - every run
+     -
+     - extracted core
+     - met
+   * - kgate_rest (project row)
+     - 20 mV or less
+     - 0.86 mV
+     - fast, 0.36 V
+     - 96%
+     - extracted core
+     - met
+   * - shifter_delay (project row)
+     - 0.333 or less
+     - 0.321
+     - fast, 0.36 V
+     - 3.6%
+     - extracted core
+     - met
+   * - ramp_pulses (project row)
+     - no pulse while the rails ramp
+     - 1
+     - every run
+     -
+     - extracted core
+     - open
+
+The two open rows are listed in ``signoff/pending`` with their reasons. In
+the same CI run ``signoff run signoff/azune_core.toml`` gave SIGNOFF PASS on
+the drawn core: DRC clean, LVS matched, and the reset level 40 mV or less at
+every corner and supply.
+
 Rate against tail current
 -------------------------
 

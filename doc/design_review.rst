@@ -192,3 +192,37 @@ again from the specification and the plan alone (DR13 to DR16).
        current or less, and ``k_gate`` rests at 20 mV or less.
      - ``rest`` bench ``kgate_rest_mv`` row at every corner and supply;
        ``sweep`` at fast, 0.36 V
+
+Planted faults
+--------------
+
+Each planted fault is a patch that sign-off applies to a copy of the
+project, whose first lines say that it is a deliberate test bug. The table
+gives the check or row that caught each one in the CI run at the commit
+"Describe the model in the README and the datasheet, and add make model".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``mim_plate_open`` (``signoff/azune_core.toml``)
+     - The via3 that joins each MIM top plate to its trunk is left out of
+       the layout script, so ``C_m`` and ``C_k`` float.
+     - LVS of the drawn core.
+   * - ``leak_mirror_wide`` (``signoff/azune.toml``)
+     - The leak mirror's output device is drawn at twice the width of its
+       reference, a slip in a block that the model is fitted from.
+     - main_typical, at 80.8 kHz at tt. On a patched copy the model bench
+       (``signoff sim``, tt) moved with it: the net input current at the
+       50 kHz tail fell from 2.91 to 1.45 nA and the model's interval there
+       rose from 18.6 to 34.3 us, while it still agreed with the macro within
+       8.1%.
+   * - ``leak_output_on_vss`` (``signoff/azune.toml``)
+     - The leak's output is wired to ``vss`` instead of ``vmem`` in the
+       macro, a wiring slip that the blocks alone do not show.
+     - model_agreement, at 17.9 to 45.8% over the three corners, while the
+       macro still fires (15.1, 8.6 and 6.1 us at the three tails at tt on
+       a patched copy).

@@ -34,8 +34,8 @@ spike-routing logic.
 ## Results
 
 Every figure in this table comes from the CI run of `.ci/run` in a fresh
-clone at the commit "Widen the shifter's set input to 4 um for its delay at
-fast". `signoff run signoff/azune.toml` ran the benches at the corners tt
+clone at the commit "Describe the model in the README and the datasheet,
+and add make model". `signoff run signoff/azune.toml` ran the benches at the corners tt
 (0.40 V, 27 C, 1.8 V), slow (ss, 0 C, 1.62 V, high R and C) and fast (ff,
 70 C, 1.98 V, low R and C), each at 0.36, 0.40 and 0.44 V on `vdd_n`. The
 drawn core is simulated extracted from its layout (capacitance only), and
@@ -58,7 +58,8 @@ given.
 | rate_spread | 15% or less sigma over mean | 4.96% (30 samples) | tt 0.44 V | met |
 | power_neuron | 50 nW or less | 19.4 nW | tt 0.44 V | met |
 | power_io | 1000 nW or less | 50.8 nW | tt 0.44 V | met |
-| model_agreement | 10% or less | no model yet | | pending |
+| model_agreement | 10% or less | 6.87% | tt | met |
+| model_noise_jitter (stretch) | 2% or less, an estimate from .noise | 0.18% | tt | met |
 | rest_silent (project row) | 0 spikes at zero tail | 0 | every run | met |
 | kgate_rest (project row) | 20 mV or less | 0.86 mV | fast 0.36 V | met |
 | shifter_delay (project row) | 0.333 of the spike width or less | 0.321 | fast 0.36 V | met |
@@ -69,7 +70,15 @@ on the drawn core alone: DRC clean, LVS match, capacitance extracted, the
 layout fault caught by LVS, and the lowest `vmem` in steady firing (the
 reset level) at 40 mV or less at every corner and supply. The core's area
 is 2348 um2 (budget 2500 um2). `signoff run signoff/azune.toml` ended
-SIGNOFF OPEN: every row that failed is listed in `signoff/pending`.
+SIGNOFF OPEN: every row that failed is listed in `signoff/pending`, and
+both planted circuit faults were caught (by main_typical and by
+model_agreement, see the design review). The model's figures at each
+corner are in the datasheet, `doc/datasheet.rst`.
+
+`signoff run --release`, run on the same clone after CI, gave SIGNOFF PASS
+for `signoff/azune_core.toml` and SIGNOFF FAIL for `signoff/azune.toml`,
+whose only failures are the two open rows rate_highest and ramp_pulses. No
+release can be cut while they stand.
 
 At the nominal tail of 7.6 nA the tonic bench gave these rates and lowest
 `vmem` values in the same run:
@@ -222,7 +231,8 @@ its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, with its figure and reason.
 Python 3 needs numpy, scipy, matplotlib and pytest, which `.ci/run` installs.
 
-`.ci/run` took 2 min 12 s in a fresh clone on an 8-core machine with an
-empty HOME, of which `make test` took 129 s. Most of that is the sign-off
-run of `signoff/azune.toml`, whose benches run in parallel on every core. A
+`.ci/run` took 4 min 26 s in a fresh clone on an 8-core machine with an
+empty HOME, of which `make test` took 263 s. Most of that is the sign-off
+run of `signoff/azune.toml` (172 s for its rows and 55 s for its two
+faults), whose benches run in parallel on every core. A
 2-core machine will take about four times as long.
