@@ -10,7 +10,7 @@ def grid(table, rows, columns):
     count = len(inner)
     if count < 2 or len(table[columns]) % count:
         raise ModelError(f"the {columns} sweep does not fill a grid")
-    return {name: values.reshape(-1, count) for name, values in table.items()}, count
+    return {name: values.reshape(-1, count) for name, values in table.items()}
 
 
 # BRANCHES
@@ -20,7 +20,7 @@ def branch(table, gate_name, off_level, sign):
 
     The row with the gate nearest off_level is taken as the branch off.
     """
-    data, _ = grid(table, gate_name, "vmem")
+    data = grid(table, gate_name, "vmem")
     gates, levels = data[gate_name][:, 0], data["vmem"][0]
     if np.any(np.diff(gates) <= 0) or np.any(np.diff(levels) <= 0):
         raise ModelError(f"the {gate_name} and vmem sweeps do not rise")

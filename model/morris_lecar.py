@@ -109,7 +109,6 @@ class Neuron:
         """Times of the first upper trips from rest at vmem = 0."""
         time, state = 0.0, np.array([0.0, 0.0])
         trips = []
-        self.trace = []
         while True:
             # Charging up to the upper trip
             time, state = self._run(time, state, False, limit, rising=self.v_high)
@@ -148,7 +147,6 @@ class Neuron:
                            method="LSODA", events=events, rtol=1e-6, atol=[1e-7, 1e-7], max_step=step)
         if not result.success:
             raise ModelError(result.message)
-        self.trace.append(np.vstack([result.t, result.y]))
         if events is None:
             return result.t[-1], result.y[:, -1]
         if len(result.t_events[0]) == 0:

@@ -5,10 +5,7 @@ Azune macro intervals at one tail for the model comparison
 .include "@ROOT@/cells/azune.spice"
 .include "@ROOT@/benches/nominal.inc"
 .include "@ROOT@/benches/inputs.inc"
-
-xdut vdd_n vdd_io 0 syn_tail syn_in syn_ref ibias_leak out azune
-xload out 0 0 vdd_io vdd_io load_y sky130_fd_sc_hd__inv_1
-cwire out 0 10f
+.include "@ROOT@/benches/macro.inc"
 
 vneuron vdd_n 0 {vdd}
 vio vdd_io 0 {vdd_io}

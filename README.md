@@ -148,8 +148,9 @@ The plot is drawn by `make layout-plot` (KLayout's Python, `layout/plot.py`).
 The benches in `benches/` are plain ngspice decks around the whole macro.
 `benches/inputs.inc` holds the bench-side pfet_01v8 mirrors on a separate
 1.8 V bench supply for the tail and the 1.2 nA leak reference, and the
-synapse inputs through 10 kOhm. `benches/testbench.inc` adds the macro and a
-`sky130_fd_sc_hd__inv_1` plus 10 fF on `spike_out`. The nominal tail, the one that gives 100 kHz at tt and 0.40 V on
+synapse inputs through 10 kOhm. `benches/macro.inc` holds the macro and a
+`sky130_fd_sc_hd__inv_1` plus 10 fF on `spike_out`, and `benches/testbench.inc`
+includes the cells and both files. The nominal tail, the one that gives 100 kHz at tt and 0.40 V on
 the extracted core, is `tail_nominal` (7.6 nA) in `benches/nominal.inc`. Each
 deck writes its waveforms, and `benches/measure.py` turns them into figures
 by the counting rules below.
