@@ -16,14 +16,14 @@ class MeasureError(Exception):
 
 # WAVEFORMS
 
-def read_wave(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wave(path, names, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, scale first."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
     header = lines[0].split() if lines else []
-    missing = [name for name in ["time", *names] if name not in header]
+    missing = [name for name in [scale, *names] if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {' '.join(missing)}")
     if len(lines) < 3:
@@ -37,10 +37,10 @@ def read_wave(path, names):
         raise MeasureError(f"{path}: {data.shape[1]} columns under a header of {len(header)}")
     if not np.isfinite(data).all():
         raise MeasureError(f"{path}: a value that is not finite at line {np.argwhere(~np.isfinite(data))[0][0] + 2}")
-    backward = np.flatnonzero(np.diff(data[:, header.index("time")]) <= 0)
+    backward = np.flatnonzero(np.diff(data[:, header.index(scale)]) <= 0)
     if len(backward):
-        raise MeasureError(f"{path}: time does not increase at line {backward[0] + 3}")
-    return {name: data[:, header.index(name)] for name in ["time", *names]}
+        raise MeasureError(f"{path}: {scale} does not increase at line {backward[0] + 3}")
+    return {name: data[:, header.index(name)] for name in [scale, *names]}
 
 
 # CROSSINGS

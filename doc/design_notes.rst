@@ -662,6 +662,21 @@ from 24 to 33 mV. We kept a quarter. We do not count this as a fault of
 the macro, because in operation ``syn_ref`` is at ``vdd_n``, which holds the
 reference side much further off.
 
+Datasheet plots after the measurement cut
+-----------------------------------------
+
+``doc/plots.py`` was written against the measurement script before it was
+cut, and the cut renamed its reader and changed what its sweep function
+takes and returns. The merge of the two left ``make plots`` calling names
+that no longer exist; no test ran the plots, so CI did not show it. The
+committed PNGs were drawn before the cut. The script now calls the sweep
+function and the reader as they are, and the synapse file is read by the
+same reader with ``v-sweep`` as its scale, which also checks its columns
+and that the sweep rises. ``tests/test_plots.py`` now draws both plots from
+made-up runs with known rates, and fails on the script as it was. ``make
+plots`` was run again on a sweep and a synapse run at tt and 0.40 V only
+(extracted core); it drew both plots. The committed PNGs were not redrawn.
+
 Layout
 ------
 

@@ -57,16 +57,17 @@ def run_folders(runs, bench):
 
 def sweep_curve(vdd, vdd_io, folder):
     """Delivered tail in nA and rate in kHz of each step that has a rate, counted by the sweep bench's own rules."""
-    names = measure.COLUMNS["sweep"]
-    waves = [measure.read_wrdata(folder / f"sweep_{step}.dat", names) for step in range(SWEEP_STEPS)]
-    report = measure.sweep(waves, vdd, vdd_io)
+    settings = argparse.Namespace(vdd=vdd, vdd_io=vdd_io)
+    names = measure.BENCHES["sweep"][1]
+    waves = [measure.read_wave(folder / f"sweep_{step}.dat", names) for step in range(SWEEP_STEPS)]
+    figures = measure.sweep(waves, settings)
     tails, rates = [], []
     for step in range(SWEEP_STEPS):
-        rate = report.figures.get(f"rate_{step}_khz")
+        rate = figures.get(f"rate_{step}_khz")
         if rate is None:
             print(f"plots: {folder}: step {step} has no rate", file=sys.stderr)
             continue
-        tails.append(report.figures[f"tail_{step}_na"])
+        tails.append(figures[f"tail_{step}_na"])
         rates.append(rate)
     return np.array(tails), np.array(rates)
 
@@ -104,19 +105,8 @@ def plot_rate(runs, path):
 # SYNAPSE
 
 def read_synapse(folder):
-    path = folder / "synapse.dat"
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise PlotError(f"{path}: no such file") from None
-    header = lines[0].split()
-    for name in ("difference", "i_out"):
-        if name not in header:
-            raise PlotError(f"{path}: no column {name}")
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise PlotError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
-    return data[:, header.index("difference")], data[:, header.index("i_out")]
+    wave = measure.read_wave(folder / "synapse.dat", ["difference", "i_out"], scale="v-sweep")
+    return wave["difference"], wave["i_out"]
 
 
 def plot_synapse(runs, path):

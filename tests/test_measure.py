@@ -462,3 +462,17 @@ def test_ngspice_file(tmp_path, capsys):
     assert found["missed_spikes"] == 0 and found["extra_pulses"] == 0
     assert found["rise_ns"] == pytest.approx(2.0, rel=1e-3)
     assert found["fall_ns"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_read_wave_with_another_scale(tmp_path):
+    # A DC sweep's file, as the synapse bench writes it: v-sweep is the scale
+    path = tmp_path / "synapse.dat"
+    path.write_text(" v-sweep difference i_out\n 0.0 -0.2 7e-9\n 0.2 0.0 1e-9\n 0.4 0.2 -6e-9\n")
+    wave = measure.read_wave(path, ["difference", "i_out"], scale="v-sweep")
+    assert list(wave["difference"]) == [-0.2, 0.0, 0.2]
+    assert list(wave["i_out"]) == [7e-9, 1e-9, -6e-9]
+    with pytest.raises(measure.MeasureError, match="no column time"):
+        measure.read_wave(path, ["i_out"])
+    path.write_text(" v-sweep i_out\n 0.4 7e-9\n 0.2 1e-9\n 0.0 -6e-9\n")
+    with pytest.raises(measure.MeasureError, match="v-sweep does not increase at line 3"):
+        measure.read_wave(path, ["i_out"], scale="v-sweep")
