@@ -40,8 +40,10 @@ and add make model". `signoff run signoff/azune.toml` ran the benches at the cor
 70 C, 1.98 V, low R and C), each at 0.36, 0.40 and 0.44 V on `vdd_n`. The
 drawn core is simulated extracted from its layout (capacitance only), and
 leak, shifter and buffer as schematics, so every figure below is from the
-extracted core with schematic periphery. The worst value over all runs is
-given.
+extracted core with schematic periphery, except model_agreement and
+model_noise_jitter, which come from the model bench: the model fitted from
+block runs of the extracted core, against transistor runs of the macro (for
+model_agreement). The worst value over all runs is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
