@@ -81,9 +81,10 @@ corner are in the datasheet, `doc/datasheet.rst`.
 for `signoff/azune_core.toml` and SIGNOFF FAIL for `signoff/azune.toml`,
 whose only failures are the two open rows rate_highest and ramp_pulses. No
 release can be cut while they stand. The same two release runs, made again on
-the clone of the latest CI run (see the end of Commands), gave the same verdicts,
-and every row's worst figure and corner in that release run equals the one in
-the table above.
+the clone of the CI run at the commit "Hold the macro and its output load in
+one bench file, and drop two unused values from the model" (see the end of
+Commands), gave the same verdicts, and every row's worst figure and corner in
+that release run equals the one in the table above.
 
 At the nominal tail of 7.6 nA the tonic bench gave these rates and lowest
 `vmem` values in the same run:
@@ -241,9 +242,12 @@ Python 3 needs numpy, scipy, matplotlib and pytest, which `.ci/run` installs.
 model in the README and the datasheet, and add make model" on an 8-core
 machine with an empty HOME, of which `make test` took 263 s. Most of that is
 the sign-off run of `signoff/azune.toml` (172 s for its rows and 55 s for its
-two faults), whose benches run in parallel on every core. The latest run, at
-the commit "Hold the macro and its output load in one bench file, and drop
-two unused values from the model", took 10 min 57 s on an 8-core machine, of
-which `make test` took 652 s (391 s for the rows of `signoff/azune.toml` and
-170 s for its faults), with the same verdicts; why it was slower was not
-looked into. A 2-core machine will take about four times as long.
+two faults), whose benches run in parallel on every core. A run at the
+commit "Hold the macro and its output load in one bench file, and drop two
+unused values from the model" took 10 min 57 s, and the latest, at the
+commit "Say in the README which result rows come from the model bench",
+took 8 min 21 s, of which `make test` took 497 s (289 s for the rows of
+`signoff/azune.toml` and 130 s for its faults), both on 8-core machines and
+with the same verdicts; in the latest every row's worst figure and corner
+equals the one in the results table. Why these two runs were slower than
+the first was not looked into. A 2-core machine will take about four times as long.
