@@ -10,7 +10,8 @@ MAIN := signoff/azune.toml
 CROSSINGS := benches/crossings.toml
 JOBS ?= 2
 RUNS ?= build/datasheet
-CROSSING_CORNERS := ss_cold,ss_hot,ff_cold,ff_hot,sf,fs,ss_rc_low,ff_rc_high,tt_rc_high,tt_rc_low
+CROSSING_CORNERS := ss_cold ss_hot ff_cold ff_hot sf fs ss_rc_low ff_rc_high tt_rc_high tt_rc_low
+CROSSING_BENCHES := tonic sweep jitter startup power rest model shifter synapse
 
 .PHONY: all typical shifter sweep-tt model layout layout-plot plots mismatch crossings test signoff pytest pending clean
 
@@ -49,9 +50,14 @@ plots:
 mismatch: layout
 	$(SIGNOFF) sim $(MAIN) tonic --corner tt --samples 300 --at vdd=0.40 -j $(JOBS) --out build/mismatch | tee build/mismatch.log
 
+# One run folder a crossing, so that each crossing gets its own verdicts.
 crossings: layout
-	$(SIGNOFF) sim $(CROSSINGS) tonic sweep_ends shifter --corner $(CROSSING_CORNERS) --samples 0 \
-		--at vdd=0.36,0.44 -j $(JOBS) --out build/crossings | tee build/crossings.log
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+		$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+			--at vdd=0.36,0.44 -j $(JOBS) --out build/crossings/$$corner | tee build/crossings/$$corner.log || exit 1; \
+	done
+	$(PYTHON) doc/crossings.py build/crossings doc/crossings_table.rst
 
 # CI
 test: signoff pending pytest
