@@ -50,14 +50,15 @@ plots:
 mismatch: layout
 	$(SIGNOFF) sim $(MAIN) tonic --corner tt --samples 300 --at vdd=0.40 -j $(JOBS) --out build/mismatch | tee build/mismatch.log
 
-# One run folder a crossing, so that each crossing gets its own verdicts.
-crossings: layout
-	@mkdir -p build/crossings
-	@for corner in $(CROSSING_CORNERS); do \
-		$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
-			--at vdd=0.36,0.44 -j $(JOBS) --out build/crossings/$$corner | tee build/crossings/$$corner.log || exit 1; \
-	done
+crossings: $(CROSSING_CORNERS:%=build/crossings/%/spec/table.md)
 	$(PYTHON) doc/crossings.py build/crossings doc/crossings_table.rst
+
+# One run folder a crossing, so that each crossing gets verdicts of its own.
+# make -j runs several crossings at once, each on JOBS cores.
+build/crossings/%/spec/table.md: layout
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $* --samples 0 --at vdd=0.36,0.44 \
+		-j $(JOBS) --out build/crossings/$* > build/crossings/$*.log
 
 # CI
 test: signoff pending pytest
