@@ -37,6 +37,7 @@ set row_gap 1.0
 set trunk_pitch 0.75
 set trunk_half 0.21
 set trunk_end_gap 1.0
+set trunk_space 1.4
 set tap_limit 8.0
 set resistor_segment 18.0
 
@@ -464,13 +465,13 @@ foreach entry $taps {
 }
 
 # CAPACITORS
-# MIM plates are stacked over the island, right of the vss trunk.
+# MIM plates are stacked over the resistor, right of the vss trunk.
 # The bottom plates join the vss trunk on metal3, so no other trunk may
 # cross them. Each top plate leaves upwards on metal4 and turns to its
 # trunk above the cell, clear of the bottom plate's metal4 at the side.
-set vss_x -1.2
+lassign [lindex $islands 0] state island_left cap_y island_right
+set vss_x [grid [expr {$island_right + $deep + 0.5}]]
 set cap_x [expr {$vss_x + 1.8}]
-set cap_y [lindex $islands 0 2]
 set keepout {}
 set reach [dict create]
 set cap_parts {}
@@ -511,18 +512,19 @@ foreach net [concat $trunk_order [lsort [dict keys $reach]]] {
 # plates and of every trunk already placed on that column. The vss trunk is
 # fixed left of the plates.
 set taken {}
+set first [expr {int(floor((-1.2 - $vss_x) / $trunk_pitch))}]
 set columns [expr {int(ceil(($width - $vss_x) / $trunk_pitch))}]
 foreach net $trunks {
     set ys [dict get $reach $net]
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
     set best {}
-    for {set column [expr {$net eq "vss" ? 0 : -12}]} {$column <= ($net eq "vss" ? 0 : $columns)} {incr column} {
+    for {set column [expr {$net eq "vss" ? 0 : $first}]} {$column <= ($net eq "vss" ? 0 : $columns)} {incr column} {
         set x [grid [expr {$vss_x + $column * $trunk_pitch}]]
         set free 1
         foreach other $taken {
             lassign $other other_x other_low other_high
-            if {abs($other_x - $x) < 0.01 && $low < $other_high + $trunk_end_gap && $high > $other_low - $trunk_end_gap} {set free 0}
+            if {abs($other_x - $x) < $trunk_space && $low < $other_high + $trunk_end_gap && $high > $other_low - $trunk_end_gap} {set free 0}
         }
         foreach box [expr {$net eq "vss" ? {} : $keepout}] {
             lassign $box x1 y1 x2 y2
