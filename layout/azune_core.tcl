@@ -24,7 +24,7 @@ set capacitors {cm ck}
 
 # Tracks run outward from the devices in this order. The nets that switch
 # with na_gate and those that switch against it are kept apart by vdd_n.
-set net_order {vmem vss k_gate mirror syn_tail syn_in syn_ref upper lower na_gate spike_b vdd_n spike k_drive}
+set net_order {vmem na_gate spike_b vdd_n spike k_drive k_gate vss upper lower mirror syn_tail syn_in syn_ref}
 
 # Trunks are placed in this order, each where it adds the least track.
 set trunk_order {vss vmem na_gate k_drive spike k_gate spike_b vdd_n}
