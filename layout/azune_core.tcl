@@ -8,12 +8,13 @@ set schematics {azune_synapse azune_membrane azune_chain}
 set ports {vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b k_gate}
 
 # PLACEMENT
-# Rows from the bottom. A row is sub (NMOS and the resistor on the
-# substrate), nwell (PMOS) or deep (NMOS in p-well holes of one deep n-well
-# island), followed by its wells from the left. A well is its body net and
-# its devices: an instance, {group A B} for parallel instances drawn as one
-# multi-finger device, or {dummy A} for a copy of A with every terminal on
-# the body net. A deep well on vdd_n is the island's own n-well.
+# Rows from the bottom, each of one kind: sub (NMOS and the resistor on the
+# substrate), nwell (PMOS) or deep (NMOS in p-well holes of the one deep
+# n-well island, whose own n-well is the vdd_n well). A row holds wells
+# from the left, each its body net and then its devices: an instance,
+# {group A B} for instances drawn as one multi-finger device, or {dummy A}
+# for a copy of A with every terminal on the body. A well led by sub lies
+# on the substrate beside the island. Every well gets a tap at its left.
 set rows {
     {deep {k_gate {group k1 k2}} {k_drive n1 n2} {vss n3} {sub vss rk}}
     {deep {na_gate kd_n s_n} {spike sb_n} {vdd_n}}
@@ -22,76 +23,67 @@ set rows {
 }
 set capacitors {cm ck}
 
-# Tracks run outward from the devices in this order. The nets that switch
-# with na_gate and those that switch against it are kept apart by vdd_n.
+# Tracks run outward from the devices in this order, the loop nodes first
 set net_order {vmem na_gate spike_b vdd_n spike k_drive k_gate vss upper lower mirror syn_tail syn_in syn_ref}
 
-# Trunks are placed in this order, each where it adds the least track.
+# Trunks are placed in this order, each where it adds the least track
 set trunk_order {vss vmem na_gate k_drive spike k_gate spike_b vdd_n}
 
-set finger_max 5.0
-set pitch 0.56
+set finger_max 5.0       ;# widest finger
+set resistor_segment 18.0
+set pitch 0.56           ;# track pitch
 set device_gap 0.5
 set track_gap 0.5
 set row_gap 1.0
+set tap_limit 8.0        ;# a wider well gets a second tap
 set trunk_pitch 0.75
+set trunk_space 1.4      ;# between trunks whose spans overlap
 set trunk_half 0.21
-set trunk_end_gap 1.0
-set trunk_space 1.4
-set tap_limit 8.0
-set resistor_segment 18.0
 
-# Well edges beyond the devices, and spacing from the well below
-set margin [dict create nwell 0.4 deep 1.7 sub 0.0]
-set well_gap [dict create nwell 2.1 deep 2.0 sub 1.0]
-set clearance [dict create nwell,nwell 1.27 nwell,deep 4.5 deep,nwell 4.5 deep,deep 6.3 deep,sub 1.0 sub,deep 1.0 sub,sub 0.5]
+# Well edges beyond the devices, gaps between wells of a row, and spacing
+# to the wells below
+set margin {nwell 0.4 deep 1.7 sub 0.0}
+set well_gap {nwell 2.1 deep 2.0 sub 1.0}
+set clearance {nwell,nwell 1.27 nwell,deep 4.5 deep,nwell 4.5 deep,sub 1.0 sub,deep 1.0 sub,sub 0.5}
 
 # GEOMETRY
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
+proc box_um {x1 y1 x2 y2} {
+    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %sum [expr {round($value * 200) / 200.0}]}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box_um $x1 $y1 $x2 $y2
     paint $layer
 }
 
 proc via {kind x y} {
     set half [dict get {1 0.13 2 0.14 3 0.16} $kind]
-    box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
-        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
+    box_um [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     sky130::via${kind}_draw
 }
 
+# The kit's substrate contact, for either type
 proc tap {type x y height} {
-    box values [grid [expr {$x - 0.085}]]um [grid $y]um [grid [expr {$x + 0.085}]]um [grid [expr {$y + $height}]]um
-    if {$type eq "ntap"} {
-        paint nsc
-        box grow n 0.08um
-        box grow s 0.08um
-        paint li
-        box grow n 0.04um
-        box grow s 0.04um
-        paint nsd
-        box grow n -0.12um
-        box grow s -0.12um
-    } else {
-        sky130::subconn_draw
-    }
+    box_um [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $height}]
+    paint ${type}sc
+    pushbox
+    box grow n 0.08um; box grow s 0.08um
+    paint li
+    box grow n 0.04um; box grow s 0.04um
+    paint ${type}sd
+    popbox
     sky130::mcon_draw vert
 }
 
+# The rectangles of a generated cell by layer, in um (the kit writes its
+# cells at magscale 1 2), and the bounds of a list
 proc read_rects {cell} {
     set handle [open $cell.mag]
-    set layer ""
-    set unit 0.01
     set rects [dict create]
     foreach line [split [read $handle] \n] {
-        regexp {^magscale (\d+) (\d+)} $line -> numerator denominator
-        if {[info exists numerator]} {set unit [expr {0.01 * $numerator / $denominator}]}
         regexp {^<< (\S+) >>} $line -> layer
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]
+            dict lappend rects $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}]
         }
     }
     close $handle
@@ -99,7 +91,7 @@ proc read_rects {cell} {
 }
 
 proc bounds {rects} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    lassign [lindex $rects 0] x1 y1 x2 y2
     foreach rect $rects {
         lassign $rect a b c d
         set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
@@ -121,40 +113,66 @@ proc make_cell {model args} {
 }
 
 # SCHEMATIC SIZES
-proc read_devices {names} {
-    global root finger_max
-    set devices [dict create]
-    foreach name $names {
-        set handle [open [file join $root cells $name.spice]]
-        foreach line [split [read $handle] \n] {
-            set words [regexp -all -inline {\S+} [lindex [split $line "\$"] 0]]
-            set index [lsearch -glob $words sky130_fd_pr__*]
-            if {![string match x* [lindex $words 0]] || $index < 0} continue
-            set device [dict create model [lindex $words $index] nets [lrange $words 1 [expr {$index - 1}]]]
-            foreach pair [lrange $words [expr {$index + 1}] end] {
-                dict set device {*}[split $pair =]
-            }
-            if {[string match *fet* [dict get $device model]]} {
-                set centi [expr {round([dict get $device w] * 100)}]
-                set count [expr {int(ceil([dict get $device w] / $finger_max - 1e-6))}]
-                while {$centi % $count} {incr count}
-                dict set device fingers $count
-            }
-            dict set devices [string range [lindex $words 0] 1 end] $device
+set devices [dict create]
+foreach name $schematics {
+    set handle [open [file join $root cells $name.spice]]
+    foreach line [split [read $handle] \n] {
+        set words [regexp -all -inline {\S+} [lindex [split $line "\$"] 0]]
+        set index [lsearch -glob $words sky130_fd_pr__*]
+        if {![string match x* [lindex $words 0]] || $index < 0} continue
+        set device [dict create model [lindex $words $index] nets [lrange $words 1 [expr {$index - 1}]]]
+        foreach pair [lrange $words [expr {$index + 1}] end] {dict set device {*}[split $pair =]}
+        if {[string match *fet* [lindex $words $index]]} {
+            set width [dict get $device w]
+            set count [expr {int(ceil($width / $finger_max - 1e-6))}]
+            while {round($width * 100) % $count} {incr count}
+            dict set device fingers $count
         }
-        close $handle
+        dict set devices [string range [lindex $words 0] 1 end] $device
     }
-    return $devices
+    close $handle
 }
 
 # DEVICE ITEMS
-# An item is a cell, its box, and its terminals as {x bottom top net side},
-# with side "down" for source, drain and tap straps to the tracks below the
-# row and "up" for gate straps to the tracks above it. Source and drain
-# columns alternate from the left.
-proc mos_item {device nf nets} {
-    lassign $nets drain gate source
-    set w [grid [expr {[dict get $device w] / double([dict get $device fingers])}]]
+# An item is a cell, its box and its terminals {x bottom top net side kind}.
+# Source, drain and tap straps go down to the tracks below the row and gate
+# straps up. Source and drain columns alternate from the left.
+#
+# The extractor counts each segment of the resistor's snake 0.13 um longer
+# than drawn and the whole 4.29 um shorter, so the segments are drawn to
+# suit, on a 0.01 um grid so that their half is on the manufacturing grid.
+proc item {entry body} {
+    global devices placed resistor_segment
+    lassign $entry kind name
+    if {$kind ni {dummy group}} {set name $kind}
+    set device [dict get $devices $name]
+    set nets [dict get $device nets]
+    if {[string match *res* [dict get $device model]]} {
+        lappend placed $name
+        set segments [expr {2 * int(ceil([dict get $device l] / (2 * $resistor_segment)))}]
+        set l [expr {round((([dict get $device l] + 4.29) / $segments - 0.13) * 100) / 100.0}]
+        set cell [make_cell sky130_fd_pr__res_high_po_0p35 l $l nx $segments snake 1 guard 0]
+        set rects [read_rects $cell]
+        set terminals {}
+        foreach contact [lsort -real -index 0 [dict get $rects xpolycontact]] net [lrange $nets 0 1] {
+            lassign $contact x1 y1 x2 y2
+            lappend terminals [list [expr {($x1 + $x2) / 2}] $y1 $y2 $net down contact]
+        }
+        lassign [bounds [concat {*}[dict values [dict remove $rects checkpaint]]]] x1 y1 x2 y2
+        return [list $cell [list [expr {$x1 - 0.3}] $y1 [expr {$x2 + 0.3}] $y2] $terminals]
+    }
+
+    set nf [dict get $device fingers]
+    switch $kind {
+        dummy {set nets [list $body $body $body $body]}
+        group {
+            lappend placed {*}[lrange $entry 1 end]
+            set nf [expr {$nf * ([llength $entry] - 1)}]
+        }
+        default {lappend placed $name}
+    }
+    if {[lindex $nets 3] ne $body} {error "$name has body [lindex $nets 3] but is placed in the $body well"}
+    set w [expr {round([dict get $device w] / double([dict get $device fingers]) * 200) / 200.0}]
     set cell [make_cell [dict get $device model] w $w l [dict get $device l] nf $nf guard 0 topc 1 botc 0]
     set rects [read_rects $cell]
     set terminals {}
@@ -163,106 +181,51 @@ proc mos_item {device nf nets} {
         lassign $rect x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2}]
         if {$y2 - $y1 > 0.18} {
-            lappend terminals [list $x [expr {$y1 - 0.06}] [expr {$y2 + 0.06}] [expr {$index % 2 ? $drain : $source}] down]
+            lappend terminals [list $x [expr {$y1 - 0.06}] [expr {$y2 + 0.06}] [lindex $nets [expr {$index % 2 ? 0 : 2}]] down]
             incr index
         } else {
-            lappend terminals [list $x [expr {$y1 - 0.03}] [expr {$y2 + 0.03}] $gate up]
+            lappend terminals [list $x [expr {$y1 - 0.03}] [expr {$y2 + 0.03}] [lindex $nets 1] up]
         }
     }
     return [list $cell [bounds [concat {*}[dict values [dict remove $rects checkpaint nwell]]]] $terminals]
 }
 
-# The extractor counts each segment of the snake 0.13 um longer than drawn
-# and the whole 4.29 um shorter, so the segments are drawn to suit. The
-# segment length is kept on a 0.01 um grid so that its half is on the
-# manufacturing grid.
-proc resistor_item {device} {
-    set segments [expr {2 * int(ceil([dict get $device l] / (2 * $::resistor_segment)))}]
-    set l [expr {round((([dict get $device l] + 4.29) / $segments - 0.13) * 100) / 100.0}]
-    set cell [make_cell sky130_fd_pr__res_high_po_0p35 l $l nx $segments snake 1 guard 0]
-    set rects [read_rects $cell]
-    set terminals {}
-    foreach contact [lsort -real -index 0 [dict get $rects xpolycontact]] net [lrange [dict get $device nets] 0 1] {
-        lassign $contact x1 y1 x2 y2
-        lappend terminals [list [expr {($x1 + $x2) / 2}] $y1 $y2 $net down contact]
-    }
-    lassign [bounds [concat {*}[dict values [dict remove $rects checkpaint]]]] x1 y1 x2 y2
-    return [list $cell [list [expr {$x1 - 0.3}] $y1 [expr {$x2 + 0.3}] $y2] $terminals]
-}
-
-proc item {entry body} {
-    global devices placed_names
-    lassign $entry kind name
-    if {$kind ni {dummy group}} {set name $kind}
-    set device [dict get $devices $name]
-    if {[string match *res* [dict get $device model]]} {
-        lappend placed_names $name
-        return [resistor_item $device]
-    }
-    set nets [dict get $device nets]
-    set nf [dict get $device fingers]
-    switch $kind {
-        dummy {set nets [list $body $body $body $body]}
-        group {
-            lappend placed_names {*}[lrange $entry 1 end]
-            set nf [expr {$nf * ([llength $entry] - 1)}]
-        }
-        default {lappend placed_names $name}
-    }
-    if {[lindex $nets 3] ne $body} {
-        error "$name has body [lindex $nets 3] but is placed in the $body well"
-    }
-    return [mos_item $device $nf $nets]
-}
-
 # ROWS
-# A row's devices share the bottom of their diffusion, raised where a well
-# below needs more room. Straps and vias are drawn here, and the tracks are
-# kept for the trunks.
+# Places one row above y and returns the bottom of the next. The devices
+# share the bottom of their diffusion, raised where a well below needs more
+# room. Straps and vias are drawn here and the tracks kept for the trunks.
 proc draw_row {kind wells y} {
     global pitch track_gap device_gap row_gap tap_limit margin well_gap clearance
-    global devices below islands holes taps tracks
+    global devices below island holes taps tracks
 
-    # Items, with a tap at the left of every well and at its right if wide
     set segments {}
+    set nets(down) {}
+    set nets(up) {}
     foreach well $wells {
-        set well_kind $kind
-        if {[lindex $well 0] eq "sub"} {
-            set well_kind sub
-            set well [lrange $well 1 end]
-        }
+        set well_kind [expr {[lindex $well 0] eq "sub" ? "sub" : $kind}]
+        if {$well_kind ne $kind} {set well [lrange $well 1 end]}
         set body [lindex $well 0]
         set items [lmap entry [lrange $well 1 end] {item $entry $body}]
         set height 1.0
         set width 0.0
-        foreach entry [lrange $well 1 end] {
+        foreach entry [lrange $well 1 end] item $items {
             set device [dict get $devices [lindex $entry [expr {[lindex $entry 0] in {dummy group}}]]]
             if {[dict exists $device fingers]} {
                 set height [expr {max($height, [dict get $device w] / double([dict get $device fingers]))}]
             }
-        }
-        foreach item $items {
             set width [expr {$width + [lindex $item 1 2] - [lindex $item 1 0]}]
         }
         set tap [list {} [list -0.2 0 0.2 $height] [list [list 0 0 $height $body down tap]]]
         set items [linsert $items 0 $tap]
         if {$width > $tap_limit} {lappend items $tap}
+        foreach item $items {
+            foreach terminal [lindex $item 2] {lappend nets([lindex $terminal 4]) [lindex $terminal 3]}
+        }
         lappend segments [list $well_kind $body] $items
     }
+    foreach side {down up} {set sides($side) [lsort -command by_rank [lsort -unique $nets($side)]]}
 
-    foreach side {down up} {
-        set nets {}
-        foreach {well items} $segments {
-            foreach item $items {
-                foreach terminal [lindex $item 2] {
-                    if {[lindex $terminal 4] eq $side} {lappend nets [lindex $terminal 3]}
-                }
-            }
-        }
-        set sides($side) [lsort -command by_rank [lsort -unique $nets]]
-    }
-
-    # Well positions from the left
+    # Well spans from the left
     set x 0.0
     set previous ""
     set spans {}
@@ -275,48 +238,42 @@ proc draw_row {kind wells y} {
         }
         set previous $well_kind
         set left $x
-        foreach item $items {
-            set x [expr {$x + [lindex $item 1 2] - [lindex $item 1 0] + $device_gap}]
-        }
+        foreach item $items {set x [expr {$x + [lindex $item 1 2] - [lindex $item 1 0] + $device_gap}]}
         set x [expr {$x - $device_gap}]
         lappend spans [list $left $x]
     }
 
-    # The devices share the bottom of their diffusion, raised where a well
-    # below needs more room
+    # Bottom of the diffusion
     set base [expr {$y + [llength $sides(down)] * $pitch + $track_gap}]
-    set open [expr {[llength $islands] && [lindex $islands end 0] eq "open"}]
     foreach {well items} $segments span $spans {
         set well_kind [lindex $well 0]
         lassign $span left right
         foreach other $below {
             lassign $other other_kind other_top other_left other_right
-            if {($well_kind eq "deep" && $other_kind eq "deep" && $open) || ![dict exists $clearance $other_kind,$well_kind]} continue
+            if {($well_kind eq "deep" && $other_kind eq "deep") || ![dict exists $clearance $other_kind,$well_kind]} continue
             set room [expr {[dict get $clearance $other_kind,$well_kind] + [dict get $margin $well_kind]}]
             if {$left - $room < $other_right && $right + $room > $other_left} {
                 set base [expr {max($base, $other_top + $room)}]
             }
         }
     }
-    set base [grid $base]
+    set base [expr {round($base * 200) / 200.0}]
 
-    # Devices, straps kept for later
+    # Devices
     set top $base
     set right 0.0
     set placed {}
-    set wells_drawn {}
     foreach {well items} $segments span $spans {
         lassign $well well_kind body
-        set x [lindex $span 0]
-        set left $x
+        lassign $span x span_right
         set well_top $base
         foreach item $items {
             lassign $item cell box terminals
             lassign $box x1 y1 x2 y2
             set bottom [tcl::mathfunc::min {*}[lmap terminal $terminals {
                 expr {[lindex $terminal 4] eq "down" ? [lindex $terminal 1] : 1e9}}]]
-            set dx [grid [expr {$x - $x1}]]
-            set dy [grid [expr {$base - $bottom}]]
+            set dx [expr {round(($x - $x1) * 200) / 200.0}]
+            set dy [expr {round(($base - $bottom) * 200) / 200.0}]
             if {$cell ne ""} {
                 box values 0 0 0 0
                 getcell $cell child 0 0 parent ${dx}um ${dy}um
@@ -328,11 +285,11 @@ proc draw_row {kind wells y} {
                 set tb [expr {$tb + $dy}]
                 set tt [expr {$tt + $dy}]
                 if {$type eq "tap"} {
-                    set ntype [expr {$well_kind eq "nwell" || ($well_kind eq "deep" && $body eq "vdd_n")}]
-                    lappend taps [list [expr {$ntype ? "ntap" : "ptap"}] $tx $tb [expr {$tt - $tb}]]
+                    set ntap [expr {$well_kind eq "nwell" || ($well_kind eq "deep" && $body eq "vdd_n")}]
+                    lappend taps [list [expr {$ntap ? "n" : "p"}] $tx $tb [expr {$tt - $tb}]]
                 }
                 if {$type eq "contact"} {
-                    box values [grid [expr {$tx - 0.085}]]um [grid [expr {$tb + 0.1}]]um [grid [expr {$tx + 0.085}]]um [grid [expr {$tt - 0.1}]]um
+                    box_um [expr {$tx - 0.085}] [expr {$tb + 0.1}] [expr {$tx + 0.085}] [expr {$tt - 0.1}]
                     sky130::mcon_draw vert
                 }
                 lappend placed [list $tx $tb $tt $net $side]
@@ -340,38 +297,23 @@ proc draw_row {kind wells y} {
             }
             set x [expr {$x + $x2 - $x1 + $device_gap}]
         }
-        set left [lindex $span 0]
-        if {$well_kind eq $kind} {
-            set right [lindex $span 1]
-            set top [expr {max($top, $well_top)}]
-        } else {
-            set room [dict get $margin $well_kind]
-            lappend below [list $well_kind [expr {$well_top + $room}] [expr {$left - $room}] [expr {[lindex $span 1] + $room}]]
-        }
-        lappend wells_drawn [list $body $left [lindex $span 1] $well_top $well_kind]
-    }
 
-    # Wells: an n-well for each PMOS well, a p-well hole for each deep NMOS
-    # well, and the deep n-well later over each run of deep rows
-    set grow [dict get $margin nwell]
-    foreach well $wells_drawn {
-        lassign $well body left well_right well_top well_kind
-        set edges [list [expr {$left - $grow}] [expr {$base - $grow}] [expr {$well_right + $grow}] [expr {$well_top + $grow}]]
+        # Wells, the deep n-well's extent, and what the rows above must clear
+        set room [dict get $margin nwell]
+        set edges [list [expr {[lindex $span 0] - $room}] [expr {$base - $room}] [expr {$span_right + $room}] [expr {$well_top + $room}]]
         if {$well_kind eq "nwell"} {rect nwell {*}$edges}
         if {$well_kind eq "deep" && $body ne "vdd_n"} {lappend holes $edges}
-    }
-    if {$kind eq "deep"} {
-        if {$open} {
-            lassign [lindex $islands end] state x1 y1 x2 y2
-            lset islands end [list open $x1 $y1 [expr {max($x2, $right)}] $top]
-        } else {
-            lappend islands [list open 0 $base $right $top]
+        if {$well_kind eq "deep"} {
+            lassign $island x1 y1 x2 y2
+            set island [list 0 [expr {min($y1, $base)}] [expr {max($x2, $span_right)}] [expr {max($y2, $well_top)}]]
         }
-    } elseif {[llength $islands]} {
-        lset islands end 0 closed
+        if {$well_kind eq $kind} {
+            set right $span_right
+            set top [expr {max($top, $well_top)}]
+        }
+        set room [dict get $margin $well_kind]
+        lappend below [list $well_kind [expr {$well_top + $room}] [expr {[lindex $span 0] - $room}] [expr {$span_right + $room}]]
     }
-    set room [dict get $margin $kind]
-    lappend below [list $kind [expr {$top + $room}] [expr {-$room}] [expr {$right + $room}]]
 
     # Straps on metal1 to the tracks, one via each
     set spans [dict create]
@@ -379,18 +321,16 @@ proc draw_row {kind wells y} {
         lassign $terminal tx tb tt net side
         set index [lsearch $sides($side) $net]
         if {$side eq "down"} {
-            set ty [grid [expr {$base - $track_gap - ($index + 0.5) * $pitch}]]
+            set ty [expr {round(($base - $track_gap - ($index + 0.5) * $pitch) * 200) / 200.0}]
             rect m1 [expr {$tx - 0.13}] [expr {$ty - 0.13}] [expr {$tx + 0.13}] [expr {$tb + 0.2}]
         } else {
-            set ty [grid [expr {$top + $track_gap + ($index + 0.5) * $pitch}]]
+            set ty [expr {round(($top + $track_gap + ($index + 0.5) * $pitch) * 200) / 200.0}]
             rect m1 [expr {$tx - 0.13}] [expr {$tt - 0.2}] [expr {$tx + 0.13}] [expr {$ty + 0.13}]
         }
         via 1 $tx $ty
         dict lappend spans [list $net $ty] $tx
     }
-    dict for {key xs} $spans {
-        lappend tracks [list {*}$key $xs]
-    }
+    dict for {key xs} $spans {lappend tracks [list {*}$key $xs]}
     return [list [expr {$top + $track_gap + [llength $sides(up)] * $pitch + $row_gap}] $right]
 }
 
@@ -404,27 +344,24 @@ proc by_rank {a b} {
 }
 
 # TRUNKS
-# A trunk is a metal3 column joining the tracks of its net on metal2, with a
-# via2 on each. It is as wide as the metal3 pads of its via2 and via3, since a
-# narrower trunk leaves notches between two pads closer than 0.3 um (met3.2).
+# A trunk is a metal3 column over a net's tracks, with a via2 on each. It is
+# as wide as the metal3 pads of its via2 and via3, since a narrower trunk
+# leaves notches between two pads closer than 0.3 um (met3.2).
 proc draw_trunk {net x low high} {
     global tracks trunk_half port_rects
     foreach track $tracks {
-        lassign $track track_net y
-        if {$track_net ne $net} continue
-        via 2 $x $y
+        if {[lindex $track 0] eq $net} {via 2 $x [lindex $track 1]}
     }
-    rect m3 [expr {$x - $trunk_half}] [expr {$low - 0.3}] [expr {$x + $trunk_half}] [expr {$high + 0.3}]
-    dict set port_rects $net [list [expr {$x - $trunk_half}] [expr {$low - 0.3}] [expr {$x + $trunk_half}] [expr {$high + 0.3}] metal3]
+    set edges [list [expr {$x - $trunk_half}] [expr {$low - 0.3}] [expr {$x + $trunk_half}] [expr {$high + 0.3}]]
+    rect m3 {*}$edges
+    dict set port_rects $net [list {*}$edges metal3]
 }
 
 # BUILD
-set devices [read_devices $schematics]
-set placed_names $capacitors
-set port_rects [dict create]
-set trunk_x [dict create]
+set placed $capacitors
 set below {}
-set islands {}
+set island {0 1e9 0 -1e9}
+set port_rects [dict create]
 set holes {}
 set taps {}
 set tracks {}
@@ -437,101 +374,81 @@ foreach row $rows {
     lassign [draw_row [lindex $row 0] [lrange $row 1 end] $y] y right
     set width [expr {max($width, $right)}]
 }
-if {[lsort $placed_names] ne [lsort [dict keys $devices]]} {
-    error "placement does not match the schematic: placed [lsort $placed_names], schematic [lsort [dict keys $devices]]"
+if {[lsort $placed] ne [lsort [dict keys $devices]]} {
+    error "placement does not match the schematic: placed [lsort $placed], schematic [lsort [dict keys $devices]]"
 }
 
 # DEEP N-WELL
 # The kit's procedure draws the deep n-well with its n-well ring and tap
 # ring. The n-well is filled in over the whole island and opened again over
-# each NMOS well. The island's vdd_n taps tie the n-well and the ring.
+# each NMOS well. Taps go in last, because Magic turns a p-tap under new
+# n-well into an n-tap, and erasing the n-well again does not turn it back.
 set deep [dict get $margin deep]
-foreach island $islands {
-    lassign $island state x1 y1 x2 y2
-    box values [grid [expr {$x1 - $deep}]]um [grid [expr {$y1 - $deep}]]um \
-        [grid [expr {$x2 + $deep}]]um [grid [expr {$y2 + $deep}]]um
-    sky130::deep_nwell_draw
-    rect nwell [expr {$x1 - $deep + 1.0}] [expr {$y1 - $deep + 1.0}] [expr {$x2 + $deep - 1.0}] [expr {$y2 + $deep - 1.0}]
-}
+lassign $island x1 y1 x2 y2
+box_um [expr {$x1 - $deep}] [expr {$y1 - $deep}] [expr {$x2 + $deep}] [expr {$y2 + $deep}]
+sky130::deep_nwell_draw
+rect nwell [expr {$x1 - $deep + 1.0}] [expr {$y1 - $deep + 1.0}] [expr {$x2 + $deep - 1.0}] [expr {$y2 + $deep - 1.0}]
 foreach hole $holes {
-    box values {*}[lmap value $hole {format %sum [grid $value]}]
+    box_um {*}$hole
     erase nwell
 }
-
-# Taps go in last, because Magic turns a p-tap under new n-well into an
-# n-tap, and erasing the n-well again does not turn it back.
-foreach entry $taps {
-    tap {*}$entry
-}
+foreach entry $taps {tap {*}$entry}
 
 # CAPACITORS
-# MIM plates are stacked over the resistor, right of the vss trunk.
-# The bottom plates join the vss trunk on metal3, so no other trunk may
-# cross them. Each top plate leaves upwards on metal4 and turns to its
-# trunk above the cell, clear of the bottom plate's metal4 at the side.
-lassign [lindex $islands 0] state island_left cap_y island_right
-set vss_x [grid [expr {$island_right + $deep + 0.5}]]
-set cap_x [expr {$vss_x + 1.8}]
+# MIM plates are stacked beside the island, over the resistor. The bottom
+# plates join the vss trunk on metal3, so no other trunk may cross them.
+# Each top plate leaves upwards on metal4 and turns to its trunk above the
+# cell, clear of the bottom plate's metal4 at the side.
+set vss_x [expr {round(($x2 + $deep + 0.5) * 200) / 200.0}]
+set cap_y $y1
 set keepout {}
 set reach [dict create]
-set cap_parts {}
+set plates {}
 foreach name $capacitors {
     set device [dict get $devices $name]
     set cell [make_cell sky130_fd_pr__cap_mim_m3_1 w [dict get $device w] l [dict get $device l]]
     set rects [read_rects $cell]
     lassign [bounds [dict get $rects metal3]] x1 y1 x2 y2
     lassign [bounds [dict get $rects mimcapcontact]] cx1 cy1 cx2 cy2
-    set dx [grid [expr {$cap_x - $x1}]]
-    set dy [grid [expr {$cap_y - $y1}]]
+    set dx [expr {round(($vss_x + 1.8 - $x1) * 200) / 200.0}]
+    set dy [expr {round(($cap_y - $y1) * 200) / 200.0}]
     box values 0 0 0 0
     getcell $cell child 0 0 parent ${dx}um ${dy}um
-    set middle [grid [expr {($cy1 + $cy2) / 2 + $dy}]]
+    set middle [expr {($cy1 + $cy2) / 2 + $dy}]
     rect m3 $vss_x [expr {$middle - 1.0}] [expr {$x1 + $dx + 0.1}] [expr {$middle - 0.2}]
-    lappend keepout [list $vss_x [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-    lappend cap_parts [list [lindex [dict get $device nets] 0] [expr {($cx1 + $cx2) / 2 + $dx}] $middle [expr {$y2 + $dy + 1.0}]]
     dict lappend reach vss [expr {$middle - 0.6}]
+    lappend keepout [list $vss_x [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    lappend plates [list [lindex [dict get $device nets] 0] [expr {($cx1 + $cx2) / 2 + $dx}] $middle [expr {$y2 + $dy + 1.0}]]
     set cap_y [expr {$y2 + $dy + 2.0}]
 }
-foreach part $cap_parts {
-    lassign $part net cx middle exit
-    dict lappend reach $net $exit
-}
-
-# Trunks for the nets with tracks at more than one height, and for the
-# plates
-foreach track $tracks {
-    lassign $track net y
-    dict lappend reach $net $y
-}
-set trunks {}
-foreach net [concat $trunk_order [lsort [dict keys $reach]]] {
-    if {$net ni $trunks && [llength [lsort -unique [dict get $reach $net]]] > 1} {lappend trunks $net}
-}
+foreach plate $plates {dict lappend reach [lindex $plate 0] [lindex $plate 3]}
+foreach track $tracks {dict lappend reach {*}[lrange $track 0 1]}
 
 # Each trunk goes on the column that adds the least track, clear of the
-# plates and of every trunk already placed on that column. The vss trunk is
-# fixed left of the plates.
+# plates and of the trunks already placed. The vss trunk is fixed.
 set taken {}
 set first [expr {int(floor((-1.2 - $vss_x) / $trunk_pitch))}]
-set columns [expr {int(ceil(($width - $vss_x) / $trunk_pitch))}]
-foreach net $trunks {
-    set ys [dict get $reach $net]
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
+set last [expr {int(ceil(($width - $vss_x) / $trunk_pitch))}]
+set nets {}
+foreach net [concat $trunk_order [lsort [dict keys $reach]]] {
+    if {$net ni $nets && [llength [lsort -unique [dict get $reach $net]]] > 1} {lappend nets $net}
+}
+foreach net $nets {
+    set low [tcl::mathfunc::min {*}[dict get $reach $net]]
+    set high [tcl::mathfunc::max {*}[dict get $reach $net]]
     set best {}
-    for {set column [expr {$net eq "vss" ? 0 : $first}]} {$column <= ($net eq "vss" ? 0 : $columns)} {incr column} {
-        set x [grid [expr {$vss_x + $column * $trunk_pitch}]]
-        set free 1
+    for {set column $first} {$column <= $last} {incr column} {
+        if {$net eq "vss" && $column} continue
+        set x [expr {round(($vss_x + $column * $trunk_pitch) * 200) / 200.0}]
+        set cost 0.0
         foreach other $taken {
             lassign $other other_x other_low other_high
-            if {abs($other_x - $x) < $trunk_space && $low < $other_high + $trunk_end_gap && $high > $other_low - $trunk_end_gap} {set free 0}
+            if {abs($other_x - $x) < $trunk_space && $low < $other_high + 1.0 && $high > $other_low - 1.0} {set cost 1e9}
         }
-        foreach box [expr {$net eq "vss" ? {} : $keepout}] {
-            lassign $box x1 y1 x2 y2
-            if {$x > $x1 - 0.6 && $x < $x2 + 0.6 && $high > $y1 - 0.6 && $low < $y2 + 0.6} {set free 0}
+        foreach area [expr {$net eq "vss" ? {} : $keepout}] {
+            lassign $area x1 y1 x2 y2
+            if {$x > $x1 - 0.6 && $x < $x2 + 0.6 && $high > $y1 - 0.6 && $low < $y2 + 0.6} {set cost 1e9}
         }
-        if {!$free} continue
-        set cost [expr {abs($column) * 0.01}]
         foreach track $tracks {
             lassign $track track_net ty xs
             if {$track_net eq $net} {
@@ -546,26 +463,23 @@ foreach net $trunks {
     draw_trunk $net $x $low $high
 }
 
-# Tracks on metal2, run out to their trunk
-# Pads closer than 0.9 um are joined at their full height, since the
-# gap between two pads would be a metal2 notch (met2.2).
+# Tracks on metal2, run out to their trunk. Pads closer than 0.9 um are
+# joined at their full height, since the gap between two pads taller than
+# the track would be a metal2 notch (met2.2).
 foreach track $tracks {
     lassign $track net y xs
     if {[dict exists $trunk_x $net]} {lappend xs [dict get $trunk_x $net]}
     set xs [lsort -real $xs]
-    set left [lindex $xs 0]
-    set right [lindex $xs end]
-    rect m2 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+    set edges [list [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]]
+    rect m2 {*}$edges
     foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
         if {$b - $a < 0.9} {rect m2 $a [expr {$y - 0.19}] $b [expr {$y + 0.19}]}
     }
-    if {![dict exists $port_rects $net]} {
-        dict set port_rects $net [list [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}] metal2]
-    }
+    if {![dict exists $port_rects $net]} {dict set port_rects $net [list {*}$edges metal2]}
 }
 
-foreach part $cap_parts {
-    lassign $part net cx middle exit
+foreach plate $plates {
+    lassign $plate net cx middle exit
     set x [dict get $trunk_x $net]
     rect m4 [expr {$cx - 0.4}] $middle [expr {$cx + 0.4}] [expr {$exit + 0.4}]
     rect m4 [expr {min($x, $cx) - 0.25}] [expr {$exit - 0.4}] [expr {max($x, $cx) + 0.25}] [expr {$exit + 0.4}]
@@ -576,7 +490,7 @@ foreach part $cap_parts {
 set index 1
 foreach net $ports {
     lassign [dict get $port_rects $net] x1 y1 x2 y2 layer
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box_um $x1 $y1 $x2 $y2
     label $net c $layer
     port make $index
     incr index
