@@ -8,13 +8,13 @@ set schematics {azune_synapse azune_membrane azune_chain}
 set ports {vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b k_gate}
 
 # PLACEMENT
-# Rows from the bottom, each of one kind: sub (NMOS and the resistor on the
-# substrate), nwell (PMOS) or deep (NMOS in p-well holes of the one deep
-# n-well island, whose own n-well is the vdd_n well). A row holds wells
-# from the left, each its body net and then its devices: an instance,
-# {group A B} for instances drawn as one multi-finger device, or {dummy A}
-# for a copy of A with every terminal on the body. A well led by sub lies
-# on the substrate beside the island. Every well gets a tap at its left.
+# Rows from the bottom, each of one kind: sub (NMOS and resistor on the
+# substrate), nwell (PMOS) or deep (NMOS in p-well holes of the deep n-well
+# island, whose own n-well is its vdd_n well). A row holds wells from the
+# left, each its body net and then its devices: an instance, {group A B}
+# drawn as one multi-finger device, or {dummy A}, a copy of A with every
+# terminal on the body. A well led by sub lies on the substrate beside the
+# island.
 set rows {
     {deep {k_gate {group k1 k2}} {k_drive n1 n2} {vss n3} {sub vss rk}}
     {deep {na_gate kd_n s_n} {spike sb_n} {vdd_n}}
@@ -29,43 +29,42 @@ set net_order {vmem na_gate spike_b vdd_n spike k_drive k_gate vss upper lower m
 # Trunks are placed in this order, each where it adds the least track
 set trunk_order {vss vmem na_gate k_drive spike k_gate spike_b vdd_n}
 
-set finger_max 5.0       ;# widest finger
+set finger_max 5.0
 set resistor_segment 18.0
 set pitch 0.56           ;# track pitch
 set device_gap 0.5
 set track_gap 0.5
 set row_gap 1.0
-set tap_limit 8.0        ;# a wider well gets a second tap
+set tap_limit 8.0        ;# a wider well gets a tap at each end
 set trunk_pitch 0.75
 set trunk_space 1.4      ;# between trunks whose spans overlap
 set trunk_half 0.21
 
-# Well edges beyond the devices, gaps between wells of a row, and spacing
-# to the wells below
+# Well edges beyond the devices, gaps between wells in a row, and spacing
+# from the wells below
 set margin {nwell 0.4 deep 1.7 sub 0.0}
 set well_gap {nwell 2.1 deep 2.0 sub 1.0}
 set clearance {nwell,nwell 1.27 nwell,deep 4.5 deep,nwell 4.5 deep,sub 1.0 sub,deep 1.0 sub,sub 0.5}
 
 # GEOMETRY
-proc box_um {x1 y1 x2 y2} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %sum [expr {round($value * 200) / 200.0}]}]
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box_um $x1 $y1 $x2 $y2
-    paint $layer
+    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %sum [grid $value]}]
+    if {$layer ne ""} {paint $layer}
 }
 
 proc via {kind x y} {
     set half [dict get {1 0.13 2 0.14 3 0.16} $kind]
-    box_um [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect {} [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     sky130::via${kind}_draw
 }
 
-# The kit's substrate contact, for either type
+# The kit's substrate contact, drawn for either type
 proc tap {type x y height} {
-    box_um [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $height}]
-    paint ${type}sc
+    rect ${type}sc [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $height}]
     pushbox
     box grow n 0.08um; box grow s 0.08um
     paint li
@@ -75,8 +74,19 @@ proc tap {type x y height} {
     sky130::mcon_draw vert
 }
 
-# The rectangles of a generated cell by layer, in um (the kit writes its
-# cells at magscale 1 2), and the bounds of a list
+proc make_cell {model args} {
+    global made
+    set key [list $model {*}$args]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::$model {*}$args]
+        load $made($key)
+        save $made($key)
+        if {[cellname list exists azune_core] ne 0} {load azune_core}
+    }
+    return $made($key)
+}
+
+# Rectangles of a generated cell by layer, in um (the kit writes magscale 1 2)
 proc read_rects {cell} {
     set handle [open $cell.mag]
     set rects [dict create]
@@ -91,25 +101,12 @@ proc read_rects {cell} {
 }
 
 proc bounds {rects} {
-    lassign [lindex $rects 0] x1 y1 x2 y2
-    foreach rect $rects {
-        lassign $rect a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
+    lmap index {0 1 2 3} op {min min max max} {tcl::mathfunc::$op {*}[lmap rect $rects {lindex $rect $index}]}
 }
 
-proc make_cell {model args} {
-    global made
-    set key [list $model {*}$args]
-    if {![info exists made($key)]} {
-        set made($key) [magic::gencell_makecell sky130::$model {*}$args]
-        load $made($key)
-        save $made($key)
-        if {[cellname list exists azune_core] ne 0} {load azune_core}
-    }
-    return $made($key)
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
 }
 
 # SCHEMATIC SIZES
@@ -147,13 +144,13 @@ proc item {entry body} {
     if {$kind ni {dummy group}} {set name $kind}
     set device [dict get $devices $name]
     set nets [dict get $device nets]
+    set terminals {}
     if {[string match *res* [dict get $device model]]} {
         lappend placed $name
         set segments [expr {2 * int(ceil([dict get $device l] / (2 * $resistor_segment)))}]
         set l [expr {round((([dict get $device l] + 4.29) / $segments - 0.13) * 100) / 100.0}]
         set cell [make_cell sky130_fd_pr__res_high_po_0p35 l $l nx $segments snake 1 guard 0]
         set rects [read_rects $cell]
-        set terminals {}
         foreach contact [lsort -real -index 0 [dict get $rects xpolycontact]] net [lrange $nets 0 1] {
             lassign $contact x1 y1 x2 y2
             lappend terminals [list [expr {($x1 + $x2) / 2}] $y1 $y2 $net down contact]
@@ -164,7 +161,7 @@ proc item {entry body} {
 
     set nf [dict get $device fingers]
     switch $kind {
-        dummy {set nets [list $body $body $body $body]}
+        dummy {set nets [lrepeat 4 $body]}
         group {
             lappend placed {*}[lrange $entry 1 end]
             set nf [expr {$nf * ([llength $entry] - 1)}]
@@ -172,35 +169,35 @@ proc item {entry body} {
         default {lappend placed $name}
     }
     if {[lindex $nets 3] ne $body} {error "$name has body [lindex $nets 3] but is placed in the $body well"}
-    set w [expr {round([dict get $device w] / double([dict get $device fingers]) * 200) / 200.0}]
+    set w [grid [expr {[dict get $device w] / double([dict get $device fingers])}]]
     set cell [make_cell [dict get $device model] w $w l [dict get $device l] nf $nf guard 0 topc 1 botc 0]
     set rects [read_rects $cell]
-    set terminals {}
     set index 0
     foreach rect [lsort -real -index 0 [dict get $rects viali]] {
         lassign $rect x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2}]
         if {$y2 - $y1 > 0.18} {
-            lappend terminals [list $x [expr {$y1 - 0.06}] [expr {$y2 + 0.06}] [lindex $nets [expr {$index % 2 ? 0 : 2}]] down]
+            lappend terminals [list [expr {($x1 + $x2) / 2}] [expr {$y1 - 0.06}] [expr {$y2 + 0.06}] [lindex $nets [expr {$index % 2 ? 0 : 2}]] down]
             incr index
         } else {
-            lappend terminals [list $x [expr {$y1 - 0.03}] [expr {$y2 + 0.03}] [lindex $nets 1] up]
+            lappend terminals [list [expr {($x1 + $x2) / 2}] [expr {$y1 - 0.03}] [expr {$y2 + 0.03}] [lindex $nets 1] up]
         }
     }
     return [list $cell [bounds [concat {*}[dict values [dict remove $rects checkpaint nwell]]]] $terminals]
 }
 
 # ROWS
-# Places one row above y and returns the bottom of the next. The devices
+# Draws one row above y and returns the bottom of the next. The devices
 # share the bottom of their diffusion, raised where a well below needs more
-# room. Straps and vias are drawn here and the tracks kept for the trunks.
+# room. The tracks are kept for the trunks.
 proc draw_row {kind wells y} {
-    global pitch track_gap device_gap row_gap tap_limit margin well_gap clearance
-    global devices below island holes taps tracks
+    global pitch track_gap device_gap row_gap tap_limit margin well_gap clearance net_order
+    global below island holes taps tracks
 
+    # Items and their wells from the left, each with a tap at the left
     set segments {}
-    set nets(down) {}
-    set nets(up) {}
+    set found(up) {}
+    set x 0.0
+    set previous ""
     foreach well $wells {
         set well_kind [expr {[lindex $well 0] eq "sub" ? "sub" : $kind}]
         if {$well_kind ne $kind} {set well [lrange $well 1 end]}
@@ -208,29 +205,18 @@ proc draw_row {kind wells y} {
         set items [lmap entry [lrange $well 1 end] {item $entry $body}]
         set height 1.0
         set width 0.0
-        foreach entry [lrange $well 1 end] item $items {
-            set device [dict get $devices [lindex $entry [expr {[lindex $entry 0] in {dummy group}}]]]
-            if {[dict exists $device fingers]} {
-                set height [expr {max($height, [dict get $device w] / double([dict get $device fingers]))}]
-            }
+        foreach item $items {
             set width [expr {$width + [lindex $item 1 2] - [lindex $item 1 0]}]
+            foreach terminal [lindex $item 2] {
+                lassign $terminal tx tb tt net side
+                lappend found($side) $net
+                if {$side eq "down"} {set height [expr {max($height, $tt - $tb)}]}
+            }
         }
         set tap [list {} [list -0.2 0 0.2 $height] [list [list 0 0 $height $body down tap]]]
-        set items [linsert $items 0 $tap]
-        if {$width > $tap_limit} {lappend items $tap}
-        foreach item $items {
-            foreach terminal [lindex $item 2] {lappend nets([lindex $terminal 4]) [lindex $terminal 3]}
-        }
-        lappend segments [list $well_kind $body] $items
-    }
-    foreach side {down up} {set sides($side) [lsort -command by_rank [lsort -unique $nets($side)]]}
+        set items [concat [list $tap] $items [expr {$width > $tap_limit ? [list $tap] : {}}]]
+        lappend found(down) $body
 
-    # Well spans from the left
-    set x 0.0
-    set previous ""
-    set spans {}
-    foreach {well items} $segments {
-        set well_kind [lindex $well 0]
         if {$previous eq $well_kind} {
             set x [expr {$x + [dict get $well_gap $kind]}]
         } elseif {$previous ne ""} {
@@ -240,14 +226,16 @@ proc draw_row {kind wells y} {
         set left $x
         foreach item $items {set x [expr {$x + [lindex $item 1 2] - [lindex $item 1 0] + $device_gap}]}
         set x [expr {$x - $device_gap}]
-        lappend spans [list $left $x]
+        lappend segments [list $well_kind $body $left $x] $items
+    }
+    foreach side {down up} {
+        set ranked [lmap net [lsort -unique $found($side)] {list [lsearch $net_order $net] $net}]
+        set sides($side) [lmap pair [lsort -integer -index 0 $ranked] {lindex $pair 1}]
     }
 
-    # Bottom of the diffusion
     set base [expr {$y + [llength $sides(down)] * $pitch + $track_gap}]
-    foreach {well items} $segments span $spans {
-        set well_kind [lindex $well 0]
-        lassign $span left right
+    foreach {well items} $segments {
+        lassign $well well_kind body left right
         foreach other $below {
             lassign $other other_kind other_top other_left other_right
             if {($well_kind eq "deep" && $other_kind eq "deep") || ![dict exists $clearance $other_kind,$well_kind]} continue
@@ -257,27 +245,23 @@ proc draw_row {kind wells y} {
             }
         }
     }
-    set base [expr {round($base * 200) / 200.0}]
+    set base [grid $base]
 
-    # Devices
+    # Devices and wells
     set top $base
-    set right 0.0
+    set row_right 0.0
     set placed {}
-    foreach {well items} $segments span $spans {
-        lassign $well well_kind body
-        lassign $span x span_right
+    foreach {well items} $segments {
+        lassign $well well_kind body x right
         set well_top $base
         foreach item $items {
             lassign $item cell box terminals
             lassign $box x1 y1 x2 y2
             set bottom [tcl::mathfunc::min {*}[lmap terminal $terminals {
                 expr {[lindex $terminal 4] eq "down" ? [lindex $terminal 1] : 1e9}}]]
-            set dx [expr {round(($x - $x1) * 200) / 200.0}]
-            set dy [expr {round(($base - $bottom) * 200) / 200.0}]
-            if {$cell ne ""} {
-                box values 0 0 0 0
-                getcell $cell child 0 0 parent ${dx}um ${dy}um
-            }
+            set dx [grid [expr {$x - $x1}]]
+            set dy [grid [expr {$base - $bottom}]]
+            if {$cell ne ""} {place $cell $dx $dy}
             set well_top [expr {max($well_top, $y2 + $dy)}]
             foreach terminal $terminals {
                 lassign $terminal tx tb tt net side type
@@ -289,7 +273,7 @@ proc draw_row {kind wells y} {
                     lappend taps [list [expr {$ntap ? "n" : "p"}] $tx $tb [expr {$tt - $tb}]]
                 }
                 if {$type eq "contact"} {
-                    box_um [expr {$tx - 0.085}] [expr {$tb + 0.1}] [expr {$tx + 0.085}] [expr {$tt - 0.1}]
+                    rect {} [expr {$tx - 0.085}] [expr {$tb + 0.1}] [expr {$tx + 0.085}] [expr {$tt - 0.1}]
                     sky130::mcon_draw vert
                 }
                 lappend placed [list $tx $tb $tt $net $side]
@@ -298,49 +282,39 @@ proc draw_row {kind wells y} {
             set x [expr {$x + $x2 - $x1 + $device_gap}]
         }
 
-        # Wells, the deep n-well's extent, and what the rows above must clear
-        set room [dict get $margin nwell]
-        set edges [list [expr {[lindex $span 0] - $room}] [expr {$base - $room}] [expr {$span_right + $room}] [expr {$well_top + $room}]]
+        set grow [dict get $margin nwell]
+        set edges [list [expr {[lindex $well 2] - $grow}] [expr {$base - $grow}] [expr {$right + $grow}] [expr {$well_top + $grow}]]
         if {$well_kind eq "nwell"} {rect nwell {*}$edges}
         if {$well_kind eq "deep" && $body ne "vdd_n"} {lappend holes $edges}
         if {$well_kind eq "deep"} {
             lassign $island x1 y1 x2 y2
-            set island [list 0 [expr {min($y1, $base)}] [expr {max($x2, $span_right)}] [expr {max($y2, $well_top)}]]
+            set island [list 0 [expr {min($y1, $base)}] [expr {max($x2, $right)}] [expr {max($y2, $well_top)}]]
         }
         if {$well_kind eq $kind} {
-            set right $span_right
+            set row_right $right
             set top [expr {max($top, $well_top)}]
         }
-        set room [dict get $margin $well_kind]
-        lappend below [list $well_kind [expr {$well_top + $room}] [expr {[lindex $span 0] - $room}] [expr {$span_right + $room}]]
+        set grow [dict get $margin $well_kind]
+        lappend below [list $well_kind [expr {$well_top + $grow}] [expr {[lindex $well 2] - $grow}] [expr {$right + $grow}]]
     }
 
-    # Straps on metal1 to the tracks, one via each
+    # Straps on metal1, one via each
     set spans [dict create]
     foreach terminal $placed {
         lassign $terminal tx tb tt net side
         set index [lsearch $sides($side) $net]
         if {$side eq "down"} {
-            set ty [expr {round(($base - $track_gap - ($index + 0.5) * $pitch) * 200) / 200.0}]
+            set ty [grid [expr {$base - $track_gap - ($index + 0.5) * $pitch}]]
             rect m1 [expr {$tx - 0.13}] [expr {$ty - 0.13}] [expr {$tx + 0.13}] [expr {$tb + 0.2}]
         } else {
-            set ty [expr {round(($top + $track_gap + ($index + 0.5) * $pitch) * 200) / 200.0}]
+            set ty [grid [expr {$top + $track_gap + ($index + 0.5) * $pitch}]]
             rect m1 [expr {$tx - 0.13}] [expr {$tt - 0.2}] [expr {$tx + 0.13}] [expr {$ty + 0.13}]
         }
         via 1 $tx $ty
         dict lappend spans [list $net $ty] $tx
     }
     dict for {key xs} $spans {lappend tracks [list {*}$key $xs]}
-    return [list [expr {$top + $track_gap + [llength $sides(up)] * $pitch + $row_gap}] $right]
-}
-
-proc by_rank {a b} {
-    set ranks [lmap net [list $a $b] {
-        set index [lsearch $::net_order $net]
-        expr {$index < 0 ? [llength $::net_order] : $index}
-    }]
-    set difference [expr {[lindex $ranks 0] - [lindex $ranks 1]}]
-    return [expr {$difference ? $difference : [string compare $a $b]}]
+    return [list [expr {$top + $track_gap + [llength $sides(up)] * $pitch + $row_gap}] $row_right]
 }
 
 # TRUNKS
@@ -380,16 +354,16 @@ if {[lsort $placed] ne [lsort [dict keys $devices]]} {
 
 # DEEP N-WELL
 # The kit's procedure draws the deep n-well with its n-well ring and tap
-# ring. The n-well is filled in over the whole island and opened again over
-# each NMOS well. Taps go in last, because Magic turns a p-tap under new
-# n-well into an n-tap, and erasing the n-well again does not turn it back.
+# ring. The n-well is filled in over the island and opened over each NMOS
+# well. Taps go in last, because Magic turns a p-tap under new n-well into
+# an n-tap, and erasing the n-well again does not turn it back.
 set deep [dict get $margin deep]
 lassign $island x1 y1 x2 y2
-box_um [expr {$x1 - $deep}] [expr {$y1 - $deep}] [expr {$x2 + $deep}] [expr {$y2 + $deep}]
+rect {} [expr {$x1 - $deep}] [expr {$y1 - $deep}] [expr {$x2 + $deep}] [expr {$y2 + $deep}]
 sky130::deep_nwell_draw
 rect nwell [expr {$x1 - $deep + 1.0}] [expr {$y1 - $deep + 1.0}] [expr {$x2 + $deep - 1.0}] [expr {$y2 + $deep - 1.0}]
 foreach hole $holes {
-    box_um {*}$hole
+    rect {} {*}$hole
     erase nwell
 }
 foreach entry $taps {tap {*}$entry}
@@ -399,21 +373,20 @@ foreach entry $taps {tap {*}$entry}
 # plates join the vss trunk on metal3, so no other trunk may cross them.
 # Each top plate leaves upwards on metal4 and turns to its trunk above the
 # cell, clear of the bottom plate's metal4 at the side.
-set vss_x [expr {round(($x2 + $deep + 0.5) * 200) / 200.0}]
+set vss_x [grid [expr {$x2 + $deep + 0.5}]]
 set cap_y $y1
 set keepout {}
-set reach [dict create]
 set plates {}
+set reach [dict create]
 foreach name $capacitors {
     set device [dict get $devices $name]
     set cell [make_cell sky130_fd_pr__cap_mim_m3_1 w [dict get $device w] l [dict get $device l]]
     set rects [read_rects $cell]
     lassign [bounds [dict get $rects metal3]] x1 y1 x2 y2
     lassign [bounds [dict get $rects mimcapcontact]] cx1 cy1 cx2 cy2
-    set dx [expr {round(($vss_x + 1.8 - $x1) * 200) / 200.0}]
-    set dy [expr {round(($cap_y - $y1) * 200) / 200.0}]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${dx}um ${dy}um
+    set dx [grid [expr {$vss_x + 1.8 - $x1}]]
+    set dy [grid [expr {$cap_y - $y1}]]
+    place $cell $dx $dy
     set middle [expr {($cy1 + $cy2) / 2 + $dy}]
     rect m3 $vss_x [expr {$middle - 1.0}] [expr {$x1 + $dx + 0.1}] [expr {$middle - 0.2}]
     dict lappend reach vss [expr {$middle - 0.6}]
@@ -426,20 +399,18 @@ foreach track $tracks {dict lappend reach {*}[lrange $track 0 1]}
 
 # Each trunk goes on the column that adds the least track, clear of the
 # plates and of the trunks already placed. The vss trunk is fixed.
-set taken {}
-set first [expr {int(floor((-1.2 - $vss_x) / $trunk_pitch))}]
-set last [expr {int(ceil(($width - $vss_x) / $trunk_pitch))}]
 set nets {}
 foreach net [concat $trunk_order [lsort [dict keys $reach]]] {
     if {$net ni $nets && [llength [lsort -unique [dict get $reach $net]]] > 1} {lappend nets $net}
 }
+set taken {}
 foreach net $nets {
     set low [tcl::mathfunc::min {*}[dict get $reach $net]]
     set high [tcl::mathfunc::max {*}[dict get $reach $net]]
     set best {}
-    for {set column $first} {$column <= $last} {incr column} {
+    for {set column [expr {int(floor((-1.2 - $vss_x) / $trunk_pitch))}]} {$vss_x + $column * $trunk_pitch < $width} {incr column} {
         if {$net eq "vss" && $column} continue
-        set x [expr {round(($vss_x + $column * $trunk_pitch) * 200) / 200.0}]
+        set x [grid [expr {$vss_x + $column * $trunk_pitch}]]
         set cost 0.0
         foreach other $taken {
             lassign $other other_x other_low other_high
@@ -490,7 +461,7 @@ foreach plate $plates {
 set index 1
 foreach net $ports {
     lassign [dict get $port_rects $net] x1 y1 x2 y2 layer
-    box_um $x1 $y1 $x2 $y2
+    rect {} $x1 $y1 $x2 $y2
     label $net c $layer
     port make $index
     incr index
