@@ -131,7 +131,8 @@ foreach name $schematics {
 }
 
 # DEVICE ITEMS
-# An item is a cell, its box and its terminals {x bottom top net side kind}.
+# An item is a cell, its offset, width and height, and its terminals
+# {x bottom top net side kind}.
 # Source, drain and tap straps go down to the tracks below the row and gate
 # straps up. Source and drain columns alternate from the left.
 #
@@ -156,7 +157,7 @@ proc item {entry body} {
             lappend terminals [list [expr {($x1 + $x2) / 2}] $y1 $y2 $net down contact]
         }
         lassign [bounds [concat {*}[dict values [dict remove $rects checkpaint]]]] x1 y1 x2 y2
-        return [list $cell [list [expr {$x1 - 0.3}] $y1 [expr {$x2 + 0.3}] $y2] $terminals]
+        return [shift $cell [expr {$x1 - 0.3}] [expr {$x2 + 0.3}] $y2 $terminals]
     }
 
     set nf [dict get $device fingers]
@@ -182,7 +183,18 @@ proc item {entry body} {
             lappend terminals [list [expr {($x1 + $x2) / 2}] [expr {$y1 - 0.03}] [expr {$y2 + 0.03}] [lindex $nets 1] up]
         }
     }
-    return [list $cell [bounds [concat {*}[dict values [dict remove $rects checkpaint nwell]]]] $terminals]
+    lassign [bounds [concat {*}[dict values [dict remove $rects checkpaint nwell]]]] x1 y1 x2 y2
+    return [shift $cell $x1 $x2 $y2 $terminals]
+}
+
+# The item with its left edge and lowest terminal at the origin
+proc shift {cell x1 x2 y2 terminals} {
+    set y1 [tcl::mathfunc::min {*}[lmap terminal $terminals {lindex $terminal 1}]]
+    set terminals [lmap terminal $terminals {
+        lassign $terminal x bottom top
+        lreplace $terminal 0 2 [expr {$x - $x1}] [expr {$bottom - $y1}] [expr {$top - $y1}]
+    }]
+    return [list $cell [grid [expr {-$x1}]] [grid [expr {-$y1}]] [grid [expr {$x2 - $x1}]] [expr {$y2 - $y1}] $terminals]
 }
 
 # ROWS
@@ -195,7 +207,7 @@ proc draw_row {kind wells y} {
 
     # Items and their wells from the left, each with a tap at the left
     set segments {}
-    set found(up) {}
+    array set found {up {} down {}}
     set x 0.0
     set previous ""
     foreach well $wells {
@@ -203,19 +215,12 @@ proc draw_row {kind wells y} {
         if {$well_kind ne $kind} {set well [lrange $well 1 end]}
         set body [lindex $well 0]
         set items [lmap entry [lrange $well 1 end] {item $entry $body}]
-        set height 1.0
-        set width 0.0
-        foreach item $items {
-            set width [expr {$width + [lindex $item 1 2] - [lindex $item 1 0]}]
-            foreach terminal [lindex $item 2] {
-                lassign $terminal tx tb tt net side
-                lappend found($side) $net
-                if {$side eq "down"} {set height [expr {max($height, $tt - $tb)}]}
-            }
-        }
-        set tap [list {} [list -0.2 0 0.2 $height] [list [list 0 0 $height $body down tap]]]
+        set width [tcl::mathop::+ 0 {*}[lmap item $items {lindex $item 3}]]
+        set tap [list {} 0 0 0.4 1.0 [list [list 0.2 0 1.0 $body down tap]]]
         set items [concat [list $tap] $items [expr {$width > $tap_limit ? [list $tap] : {}}]]
-        lappend found(down) $body
+        foreach item $items {
+            foreach terminal [lindex $item 5] {lappend found([lindex $terminal 4]) [lindex $terminal 3]}
+        }
 
         if {$previous eq $well_kind} {
             set x [expr {$x + [dict get $well_gap $kind]}]
@@ -224,7 +229,7 @@ proc draw_row {kind wells y} {
         }
         set previous $well_kind
         set left $x
-        foreach item $items {set x [expr {$x + [lindex $item 1 2] - [lindex $item 1 0] + $device_gap}]}
+        foreach item $items {set x [grid [expr {$x + [lindex $item 3] + $device_gap}]]}
         set x [expr {$x - $device_gap}]
         lappend segments [list $well_kind $body $left $x] $items
     }
@@ -255,19 +260,14 @@ proc draw_row {kind wells y} {
         lassign $well well_kind body x right
         set well_top $base
         foreach item $items {
-            lassign $item cell box terminals
-            lassign $box x1 y1 x2 y2
-            set bottom [tcl::mathfunc::min {*}[lmap terminal $terminals {
-                expr {[lindex $terminal 4] eq "down" ? [lindex $terminal 1] : 1e9}}]]
-            set dx [grid [expr {$x - $x1}]]
-            set dy [grid [expr {$base - $bottom}]]
-            if {$cell ne ""} {place $cell $dx $dy}
-            set well_top [expr {max($well_top, $y2 + $dy)}]
+            lassign $item cell dx dy item_width item_height terminals
+            if {$cell ne ""} {place $cell [expr {$x + $dx}] [expr {$base + $dy}]}
+            set well_top [expr {max($well_top, $base + $item_height)}]
             foreach terminal $terminals {
                 lassign $terminal tx tb tt net side type
-                set tx [expr {$tx + $dx}]
-                set tb [expr {$tb + $dy}]
-                set tt [expr {$tt + $dy}]
+                set tx [expr {$tx + $x}]
+                set tb [expr {$tb + $base}]
+                set tt [expr {$tt + $base}]
                 if {$type eq "tap"} {
                     set ntap [expr {$well_kind eq "nwell" || ($well_kind eq "deep" && $body eq "vdd_n")}]
                     lappend taps [list [expr {$ntap ? "n" : "p"}] $tx $tb [expr {$tt - $tb}]]
@@ -279,7 +279,7 @@ proc draw_row {kind wells y} {
                 lappend placed [list $tx $tb $tt $net $side]
                 set well_top [expr {max($well_top, $tt)}]
             }
-            set x [expr {$x + $x2 - $x1 + $device_gap}]
+            set x [grid [expr {$x + $item_width + $device_gap}]]
         }
 
         set grow [dict get $margin nwell]
