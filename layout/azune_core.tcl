@@ -86,14 +86,17 @@ proc make_cell {model args} {
     return $made($key)
 }
 
-# Rectangles of a generated cell by layer, in um (the kit writes magscale 1 2)
+# Rectangles of a generated cell by layer, in um. Magic writes a cell at
+# half the unit (magscale 1 2) only where its geometry needs it.
 proc read_rects {cell} {
     set handle [open $cell.mag]
     set rects [dict create]
+    set unit 0.01
     foreach line [split [read $handle] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {set unit [expr {0.01 * $numerator / $denominator}]}
         regexp {^<< (\S+) >>} $line -> layer
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}]
+            dict lappend rects $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]
         }
     }
     close $handle
@@ -198,16 +201,11 @@ proc shift {cell x1 x2 y2 terminals} {
 }
 
 # ROWS
-# Draws one row above y and returns the bottom of the next. The devices
-# share the bottom of their diffusion, raised where a well below needs more
-# room. The tracks are kept for the trunks.
-proc draw_row {kind wells y} {
-    global pitch track_gap device_gap row_gap tap_limit margin well_gap clearance net_order
-    global below island holes taps tracks
-
-    # Items and their wells from the left, each with a tap at the left
+# The items of a row and their wells from the left, each with a tap at its
+# left
+proc row_wells {kind wells} {
+    global device_gap tap_limit margin well_gap clearance
     set segments {}
-    array set found {up {} down {}}
     set x 0.0
     set previous ""
     foreach well $wells {
@@ -218,9 +216,6 @@ proc draw_row {kind wells y} {
         set width [tcl::mathop::+ 0 {*}[lmap item $items {lindex $item 3}]]
         set tap [list {} 0 0 0.4 1.0 [list [list 0.2 0 1.0 $body down tap]]]
         set items [concat [list $tap] $items [expr {$width > $tap_limit ? [list $tap] : {}}]]
-        foreach item $items {
-            foreach terminal [lindex $item 5] {lappend found([lindex $terminal 4]) [lindex $terminal 3]}
-        }
 
         if {$previous eq $well_kind} {
             set x [expr {$x + [dict get $well_gap $kind]}]
@@ -233,6 +228,29 @@ proc draw_row {kind wells y} {
         set x [expr {$x - $device_gap}]
         lappend segments [list $well_kind $body $left $x] $items
     }
+    return $segments
+}
+
+# Draws one row above y and returns the bottom of the next. A well beside
+# the island moves right of its widest row. The devices share the bottom of
+# their diffusion, raised where a well below needs more room. The tracks
+# are kept for the trunks.
+proc draw_row {kind segments y} {
+    global pitch track_gap device_gap row_gap margin clearance net_order island_right
+    global below island holes taps tracks
+
+    array set found {up {} down {}}
+    set segments [concat {*}[lmap {well items} $segments {
+        lassign $well well_kind body left right
+        if {$well_kind ne $kind} {
+            set move [expr {max(0, $island_right + [dict get $margin deep] + [dict get $clearance deep,sub] - $left)}]
+            set well [list $well_kind $body [expr {$left + $move}] [expr {$right + $move}]]
+        }
+        foreach item $items {
+            foreach terminal [lindex $item 5] {lappend found([lindex $terminal 4]) [lindex $terminal 3]}
+        }
+        list $well $items
+    }]]
     foreach side {down up} {
         set ranked [lmap net [lsort -unique $found($side)] {list [lsearch $net_order $net] $net}]
         set sides($side) [lmap pair [lsort -integer -index 0 $ranked] {lindex $pair 1}]
@@ -342,10 +360,19 @@ set tracks {}
 cellname create azune_core
 load azune_core
 
+set layouts {}
+set island_right 0.0
+foreach row $rows {
+    set segments [row_wells [lindex $row 0] [lrange $row 1 end]]
+    foreach {well items} $segments {
+        if {[lindex $well 0] eq "deep"} {set island_right [expr {max($island_right, [lindex $well 3])}]}
+    }
+    lappend layouts [lindex $row 0] $segments
+}
 set y 0.0
 set width 0.0
-foreach row $rows {
-    lassign [draw_row [lindex $row 0] [lrange $row 1 end] $y] y right
+foreach {kind segments} $layouts {
+    lassign [draw_row $kind $segments $y] y right
     set width [expr {max($width, $right)}]
 }
 if {[lsort $placed] ne [lsort [dict keys $devices]]} {
