@@ -37,7 +37,7 @@ set track_gap 0.5
 set row_gap 1.0
 set tap_limit 8.0        ;# a wider well gets a tap at each end
 set trunk_pitch 0.75
-set trunk_space 1.4      ;# between trunks whose spans overlap
+set trunk_space 2.2      ;# between trunks whose spans overlap
 set trunk_half 0.21
 
 # Well edges beyond the devices, gaps between wells in a row, and spacing
