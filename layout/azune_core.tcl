@@ -74,6 +74,8 @@ proc tap {type x y height} {
     sky130::mcon_draw vert
 }
 
+# A generated cell and its rectangles by layer, in um. Magic writes a cell
+# at half the unit (magscale 1 2) only where its geometry needs it.
 proc make_cell {model args} {
     global made
     set key [list $model {*}$args]
@@ -83,12 +85,7 @@ proc make_cell {model args} {
         save $made($key)
         if {[cellname list exists azune_core] ne 0} {load azune_core}
     }
-    return $made($key)
-}
-
-# Rectangles of a generated cell by layer, in um. Magic writes a cell at
-# half the unit (magscale 1 2) only where its geometry needs it.
-proc read_rects {cell} {
+    set cell $made($key)
     set handle [open $cell.mag]
     set rects [dict create]
     set unit 0.01
@@ -100,7 +97,7 @@ proc read_rects {cell} {
         }
     }
     close $handle
-    return $rects
+    return [list $cell $rects]
 }
 
 proc bounds {rects} {
@@ -153,8 +150,7 @@ proc item {entry body} {
         lappend placed $name
         set segments [expr {2 * int(ceil([dict get $device l] / (2 * $resistor_segment)))}]
         set l [expr {round((([dict get $device l] + 4.29) / $segments - 0.13) * 100) / 100.0}]
-        set cell [make_cell sky130_fd_pr__res_high_po_0p35 l $l nx $segments snake 1 guard 0]
-        set rects [read_rects $cell]
+        lassign [make_cell sky130_fd_pr__res_high_po_0p35 l $l nx $segments snake 1 guard 0] cell rects
         foreach contact [lsort -real -index 0 [dict get $rects xpolycontact]] net [lrange $nets 0 1] {
             lassign $contact x1 y1 x2 y2
             lappend terminals [list [expr {($x1 + $x2) / 2}] $y1 $y2 $net down contact]
@@ -174,8 +170,7 @@ proc item {entry body} {
     }
     if {[lindex $nets 3] ne $body} {error "$name has body [lindex $nets 3] but is placed in the $body well"}
     set w [grid [expr {[dict get $device w] / double([dict get $device fingers])}]]
-    set cell [make_cell [dict get $device model] w $w l [dict get $device l] nf $nf guard 0 topc 1 botc 0]
-    set rects [read_rects $cell]
+    lassign [make_cell [dict get $device model] w $w l [dict get $device l] nf $nf guard 0 topc 1 botc 0] cell rects
     set index 0
     foreach rect [lsort -real -index 0 [dict get $rects viali]] {
         lassign $rect x1 y1 x2 y2
@@ -204,7 +199,7 @@ proc shift {cell x1 x2 y2 terminals} {
 # The items of a row and their wells from the left, each with a tap at its
 # left
 proc row_wells {kind wells} {
-    global device_gap tap_limit margin well_gap clearance
+    global device_gap tap_limit margin well_gap clearance island_right
     set segments {}
     set x 0.0
     set previous ""
@@ -227,6 +222,7 @@ proc row_wells {kind wells} {
         foreach item $items {set x [grid [expr {$x + [lindex $item 3] + $device_gap}]]}
         set x [expr {$x - $device_gap}]
         lappend segments [list $well_kind $body $left $x] $items
+        if {$well_kind eq "deep"} {set island_right [expr {max($island_right, $x)}]}
     }
     return $segments
 }
@@ -272,7 +268,6 @@ proc draw_row {kind segments y} {
 
     # Devices and wells
     set top $base
-    set row_right 0.0
     set placed {}
     foreach {well items} $segments {
         lassign $well well_kind body x right
@@ -308,10 +303,7 @@ proc draw_row {kind segments y} {
             lassign $island x1 y1 x2 y2
             set island [list 0 [expr {min($y1, $base)}] [expr {max($x2, $right)}] [expr {max($y2, $well_top)}]]
         }
-        if {$well_kind eq $kind} {
-            set row_right $right
-            set top [expr {max($top, $well_top)}]
-        }
+        if {$well_kind eq $kind} {set top [expr {max($top, $well_top)}]}
         set grow [dict get $margin $well_kind]
         lappend below [list $well_kind [expr {$well_top + $grow}] [expr {[lindex $well 2] - $grow}] [expr {$right + $grow}]]
     }
@@ -332,7 +324,7 @@ proc draw_row {kind segments y} {
         dict lappend spans [list $net $ty] $tx
     }
     dict for {key xs} $spans {lappend tracks [list {*}$key $xs]}
-    return [list [expr {$top + $track_gap + [llength $sides(up)] * $pitch + $row_gap}] $row_right]
+    return [expr {$top + $track_gap + [llength $sides(up)] * $pitch + $row_gap}]
 }
 
 # TRUNKS
@@ -360,21 +352,11 @@ set tracks {}
 cellname create azune_core
 load azune_core
 
-set layouts {}
 set island_right 0.0
-foreach row $rows {
-    set segments [row_wells [lindex $row 0] [lrange $row 1 end]]
-    foreach {well items} $segments {
-        if {[lindex $well 0] eq "deep"} {set island_right [expr {max($island_right, [lindex $well 3])}]}
-    }
-    lappend layouts [lindex $row 0] $segments
-}
+set layouts [lmap row $rows {list [lindex $row 0] [row_wells [lindex $row 0] [lrange $row 1 end]]}]
 set y 0.0
-set width 0.0
-foreach {kind segments} $layouts {
-    lassign [draw_row $kind $segments $y] y right
-    set width [expr {max($width, $right)}]
-}
+foreach layout $layouts {set y [draw_row {*}$layout $y]}
+set width [tcl::mathfunc::max {*}[lmap well $below {lindex $well 3}]]
 if {[lsort $placed] ne [lsort [dict keys $devices]]} {
     error "placement does not match the schematic: placed [lsort $placed], schematic [lsort [dict keys $devices]]"
 }
@@ -407,8 +389,7 @@ set plates {}
 set reach [dict create]
 foreach name $capacitors {
     set device [dict get $devices $name]
-    set cell [make_cell sky130_fd_pr__cap_mim_m3_1 w [dict get $device w] l [dict get $device l]]
-    set rects [read_rects $cell]
+    lassign [make_cell sky130_fd_pr__cap_mim_m3_1 w [dict get $device w] l [dict get $device l]] cell rects
     lassign [bounds [dict get $rects metal3]] x1 y1 x2 y2
     lassign [bounds [dict get $rects mimcapcontact]] cx1 cy1 cx2 cy2
     set dx [grid [expr {$vss_x + 1.8 - $x1}]]
@@ -432,31 +413,25 @@ foreach net [concat $trunk_order [lsort [dict keys $reach]]] {
 }
 set taken {}
 foreach net $nets {
-    set low [tcl::mathfunc::min {*}[dict get $reach $net]]
-    set high [tcl::mathfunc::max {*}[dict get $reach $net]]
+    set ys [lsort -real [dict get $reach $net]]
+    set low [lindex $ys 0]
+    set high [lindex $ys end]
     set best {}
     for {set column [expr {int(floor((-1.2 - $vss_x) / $trunk_pitch))}]} {$vss_x + $column * $trunk_pitch < $width} {incr column} {
-        if {$net eq "vss" && $column} continue
         set x [grid [expr {$vss_x + $column * $trunk_pitch}]]
-        set cost 0.0
-        foreach other $taken {
-            lassign $other other_x other_low other_high
-            if {abs($other_x - $x) < $trunk_space && $low < $other_high + 1.0 && $high > $other_low - 1.0} {set cost 1e9}
-        }
-        foreach area [expr {$net eq "vss" ? {} : $keepout}] {
+        set cost [expr {$net eq "vss" && $column ? 1e9 : 0.0}]
+        foreach area [concat $taken [expr {$net eq "vss" ? {} : $keepout}]] {
             lassign $area x1 y1 x2 y2
-            if {$x > $x1 - 0.6 && $x < $x2 + 0.6 && $high > $y1 - 0.6 && $low < $y2 + 0.6} {set cost 1e9}
+            if {$x > $x1 - $trunk_space && $x < $x2 + $trunk_space && $high > $y1 - 1.0 && $low < $y2 + 1.0} {set cost 1e9}
         }
         foreach track $tracks {
             lassign $track track_net ty xs
-            if {$track_net eq $net} {
-                set cost [expr {$cost + max(0, [tcl::mathfunc::min {*}$xs] - $x, $x - [tcl::mathfunc::max {*}$xs])}]
-            }
+            if {$track_net eq $net} {set cost [expr {$cost + max(0, [tcl::mathfunc::min {*}$xs] - $x, $x - [tcl::mathfunc::max {*}$xs])}]}
         }
         if {$best eq "" || $cost < [lindex $best 1]} {set best [list $x $cost]}
     }
     set x [lindex $best 0]
-    lappend taken [list $x $low $high]
+    lappend taken [list $x $low $x $high]
     dict set trunk_x $net $x
     draw_trunk $net $x $low $high
 }
