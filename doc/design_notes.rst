@@ -684,110 +684,126 @@ Layout
 ``make layout`` to write ``build/layout/azune_core.mag`` and ``.gds``. Every
 device comes from the kit's generators. The script reads each size from the
 cells, so a re-size of ``C_m``, ``C_k``, ``R_k`` or any transistor needs no
-layout edit. The placement (rows, the ABBA order, the wells) is written in
-the script and checked against the schematic's device list and body nets.
-``make layout-plot`` redraws ``doc/layout.png`` from the built GDS.
+layout edit. The placement is a list of rows at the top of the script, each
+row a list of wells named by their body net and holding devices in order
+(the ABBA groups included). The script checks it against the schematic's
+device list and body nets. ``make layout-plot`` redraws ``doc/layout.png``
+from the built GDS.
 
 .. image:: layout.png
 
-The devices stand in rows. Each source or drain column is strapped straight
-down on metal1 to a metal2 track of its own net below the row, and each gate
-contact straight up to a track above it, so no two straps cross. Nets that
-reach more than one track run on metal3 trunks in a channel left of the
-rows, with ``vmem`` between the ``vss`` and ``vdd_n`` trunks and ``k_drive``
-farthest from it. Tracks are ordered so that nets switching with ``na_gate``
-and nets switching against it are separated by ``vdd_n``. ``M_k`` (four
-fingers of 3 um) is the first well of its row, beside the ``vmem`` trunk.
+We place four rows, from the bottom:
 
-We give each row one or more wells side by side, each named by its body net.
-Dynamic-threshold NMOS devices sit in p-well holes of the n-well over one
-deep n-well island, drawn by the kit's deep n-well procedure. There is one
-hole for each body net:
+- two rows of p-well holes in one deep n-well island, with ``R_k`` on the
+  substrate beside the island,
+- the synapse mirror on the substrate, as an ABBA group (sinks outside,
+  diodes inside) with a dummy at each end,
+- the PMOS row, with an n-well on ``vdd_n``, one on ``na_gate`` for
+  ``xkd_p`` and ``xs_p``, and one on ``syn_tail`` for the input pair, also
+  an ABBA group with dummies.
+
+The mirror row sits in the 4.5 um that the island must keep from the PMOS
+n-wells. A well beside the island (here the resistor's) is moved right of
+the island's widest row, and every well gets a tap at its left, and one at
+its right when its devices are wider than 8 um.
+
+The dynamic-threshold NMOS devices sit in holes of the n-well over the
+island, one hole for each body net:
 
 .. list-table::
    :header-rows: 1
 
-   * - Body net
+   * - Row
+     - Body net
      - Devices
-   * - ``k_gate``
+   * - lower
+     - ``k_gate``
      - ``M_k`` (``xk1``, ``xk2``)
-   * - ``k_drive``
+   * - lower
+     - ``k_drive``
      - Schmitt pull-down pair (``xn1``, ``xn2``)
-   * - ``spike``
-     - ``xsb_n``
-   * - ``vss``
+   * - lower
+     - ``vss``
      - Schmitt feedback ``xn3``
-   * - ``na_gate``
+   * - upper
+     - ``na_gate``
      - ``xkd_n``, ``xs_n``
+   * - upper
+     - ``spike``
+     - ``xsb_n``
 
-All five holes and the ``vdd_n`` PMOS row share the one island, and the
-PMOS row's taps tie the island's n-well and tap ring to ``vdd_n``. PMOS
-devices whose body is ``na_gate`` (``xkd_p``, ``xs_p``) or ``syn_tail`` (the
-pair) have n-wells of their own outside the island, 4.5 um or more from the
-deep n-well. The synapse pair and mirror are ABBA groups with a dummy at
-each end, the PMOS dummies tied to ``syn_tail`` and the NMOS dummies to
-``vss``. ``C_m`` and ``C_k`` are cap_mim_m3_1 over the synapse row, their
-bottom plates joined to the ``vss`` trunk on metal3 and their top plates to
-their trunks on metal4.
+A tap on ``vdd_n`` at the end of the upper row ties the island's n-well and
+the ring that the kit's deep n-well procedure draws. ``M_na`` moves to a
+dynamic-threshold PMOS by one edit of the placement list: ``na`` goes from
+the ``vdd_n`` n-well to the ``na_gate`` n-well of the PMOS row. We tried
+this on a copy of the membrane cell with the body of ``xna`` on
+``na_gate``. DRC was clean and LVS matched, at the same area.
 
-Results from ``signoff run signoff/azune_core.toml`` (extracted, C only),
-with ``R_k`` of 320 um, ``C_m`` of 6.5 x 6.5 um and ``C_k`` of 5 x 5 um:
+Each source or drain column is strapped straight down on metal1 to a metal2
+track of its own net below the row, and each gate contact straight up to a
+track above it, so no two straps cross. ``vmem``, ``na_gate`` and
+``spike_b`` take the tracks nearest the devices. ``vdd_n`` lies between
+``na_gate`` and ``spike_b`` and the nets that switch against them
+(``spike``, ``k_drive`` and ``k_gate``). A net with tracks at more than one height gets a
+metal3 trunk, placed on a 0.75 um column grid where it adds the least
+track. A trunk keeps 2.2 um from every other trunk whose span overlaps, and
+stays clear of the MIM plates. ``C_m`` and ``C_k`` are cap_mim_m3_1 stacked
+over the resistor. Their bottom plates join the ``vss`` trunk on metal3 at
+their left, and their top plates leave upwards on metal4 and turn to their
+trunks above each cell.
+
+Results from ``signoff run signoff/azune_core.toml`` (extracted, C only)
+on the previous layout and on this one, with the cells unchanged (``R_k``
+of 320 um, ``C_m`` of 5.5 x 5.5 um, ``C_k`` of 5 x 5 um). The capacitance of
+a net is the sum of the capacitors on it in the extracted netlist that the
+run writes, so it counts the wiring, the well junctions to the deep n-well
+and the coupling to every other net. The previous figures were read the same
+way. They differ from the figures given here before, which came from an
+earlier build with ``C_m`` of 6.5 x 6.5 um.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
-     - Figure
-   * - Core area
-     - 2309 um2 (46.4 x 49.7 um), budget 2500 um2; 2348 um2 (47.2 x
-       49.7 um) in the final CI run, with ``C_m`` of 5.5 um and the
-       ``k_drive`` well
-   * - DRC (KLayout deck and Magic full rules)
-     - no error
-   * - LVS
-     - match, 27 devices and 9 ports
-   * - Wiring capacitance, whole core
-     - 287 fF
-   * - Wiring capacitance on ``vmem``
-     - 34 fF, of which 0.2 fF to ``k_drive``
-   * - Wiring capacitance on ``na_gate``
-     - 46 fF
-   * - Wiring capacitance on ``spike``
-     - 35 fF
-   * - Wiring capacitance on ``k_gate``
-     - 29 fF
-   * - Wiring capacitance on ``k_drive``
-     - 19 fF
+     - Previous layout
+     - This layout
+   * - Core area (budget 2500 um2)
+     - 2348.3 um2
+     - 1778.5 um2 (about 39.5 x 45.0 um)
+   * - ``vmem``
+     - 32.2 fF
+     - 27.2 fF
+   * - ``na_gate``
+     - 49.7 fF
+     - 31.0 fF
+   * - ``k_drive``
+     - 30.4 fF
+     - 22.5 fF
+   * - ``k_gate``
+     - 29.5 fF
+     - 24.1 fF
+   * - ``spike``
+     - 30.9 fF
+     - 13.8 fF
+   * - ``spike_b``
+     - 15.0 fF
+     - 6.7 fF
+   * - Whole core
+     - 302.7 fF
+     - 215.6 fF
 
-Note that the wiring figure of a dynamic-threshold body net includes its
-p-well to deep n-well capacitance (``na_gate``, ``spike`` and ``k_gate`` to
-``vdd_n`` 11, 12 and 9 fF), which the schematic does not carry. The
-schematics' estimates were 10 fF on ``vmem``, 5 fF on ``k_gate`` and
-``spike``, and 4 fF on ``na_gate``.
+DRC (KLayout deck and Magic full rules) gave no error, LVS matched 31
+devices, and the planted fault ``mim_plate_open`` failed LVS as it should.
+The sweep ends of ``benches/crossings.toml`` at slow and 0.36 V (extracted
+core) went from 192.25 to 204.0 kHz at 40 nA and from 14.7 to 15.3 kHz at
+2 nA, so both ends meet their limits there. The tonic bench of
+``signoff/azune.toml`` at tt and 0.40 V (``signoff sim``, extracted core)
+went from 101.3 kHz in the last CI run to 105.2 kHz at the nominal tail,
+above the 97 to 103 kHz of main_typical. The nominal tail has
+not been set again for the faster core.
 
-With the extracted core the macro fires about 13% more slowly, and every
-loop node carries several times its estimated load. The tonic bench of
-``signoff/azune.toml`` at tt, with the 14 nA nominal tail, gives these rates:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Core
-     - 0.36 V
-     - 0.40 V
-     - 0.44 V
-   * - Schematic with estimated wire loads
-     - 179.4 kHz
-     - 178.4 kHz
-     - 176.5 kHz
-   * - Extracted
-     - 154.1 kHz
-     - 154.7 kHz
-     - 154.2 kHz
-
-The reset row of the core configuration runs the tonic bench on the
-extracted core at every corner and supply. The lowest ``vmem`` (limit
-40 mV) and the rate at the 14 nA nominal tail are:
+The reset row of the core configuration gave these lowest ``vmem`` values
+and rates at the nominal tail (tonic bench, extracted core, limit 40 mV):
 
 .. list-table::
    :header-rows: 1
@@ -797,17 +813,22 @@ extracted core at every corner and supply. The lowest ``vmem`` (limit
      - 0.40 V
      - 0.44 V
    * - tt
-     - -48 mV, 154 kHz
-     - -61 mV, 155 kHz
-     - -60 mV, 154 kHz
+     - -47 mV, 104.6 kHz
+     - -40 mV, 105.2 kHz
+     - -27 mV, 105.7 kHz
    * - slow
-     - 0.6 mV, 98 kHz
-     - -39 mV, 114 kHz
-     - -65 mV, 122 kHz
+     - -31 mV, 72.6 kHz
+     - -52 mV, 80.0 kHz
+     - -55 mV, 83.7 kHz
    * - fast
-     - -42 mV, 190 kHz
-     - -40 mV, 181 kHz
-     - -28 mV, 176 kHz
+     - -26 mV, 121.1 kHz
+     - -16 mV, 115.5 kHz
+     - -11 mV, 109.9 kHz
+
+We also rebuilt the core on copies of the cells with every transistor width
+and ``R_k`` scaled by 1.5 and by 0.5 (0.42 um at least), and the sides of
+``C_m`` and ``C_k`` by 1.25 and 0.75. Both passed DRC and LVS, at 2321.6 um2
+and 1628.6 um2.
 
 Resistor drawn short
 ~~~~~~~~~~~~~~~~~~~~
@@ -819,7 +840,9 @@ A segment whose half length was off the manufacturing grid moved the result
 again (203.5 um for 200 um).
 
 Fix: the script draws each segment at ``(L + 4.29) / n - 0.13`` um on a
-0.01 um grid. LVS then reads 320.07 um for 320 um.
+0.01 um grid. LVS then reads 320.07 um for 320 um. The same rule holds for
+the snake of 18 segments of about 18 um beside the island, and gave
+160.01 um and 480.11 um in the resize checks.
 
 Resistor model of the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -857,7 +880,8 @@ Spacing errors of the first rows
 - Taps 0.5 um from the poly resistor broke its spacing to diffusion
   (poly.9, rpm.3). The resistor now keeps 0.3 um more room on each side.
 - An NMOS row of 34 um with taps only at its ends left devices more than
-  15 um from a p-tap (LU.2). Every well now has a tap at each end.
+  15 um from a p-tap (LU.2). Every well now has a tap at its left end, and
+  one at its right end when its devices are wider than 8 um.
 
 Metal3 notches at a resize
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -884,6 +908,51 @@ Fix: the pair moved into the ``spike`` hole beside ``xsb_n``, and the
 ``k_drive`` hole was removed. When the loop later put the pair's body back
 on ``k_drive`` (attempt 4), the ``k_drive`` hole returned in the placement
 list. The core area then read 2348 um2 in the final CI run.
+
+Top plate strap across the bottom plate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trunks free to sit right of the MIM plates, the first metal4 strap
+from each top plate ran right to its trunk. It crossed the metal4 column at
+the right side of the generator's cell, which belongs to the bottom plate,
+and LVS found ``vmem`` and ``k_gate`` shorted to ``vss``.
+
+Fix: the top plate's strap leaves upwards from its contacts and turns to
+the trunk 1 um above the cell. The plates are stacked 2 um apart to leave
+room for the strap between them.
+
+Metal2 notches beside a via2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DRC found metal2 spacing errors (met2.2) where a trunk's via2 landed less
+than 0.4 um from a strap's via1 on the same track. Both pads are taller
+than the 0.3 um track (0.36 and 0.38 um), so the gap between them is a
+notch.
+
+Fix: pads closer than 0.9 um along a track are joined at their full height.
+
+Generated cells read at the wrong unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the resize check at half size, DRC found the resistor over the deep
+n-well ring (poly.9, rpm.3, diff/tap.11) and LVS found ``k_drive`` split.
+The script read every generated cell at half the unit (magscale 1 2). Magic
+writes a cell that way only where its geometry needs it, and the 160 um
+resistor came out in whole units, so it was read at half its size and
+placed too far left.
+
+Fix: the unit is read from each cell again.
+
+Generated cells drawn into
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of the new script stopped with "Can't rename cell ... because
+that cell already exists". The row routine made the device cells as it went,
+and loading each new cell to save it left that cell open for editing, so
+the rows were painted into it.
+
+Fix: the routine that makes a cell loads ``azune_core`` again once the cell
+is saved.
 
 Ideal wire loads in the schematics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

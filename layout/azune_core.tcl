@@ -23,7 +23,8 @@ set rows {
 }
 set capacitors {cm ck}
 
-# Tracks run outward from the devices in this order, the loop nodes first
+# Tracks run outward from the devices in this order, vdd_n between nets
+# that switch with na_gate and nets that switch against it
 set net_order {vmem na_gate spike_b vdd_n spike k_drive k_gate vss upper lower mirror syn_tail syn_in syn_ref}
 
 # Trunks are placed in this order, each where it adds the least track
