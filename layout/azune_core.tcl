@@ -18,8 +18,8 @@ set ports {vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b k_gate}
 set rows {
     {deep {k_gate {group k1 k2}} {k_drive n1 n2} {vss n3} {sub vss rk}}
     {deep {na_gate kd_n s_n} {spike sb_n} {vdd_n}}
-    {sub {vss {dummy sink_a} sink_a diode_a diode_b sink_b {dummy sink_a}}}
     {nwell {vdd_n na kb p1 p2 p3 sb_p} {na_gate kd_p s_p} {syn_tail {dummy in_a} in_a ref_a ref_b in_b {dummy in_a}}}
+    {sub {vss {dummy sink_a} sink_a diode_a diode_b sink_b {dummy sink_a}}}
 }
 set capacitors {cm ck}
 
