@@ -696,16 +696,21 @@ We place four rows, from the bottom:
 
 - two rows of p-well holes in one deep n-well island, with ``R_k`` on the
   substrate beside the island,
-- the synapse mirror on the substrate, as an ABBA group (sinks outside,
-  diodes inside) with a dummy at each end,
 - the PMOS row, with an n-well on ``vdd_n``, one on ``na_gate`` for
-  ``xkd_p`` and ``xs_p``, and one on ``syn_tail`` for the input pair, also
-  an ABBA group with dummies.
+  ``xkd_p`` and ``xs_p``, and one on ``syn_tail`` for the input pair, an
+  ABBA group with a dummy at each end,
+- the synapse mirror on the substrate, also an ABBA group (sinks outside,
+  diodes inside) with dummies.
 
-The mirror row sits in the 4.5 um that the island must keep from the PMOS
-n-wells. A well beside the island (here the resistor's) is moved right of
-the island's widest row, and every well gets a tap at its left, and one at
-its right when its devices are wider than 8 um.
+The PMOS row follows the island as closely as the tracks between them
+allow (its n-wells are 7.2 um from the deep n-well, where the rules ask for
+4.5 um), and the mirror, which touches only ``vmem`` of the loop nodes, goes
+on top. With the mirror row between the island and the PMOS row instead,
+every loop trunk was about 7 um longer and the 40 nA step at slow and 0.36 V fired at
+204.0 kHz instead of 205.4 kHz (sweep ends below), at 1778.5 um2. A well
+beside the island (here the resistor's) is moved right of the island's
+widest row, and every well gets a tap at its left, and one at its right
+when its devices are wider than 8 um.
 
 The dynamic-threshold NMOS devices sit in holes of the n-well over the
 island, one hole for each body net:
@@ -769,36 +774,38 @@ earlier build with ``C_m`` of 6.5 x 6.5 um.
      - This layout
    * - Core area (budget 2500 um2)
      - 2348.3 um2
-     - 1778.5 um2 (about 39.5 x 45.0 um)
+     - 1783.3 um2 (39.5 x 45.1 um)
    * - ``vmem``
      - 32.2 fF
-     - 27.2 fF
+     - 26.7 fF
    * - ``na_gate``
      - 49.7 fF
-     - 31.0 fF
+     - 30.1 fF
    * - ``k_drive``
      - 30.4 fF
-     - 22.5 fF
+     - 21.5 fF
    * - ``k_gate``
      - 29.5 fF
-     - 24.1 fF
+     - 23.2 fF
    * - ``spike``
      - 30.9 fF
-     - 13.8 fF
+     - 12.8 fF
    * - ``spike_b``
      - 15.0 fF
-     - 6.7 fF
+     - 5.6 fF
    * - Whole core
      - 302.7 fF
-     - 215.6 fF
+     - 211.8 fF
 
 DRC (KLayout deck and Magic full rules) gave no error, LVS matched 31
 devices, and the planted fault ``mim_plate_open`` failed LVS as it should.
 The sweep ends of ``benches/crossings.toml`` at slow and 0.36 V (extracted
-core) went from 192.25 to 204.0 kHz at 40 nA and from 14.7 to 15.3 kHz at
-2 nA, so both ends meet their limits there. The tonic bench of
+core) went from 192.25 to 205.4 kHz at 40 nA and from 14.7 to 15.4 kHz at
+2 nA, so both ends meet their limits there. With ``xna`` moved to the
+``na_gate`` n-well on the copy of the membrane cell above, the same run gave
+204.7 kHz and 15.3 kHz. The tonic bench of
 ``signoff/azune.toml`` at tt and 0.40 V (``signoff sim``, extracted core)
-went from 101.3 kHz in the last CI run to 105.2 kHz at the nominal tail,
+went from 101.3 kHz in the last CI run to 105.6 kHz at the nominal tail,
 above the 97 to 103 kHz of main_typical. The nominal tail has
 not been set again for the faster core.
 
@@ -813,22 +820,22 @@ and rates at the nominal tail (tonic bench, extracted core, limit 40 mV):
      - 0.40 V
      - 0.44 V
    * - tt
-     - -47 mV, 104.6 kHz
-     - -40 mV, 105.2 kHz
-     - -27 mV, 105.7 kHz
+     - -47 mV, 105.1 kHz
+     - -40 mV, 105.6 kHz
+     - -27 mV, 106.0 kHz
    * - slow
-     - -31 mV, 72.6 kHz
-     - -52 mV, 80.0 kHz
-     - -55 mV, 83.7 kHz
+     - -30 mV, 73.0 kHz
+     - -52 mV, 80.4 kHz
+     - -55 mV, 84.0 kHz
    * - fast
-     - -26 mV, 121.1 kHz
-     - -16 mV, 115.5 kHz
-     - -11 mV, 109.9 kHz
+     - -26 mV, 121.6 kHz
+     - -16 mV, 115.9 kHz
+     - -11 mV, 110.2 kHz
 
 We also rebuilt the core on copies of the cells with every transistor width
 and ``R_k`` scaled by 1.5 and by 0.5 (0.42 um at least), and the sides of
-``C_m`` and ``C_k`` by 1.25 and 0.75. Both passed DRC and LVS, at 2321.6 um2
-and 1628.6 um2.
+``C_m`` and ``C_k`` by 1.25 and 0.75. Both passed DRC and LVS, at 2327.5 um2
+and 1633.1 um2.
 
 Resistor drawn short
 ~~~~~~~~~~~~~~~~~~~~
