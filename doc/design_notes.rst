@@ -803,7 +803,11 @@ The sweep ends of ``benches/crossings.toml`` at slow and 0.36 V (extracted
 core) went from 192.25 to 205.4 kHz at 40 nA and from 14.7 to 15.4 kHz at
 2 nA, so both ends meet their limits there. With ``xna`` moved to the
 ``na_gate`` n-well on the copy of the membrane cell above, the same run gave
-204.7 kHz and 15.3 kHz. The tonic bench of
+204.7 kHz and 15.3 kHz. The faster core also lifts the 2 nA step. The same
+bench gave 18.3 kHz at tt and 0.36 V (17.6 kHz before), 16.3 kHz at tt and
+0.44 V and 12.8 kHz at fast and 0.36 V, all under 20 kHz, but 21.2 kHz at
+sf and 0.36 V (20.3 kHz before), where the 2 nA step was already over its
+limit. The tonic bench of
 ``signoff/azune.toml`` at tt and 0.40 V (``signoff sim``, extracted core)
 went from 101.3 kHz in the last CI run to 105.6 kHz at the nominal tail,
 above the 97 to 103 kHz of main_typical. The nominal tail has
