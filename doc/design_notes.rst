@@ -702,15 +702,15 @@ We place four rows, from the bottom:
 - the synapse mirror on the substrate, also an ABBA group (sinks outside,
   diodes inside) with dummies.
 
-The PMOS row follows the island as closely as the tracks between them
-allow (its n-wells are 7.2 um from the deep n-well, where the rules ask for
-4.5 um), and the mirror, which touches only ``vmem`` of the loop nodes, goes
-on top. With the mirror row between the island and the PMOS row instead,
-every loop trunk was about 7 um longer and the 40 nA step at slow and 0.36 V fired at
-204.0 kHz instead of 205.4 kHz (sweep ends below), at 1778.5 um2. A well
+The PMOS row follows the island as closely as the tracks between them allow
+(its n-wells are 7.2 um from the deep n-well, where the rules ask for
+4.5 um), and the mirror, which touches only ``vmem`` of the loop nodes, goes on
+top. With the mirror row between the island and the PMOS row instead, every
+loop trunk was about 7 um longer and the 40 nA step at slow and 0.36 V fired
+at 204.0 kHz instead of 205.4 kHz (sweep ends below), at 1778.5 um2. A well
 beside the island (here the resistor's) is moved right of the island's
-widest row, and every well gets a tap at its left, and one at its right
-when its devices are wider than 8 um.
+widest row, and every well gets a tap at its left, and one at its right when
+its devices are wider than 8 um.
 
 The dynamic-threshold NMOS devices sit in holes of the n-well over the
 island, one hole for each body net:
@@ -749,17 +749,17 @@ track of its own net below the row, and each gate contact straight up to a
 track above it, so no two straps cross. ``vmem``, ``na_gate`` and
 ``spike_b`` take the tracks nearest the devices. ``vdd_n`` lies between
 ``na_gate`` and ``spike_b`` and the nets that switch against them
-(``spike``, ``k_drive`` and ``k_gate``). A net with tracks at more than one height gets a
-metal3 trunk, placed on a 0.75 um column grid where it adds the least
-track. A trunk keeps 2.2 um from every other trunk whose span overlaps, and
-stays clear of the MIM plates. ``C_m`` and ``C_k`` are cap_mim_m3_1 stacked
-over the resistor. Their bottom plates join the ``vss`` trunk on metal3 at
-their left, and their top plates leave upwards on metal4 and turn to their
-trunks above each cell.
+(``spike``, ``k_drive`` and ``k_gate``). A net with tracks at more than one
+height gets a metal3 trunk, placed on a 0.75 um column grid where it adds
+the least track. A trunk keeps 2.2 um from every other trunk whose span
+overlaps, and stays clear of the MIM plates. ``C_m`` and ``C_k`` are
+cap_mim_m3_1 stacked over the resistor. Their bottom plates join the ``vss``
+trunk on metal3 at their left, and their top plates leave upwards on metal4
+and turn to their trunks above each cell.
 
-Results from ``signoff run signoff/azune_core.toml`` (extracted, C only)
-on the previous layout and on this one, with the cells unchanged (``R_k``
-of 320 um, ``C_m`` of 5.5 x 5.5 um, ``C_k`` of 5 x 5 um). The capacitance of
+We ran ``signoff run signoff/azune_core.toml`` (extracted, C only) on the
+previous layout and on this one, with the cells unchanged (``R_k`` of
+320 um, ``C_m`` of 5.5 x 5.5 um, ``C_k`` of 5 x 5 um). The capacitance of
 a net is the sum of the capacitors on it in the extracted netlist that the
 run writes, so it counts the wiring, the well junctions to the deep n-well
 and the coupling to every other net. The previous figures were read the same
@@ -800,18 +800,17 @@ earlier build with ``C_m`` of 6.5 x 6.5 um.
 DRC (KLayout deck and Magic full rules) gave no error, LVS matched 31
 devices, and the planted fault ``mim_plate_open`` failed LVS as it should.
 The sweep ends of ``benches/crossings.toml`` at slow and 0.36 V (extracted
-core) went from 192.25 to 205.4 kHz at 40 nA and from 14.7 to 15.4 kHz at
-2 nA, so both ends meet their limits there. With ``xna`` moved to the
+core) went from 192.25 to 205.4 kHz at 40 nA and from 14.7 to 15.4 kHz at 2
+nA, so both ends meet their limits there. With ``xna`` moved to the
 ``na_gate`` n-well on the copy of the membrane cell above, the same run gave
 204.7 kHz and 15.3 kHz. The faster core also lifts the 2 nA step. The same
 bench gave 18.3 kHz at tt and 0.36 V (17.6 kHz before), 16.3 kHz at tt and
-0.44 V and 12.8 kHz at fast and 0.36 V, all under 20 kHz, but 21.2 kHz at
-sf and 0.36 V (20.3 kHz before), where the 2 nA step was already over its
-limit. The tonic bench of
-``signoff/azune.toml`` at tt and 0.40 V (``signoff sim``, extracted core)
-went from 101.3 kHz in the last CI run to 105.6 kHz at the nominal tail,
-above the 97 to 103 kHz of main_typical. The nominal tail has
-not been set again for the faster core.
+0.44 V and 12.8 kHz at fast and 0.36 V, all under 20 kHz, but 21.2 kHz at sf
+and 0.36 V (20.3 kHz before), where the 2 nA step was already over its
+limit. The tonic bench of ``signoff/azune.toml`` at tt and 0.40 V (``signoff
+sim``, extracted core) went from 101.3 kHz in the last CI run to 105.6 kHz
+at the nominal tail, above the 97 to 103 kHz of main_typical. The nominal
+tail has not been set again for the faster core.
 
 The reset row of the core configuration gave these lowest ``vmem`` values
 and rates at the nominal tail (tonic bench, extracted core, limit 40 mV):
