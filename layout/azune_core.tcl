@@ -8,146 +8,75 @@ set schematics {azune_synapse azune_membrane azune_chain}
 set ports {vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b k_gate}
 
 # PLACEMENT
-# Rows from the bottom, each of NMOS (n) or PMOS (p), plain or inside the
-# deep n-well (deep). A row holds wells side by side, each opened by
-# {well NET} with NET its body. A deep NMOS well is a p-well hole in the
-# n-well over the deep n-well, so a dynamic-threshold device gets a body of
-# its own. Other entries are an instance of the schematic, a group of
-# parallel instances drawn as one multi-finger device, a dummy copy of an
-# instance with every terminal on one net, or a well tap.
+# Rows from the bottom, each of one kind: sub (NMOS and resistor on the
+# substrate), nwell (PMOS) or deep (NMOS in p-well holes of the deep n-well
+# island, whose own n-well is its vdd_n well). A row holds wells from the
+# left, each its body net and then its devices: an instance, {group A B}
+# drawn as one multi-finger device, or {dummy A}, a copy of A with every
+# terminal on the body. A well led by sub lies on the substrate beside the
+# island.
 set rows {
-    {p plain {well syn_tail} {tap syn_tail} {dummy in_a syn_tail} in_a ref_a ref_b in_b {dummy in_a syn_tail} {tap syn_tail}
-        {well vss} {tap vss} {dummy sink_a vss} sink_a diode_a diode_b sink_b {dummy sink_a vss} {tap vss}}
-    {n deep {well k_gate} {tap k_gate} {group k1 k2} {tap k_gate}
-        {well k_drive} {tap k_drive} n1 n2 {tap k_drive}
-        {well spike} {tap spike} sb_n {tap spike}
-        {well vss} {tap vss} n3 {tap vss}
-        {well na_gate} {tap na_gate} kd_n s_n {tap na_gate}}
-    {p deep {well vdd_n} {tap vdd_n} na kb p1 p2 p3 sb_p {tap vdd_n}}
-    {p plain {well na_gate} {tap na_gate} kd_p s_p {tap na_gate} {well vss} {tap vss} rk {tap vss}}
+    {deep {k_gate {group k1 k2}} {k_drive n1 n2} {vss n3} {sub vss rk}}
+    {deep {na_gate kd_n s_n} {spike sb_n} {vdd_n}}
+    {nwell {vdd_n na kb p1 p2 p3 sb_p} {na_gate kd_p s_p} {syn_tail {dummy in_a} in_a ref_a ref_b in_b {dummy in_a}}}
+    {sub {vss {dummy sink_a} sink_a diode_a diode_b sink_b {dummy sink_a}}}
 }
 set capacitors {cm ck}
 
-# Tracks run outward from the devices in this order. The nets that switch
-# with na_gate and those that switch against it are kept apart by vdd_n, so
-# no track sees a neighbour moving the other way.
-set net_order {vmem vss k_gate mirror syn_tail syn_in syn_ref upper lower na_gate spike_b vdd_n spike k_drive}
+# Tracks run outward from the devices in this order, vdd_n between nets
+# that switch with na_gate and nets that switch against it
+set net_order {vmem na_gate spike_b vdd_n spike k_drive k_gate vss upper lower mirror syn_tail syn_in syn_ref}
 
-# Trunks run outward from the core, vmem between the two rails.
-set trunk_first {vss vmem vdd_n}
+# Trunks are placed in this order, each where it adds the least track
+set trunk_order {vss vmem na_gate k_drive spike k_gate spike_b vdd_n}
 
 set finger_max 5.0
-set pitch 0.56
+set resistor_segment 18.0
+set pitch 0.56           ;# track pitch
 set device_gap 0.5
 set track_gap 0.5
 set row_gap 1.0
-set segment_gap 2.0
+set tap_limit 8.0        ;# a wider well gets a tap at each end
 set trunk_pitch 0.75
+set trunk_space 2.2      ;# between trunks whose spans overlap
 set trunk_half 0.21
 
-# Well edges from the devices, and the spacing rules between wells
-set nwell_margin 0.4
-set deep_margin 1.7
-set clearance [dict create nwell,nwell 1.27 nwell,deep 4.5 deep,nwell 4.5 deep,deep 6.3]
+# Well edges beyond the devices, gaps between wells in a row, and spacing
+# from the wells below
+set margin {nwell 0.4 deep 1.7 sub 0.0}
+set well_gap {nwell 2.1 deep 2.0 sub 1.0}
+set clearance {nwell,nwell 1.27 nwell,deep 4.5 deep,nwell 4.5 deep,sub 1.0 sub,deep 1.0 sub,sub 0.5}
 
-# GEOMETRY HELPERS
+# GEOMETRY
 proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
+    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %sum [grid $value]}]
+    if {$layer ne ""} {paint $layer}
 }
 
 proc via {kind x y} {
     set half [dict get {1 0.13 2 0.14 3 0.16} $kind]
-    box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
-        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
+    rect {} [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     sky130::via${kind}_draw
 }
 
+# The kit's substrate contact, drawn for either type
 proc tap {type x y height} {
-    box values [grid [expr {$x - 0.085}]]um [grid $y]um [grid [expr {$x + 0.085}]]um [grid [expr {$y + $height}]]um
-    if {$type eq "ntap"} {
-        paint nsc
-        box grow n 0.08um
-        box grow s 0.08um
-        paint li
-        box grow n 0.04um
-        box grow s 0.04um
-        paint nsd
-        box grow n -0.12um
-        box grow s -0.12um
-    } else {
-        sky130::subconn_draw
-    }
+    rect ${type}sc [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $height}]
+    pushbox
+    box grow n 0.08um; box grow s 0.08um
+    paint li
+    box grow n 0.04um; box grow s 0.04um
+    paint ${type}sd
+    popbox
     sky130::mcon_draw vert
 }
 
-# SCHEMATIC SIZES
-proc read_devices {names} {
-    global root
-    set devices [dict create]
-    foreach name $names {
-        set handle [open [file join $root cells $name.spice]]
-        set text [read $handle]
-        close $handle
-        foreach line [split $text \n] {
-            set words [regexp -all -inline {\S+} [lindex [split $line "\$"] 0]]
-            set model [lsearch -inline -glob $words sky130_fd_pr__*]
-            if {![string match x* [lindex $words 0]] || $model eq ""} continue
-            set index [lsearch $words $model]
-            set device [dict create model $model nets [lrange $words 1 [expr {$index - 1}]]]
-            foreach pair [lrange $words [expr {$index + 1}] end] {
-                lassign [split $pair =] key value
-                dict set device $key $value
-            }
-            dict set devices [string range [lindex $words 0] 1 end] $device
-        }
-    }
-    return $devices
-}
-
-proc finger_count {width} {
-    set centi [expr {round($width * 100)}]
-    set count [expr {int(ceil($width / $::finger_max - 1e-6))}]
-    while {$centi % $count} {incr count}
-    return $count
-}
-
-# DEVICE CELLS
-# Each cell is written out and its rectangles read back, so that the
-# terminals are found in what the generator drew.
-proc read_rects {cell} {
-    set handle [open $cell.mag]
-    set layer ""
-    set unit 0.01
-    set rects [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
-            set unit [expr {0.01 * $numerator / $denominator}]
-        }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
-                [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
-        }
-    }
-    close $handle
-    return $rects
-}
-
-proc bounds {rect_lists} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach rect [concat {*}$rect_lists] {
-        lassign $rect a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
+# A generated cell and its rectangles by layer, in um. Magic writes a cell
+# at half the unit (magscale 1 2) only where its geometry needs it.
 proc make_cell {model args} {
     global made
     set key [list $model {*}$args]
@@ -155,421 +84,387 @@ proc make_cell {model args} {
         set made($key) [magic::gencell_makecell sky130::$model {*}$args]
         load $made($key)
         save $made($key)
+        if {[cellname list exists azune_core] ne 0} {load azune_core}
     }
-    return $made($key)
-}
-
-# A MOS cell gives its source and drain columns (left to right) and its gate
-# pads. Columns alternate between the two diffusion nets.
-proc mos_cell {model w l nf} {
-    set cell [make_cell $model w $w l $l nf $nf guard 0 topc 1 botc 0]
-    set rects [read_rects $cell]
-    set columns {}
-    set gates {}
-    foreach rect [dict get $rects viali] {
-        lassign $rect x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2}]
-        if {$y2 - $y1 > 0.18} {
-            lappend columns [list $x [expr {$y1 - 0.06}] [expr {$y2 + 0.06}]]
-        } else {
-            lappend gates [list $x [expr {$y1 - 0.03}] [expr {$y2 + 0.03}]]
+    set cell $made($key)
+    set handle [open $cell.mag]
+    set rects [dict create]
+    set unit 0.01
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {set unit [expr {0.01 * $numerator / $denominator}]}
+        regexp {^<< (\S+) >>} $line -> layer
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]
         }
     }
-    set body [bounds [dict values [dict remove $rects checkpaint nwell]]]
-    return [list $cell [lsort -real -index 0 $columns] [lsort -real -index 0 $gates] $body]
+    close $handle
+    return [list $cell $rects]
 }
 
-# ROW ITEMS
-# An item is a cell to place (or none for a tap), its box, and its terminals
-# as {x bottom top net side}, with side "down" for straps to the tracks below
-# the row and "up" for straps to the tracks above it.
-proc mos_item {device nf nets} {
-    lassign $nets drain gate source
-    set w [expr {[dict get $device w] / double([dict get $device fingers])}]
-    lassign [mos_cell [dict get $device model] [grid $w] [dict get $device l] $nf] cell columns gates body
-    set terminals {}
-    set index 0
-    foreach column $columns {
-        lassign $column x bottom top
-        set net [expr {$index % 2 ? $drain : $source}]
-        lappend terminals [list $x $bottom $top $net down]
-        incr index
-    }
-    foreach pad $gates {
-        lassign $pad x bottom top
-        lappend terminals [list $x $bottom $top $gate up]
-    }
-    return [list $cell $body $terminals [lindex $nets 3]]
+proc bounds {rects} {
+    lmap index {0 1 2 3} op {min min max max} {tcl::mathfunc::$op {*}[lmap rect $rects {lindex $rect $index}]}
 }
 
-# The extractor counts each segment of the snake 0.13 um longer than drawn
-# and the whole 4.29 um shorter, so the segments are drawn to suit. The
-# segment length is kept on a 0.01 um grid so that its half is on the
-# manufacturing grid.
-proc resistor_item {device} {
-    set segments [expr {2 * int(ceil([dict get $device l] / 18.0))}]
-    set l [expr {round((([dict get $device l] + 4.29) / $segments - 0.13) * 100) / 100.0}]
-    set cell [make_cell sky130_fd_pr__res_high_po_0p35 l $l nx $segments snake 1 guard 0]
-    set rects [read_rects $cell]
-    set terminals {}
-    foreach contact [lsort -real -index 0 [dict get $rects xpolycontact]] net [lrange [dict get $device nets] 0 1] {
-        lassign $contact x1 y1 x2 y2
-        lappend terminals [list [expr {($x1 + $x2) / 2}] $y1 $y2 $net down contact]
-    }
-    lassign [bounds [dict values [dict remove $rects checkpaint]]] x1 y1 x2 y2
-    return [list $cell [list [expr {$x1 - 0.3}] $y1 [expr {$x2 + 0.3}] $y2] $terminals [lindex [dict get $device nets] 2]]
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
 }
 
-proc row_item {item devices height} {
-    switch [lindex $item 0] {
-        tap {
-            return [list {} [list -0.2 0 0.2 $height] [list [list 0 0 $height [lindex $item 1] down tap]]]
+# SCHEMATIC SIZES
+set devices [dict create]
+foreach name $schematics {
+    set handle [open [file join $root cells $name.spice]]
+    foreach line [split [read $handle] \n] {
+        set words [regexp -all -inline {\S+} [lindex [split $line "\$"] 0]]
+        set index [lsearch -glob $words sky130_fd_pr__*]
+        if {![string match x* [lindex $words 0]] || $index < 0} continue
+        set device [dict create model [lindex $words $index] nets [lrange $words 1 [expr {$index - 1}]]]
+        foreach pair [lrange $words [expr {$index + 1}] end] {dict set device {*}[split $pair =]}
+        if {[string match *fet* [lindex $words $index]]} {
+            set width [dict get $device w]
+            set count [expr {int(ceil($width / $finger_max - 1e-6))}]
+            while {round($width * 100) % $count} {incr count}
+            dict set device fingers $count
         }
-        well {
-            return $item
-        }
-        dummy {
-            set device [dict get $devices [lindex $item 1]]
-            set net [lindex $item 2]
-            return [mos_item $device [dict get $device fingers] [list $net $net $net $net]]
-        }
-        group {
-            set members [lrange $item 1 end]
-            set device [dict get $devices [lindex $members 0]]
-            set nf [expr {[dict get $device fingers] * [llength $members]}]
-            return [mos_item $device $nf [dict get $device nets]]
-        }
-        default {
-            set device [dict get $devices $item]
-            if {[string match *res* [dict get $device model]]} {
-                return [resistor_item $device]
-            }
-            return [mos_item $device [dict get $device fingers] [dict get $device nets]]
-        }
+        dict set devices [string range [lindex $words 0] 1 end] $device
     }
+    close $handle
 }
 
-# BUILD THE ITEMS
-set devices [read_devices $schematics]
-dict for {name device} $devices {
-    if {[dict exists $device w] && [string match *fet* [dict get $device model]]} {
-        dict set devices $name fingers [finger_count [dict get $device w]]
-    }
-}
-
-# Every device of the schematic is placed exactly once
-set placed_names $capacitors
-foreach row $rows {
-    foreach item [lrange $row 2 end] {
-        switch [lindex $item 0] {
-            tap - well - dummy {}
-            group {lappend placed_names {*}[lrange $item 1 end]}
-            default {lappend placed_names $item}
-        }
-    }
-}
-if {[lsort $placed_names] ne [lsort [dict keys $devices]]} {
-    error "placement does not match the schematic: placed [lsort $placed_names], schematic [lsort [dict keys $devices]]"
-}
-
-set row_data {}
-foreach row $rows {
-    set items [lassign $row type mode]
-    set height 1.0
-    foreach item $items {
-        if {[lindex $item 0] ni {tap well}} {
-            set name [lindex $item [expr {[lindex $item 0] in {dummy group} ? 1 : 0}]]
-            set device [dict get $devices $name]
-            if {[dict exists $device fingers]} {
-                set height [expr {max($height, [dict get $device w] / double([dict get $device fingers]))}]
-            }
-        }
-    }
-    lappend row_data [list $type $mode [lmap item $items {row_item $item $devices $height}]]
-}
-
-set cap_cells {}
-foreach name $capacitors {
+# DEVICE ITEMS
+# An item is a cell, its offset, width and height, and its terminals
+# {x bottom top net side kind}.
+# Source, drain and tap straps go down to the tracks below the row and gate
+# straps up. Source and drain columns alternate from the left.
+#
+# The extractor counts each segment of the resistor's snake 0.13 um longer
+# than drawn and the whole 4.29 um shorter, so the segments are drawn to
+# suit, on a 0.01 um grid so that their half is on the manufacturing grid.
+proc item {entry body} {
+    global devices placed resistor_segment
+    lassign $entry kind name
+    if {$kind ni {dummy group}} {set name $kind}
     set device [dict get $devices $name]
-    lappend cap_cells [make_cell sky130_fd_pr__cap_mim_m3_1 w [dict get $device w] l [dict get $device l]]
-}
-
-# NETS
-proc net_rank {net} {
-    set index [lsearch $::net_order $net]
-    return [expr {$index < 0 ? [llength $::net_order] : $index}]
-}
-
-proc by_rank {a b} {
-    set difference [expr {[net_rank $a] - [net_rank $b]}]
-    return [expr {$difference ? $difference : [string compare $a $b]}]
-}
-
-set track_count [dict create]
-foreach row $row_data {
-    foreach side {down up} {
-        set nets {}
-        foreach item [lindex $row 2] {
-            foreach terminal [lindex $item 2] {
-                if {[lindex $terminal 4] eq $side} {lappend nets [lindex $terminal 3]}
-            }
+    set nets [dict get $device nets]
+    set terminals {}
+    if {[string match *res* [dict get $device model]]} {
+        lappend placed $name
+        set segments [expr {2 * int(ceil([dict get $device l] / (2 * $resistor_segment)))}]
+        set l [expr {round((([dict get $device l] + 4.29) / $segments - 0.13) * 100) / 100.0}]
+        lassign [make_cell sky130_fd_pr__res_high_po_0p35 l $l nx $segments snake 1 guard 0] cell rects
+        foreach contact [lsort -real -index 0 [dict get $rects xpolycontact]] net [lrange $nets 0 1] {
+            lassign $contact x1 y1 x2 y2
+            lappend terminals [list [expr {($x1 + $x2) / 2}] $y1 $y2 $net down contact]
         }
-        foreach net [lsort -unique $nets] {dict incr track_count $net}
+        lassign [bounds [concat {*}[dict values [dict remove $rects checkpaint]]]] x1 y1 x2 y2
+        return [shift $cell [expr {$x1 - 0.3}] [expr {$x2 + 0.3}] $y2 $terminals]
     }
-}
-set trunk_nets [lsort -command by_rank [lsort -unique [concat \
-    [dict keys [dict filter $track_count script {net count} {expr {$count > 1}}]] vmem vss k_gate]]]
 
-# The trunk channel lies left of the rows.
-foreach net [lreverse $trunk_first] {
-    set trunk_nets [linsert [lsearch -all -inline -not $trunk_nets $net] 0 $net]
+    set nf [dict get $device fingers]
+    switch $kind {
+        dummy {set nets [lrepeat 4 $body]}
+        group {
+            lappend placed {*}[lrange $entry 1 end]
+            set nf [expr {$nf * ([llength $entry] - 1)}]
+        }
+        default {lappend placed $name}
+    }
+    if {[lindex $nets 3] ne $body} {error "$name has body [lindex $nets 3] but is placed in the $body well"}
+    set w [grid [expr {[dict get $device w] / double([dict get $device fingers])}]]
+    lassign [make_cell [dict get $device model] w $w l [dict get $device l] nf $nf guard 0 topc 1 botc 0] cell rects
+    set index 0
+    foreach rect [lsort -real -index 0 [dict get $rects viali]] {
+        lassign $rect x1 y1 x2 y2
+        if {$y2 - $y1 > 0.18} {
+            lappend terminals [list [expr {($x1 + $x2) / 2}] [expr {$y1 - 0.06}] [expr {$y2 + 0.06}] [lindex $nets [expr {$index % 2 ? 0 : 2}]] down]
+            incr index
+        } else {
+            lappend terminals [list [expr {($x1 + $x2) / 2}] [expr {$y1 - 0.03}] [expr {$y2 + 0.03}] [lindex $nets 1] up]
+        }
+    }
+    lassign [bounds [concat {*}[dict values [dict remove $rects checkpaint nwell]]]] x1 y1 x2 y2
+    return [shift $cell $x1 $x2 $y2 $terminals]
 }
-set trunk_x [dict create]
-set index 0
-foreach net $trunk_nets {
-    dict set trunk_x $net [grid [expr {-1.2 - $index * $trunk_pitch}]]
-    incr index
-}
-set trunk_low [dict create]
-set trunk_high [dict create]
 
-# TOP CELL
-cellname create azune_core
-load azune_core
-
-proc extend_trunk {net y} {
-    global trunk_low trunk_high
-    if {![dict exists $trunk_low $net] || $y < [dict get $trunk_low $net]} {dict set trunk_low $net $y}
-    if {![dict exists $trunk_high $net] || $y > [dict get $trunk_high $net]} {dict set trunk_high $net $y}
+# The item with its left edge and lowest terminal at the origin
+proc shift {cell x1 x2 y2 terminals} {
+    set y1 [tcl::mathfunc::min {*}[lmap terminal $terminals {lindex $terminal 1}]]
+    set terminals [lmap terminal $terminals {
+        lassign $terminal x bottom top
+        lreplace $terminal 0 2 [expr {$x - $x1}] [expr {$bottom - $y1}] [expr {$top - $y1}]
+    }]
+    return [list $cell [grid [expr {-$x1}]] [grid [expr {-$y1}]] [grid [expr {$x2 - $x1}]] [expr {$y2 - $y1}] $terminals]
 }
 
 # ROWS
-set y 0.0
-set extents {}
-set wells {}
-set holes {}
-set taps {}
-set deep_groups {}
-set port_rects [dict create]
-foreach row $row_data {
-    lassign $row type mode items
+# The items of a row and their wells from the left, each with a tap at its
+# left
+proc row_wells {kind wells} {
+    global device_gap tap_limit margin well_gap clearance island_right
+    set segments {}
+    set x 0.0
+    set previous ""
+    foreach well $wells {
+        set well_kind [expr {[lindex $well 0] eq "sub" ? "sub" : $kind}]
+        if {$well_kind ne $kind} {set well [lrange $well 1 end]}
+        set body [lindex $well 0]
+        set items [lmap entry [lrange $well 1 end] {item $entry $body}]
+        set width [tcl::mathop::+ 0 {*}[lmap item $items {lindex $item 3}]]
+        set tap [list {} 0 0 0.4 1.0 [list [list 0.2 0 1.0 $body down tap]]]
+        set items [concat [list $tap] $items [expr {$width > $tap_limit ? [list $tap] : {}}]]
 
-    # Nets of the tracks on each side
-    foreach side {down up} {
-        set nets {}
-        foreach item $items {
-            foreach terminal [lindex $item 2] {
-                if {[lindex $terminal 4] eq $side} {lappend nets [lindex $terminal 3]}
-            }
+        if {$previous eq $well_kind} {
+            set x [expr {$x + [dict get $well_gap $kind]}]
+        } elseif {$previous ne ""} {
+            set x [expr {$x + [dict get $margin $previous] + [dict get $clearance $previous,$well_kind] + [dict get $margin $well_kind]}]
         }
-        set tracks($side) [lsort -command by_rank [lsort -unique $nets]]
+        set previous $well_kind
+        set left $x
+        foreach item $items {set x [grid [expr {$x + [lindex $item 3] + $device_gap}]]}
+        set x [expr {$x - $device_gap}]
+        lappend segments [list $well_kind $body $left $x] $items
+        if {$well_kind eq "deep"} {set island_right [expr {max($island_right, $x)}]}
+    }
+    return $segments
+}
+
+# Draws one row above y and returns the bottom of the next. A well beside
+# the island moves right of its widest row. The devices share the bottom of
+# their diffusion, raised where a well below needs more room. The tracks
+# are kept for the trunks.
+proc draw_row {kind segments y} {
+    global pitch track_gap device_gap row_gap margin clearance net_order island_right
+    global below island holes taps tracks
+
+    array set found {up {} down {}}
+    set segments [concat {*}[lmap {well items} $segments {
+        lassign $well well_kind body left right
+        if {$well_kind ne $kind} {
+            set move [expr {max(0, $island_right + [dict get $margin deep] + [dict get $clearance deep,sub] - $left)}]
+            set well [list $well_kind $body [expr {$left + $move}] [expr {$right + $move}]]
+        }
+        foreach item $items {
+            foreach terminal [lindex $item 5] {lappend found([lindex $terminal 4]) [lindex $terminal 3]}
+        }
+        list $well $items
+    }]]
+    foreach side {down up} {
+        set ranked [lmap net [lsort -unique $found($side)] {list [lsearch $net_order $net] $net}]
+        set sides($side) [lmap pair [lsort -integer -index 0 $ranked] {lindex $pair 1}]
     }
 
-    # Devices share the bottom of their diffusion, raised where a well
-    # below needs more room
-    set base [expr {$y + [llength $tracks(down)] * $pitch + $track_gap}]
-    set kind [expr {$mode eq "deep" ? "deep" : ($type eq "p" ? "nwell" : "")}]
-    if {$kind ne ""} {
-        set margin [expr {$kind eq "deep" ? $deep_margin : $nwell_margin}]
-        set open_group [expr {[llength $deep_groups] && [lindex $deep_groups end 0] eq "open" ? [llength $deep_groups] - 1 : -1}]
-        foreach well $wells {
-            lassign $well other other_top group
-            if {$kind eq "deep" && $other eq "deep" && $group == $open_group} continue
-            set base [expr {max($base, $other_top + [dict get $clearance $other,$kind] + $margin)}]
+    set base [expr {$y + [llength $sides(down)] * $pitch + $track_gap}]
+    foreach {well items} $segments {
+        lassign $well well_kind body left right
+        foreach other $below {
+            lassign $other other_kind other_top other_left other_right
+            if {($well_kind eq "deep" && $other_kind eq "deep") || ![dict exists $clearance $other_kind,$well_kind]} continue
+            set room [expr {[dict get $clearance $other_kind,$well_kind] + [dict get $margin $well_kind]}]
+            if {$left - $room < $other_right && $right + $room > $other_left} {
+                set base [expr {max($base, $other_top + $room)}]
+            }
         }
     }
     set base [grid $base]
-    set y [expr {$base - [llength $tracks(down)] * $pitch - $track_gap}]
 
-    set x 0.0
-    set placed {}
+    # Devices and wells
     set top $base
-    set segments {}
-    foreach item $items {
-        if {[lindex $item 0] eq "well"} {
-            if {[llength $segments]} {set x [expr {$x + $segment_gap - $device_gap}]}
-            lappend segments [list [lindex $item 1] $x $x $base]
-            continue
-        }
-        lassign $item cell body terminals body_net
-        lassign [lindex $segments end] well_net
-        if {$body_net ne "" && $body_net ne $well_net} {
-            error "a device with body $body_net is placed in the $well_net well"
-        }
-        lassign $body x1 y1 x2 y2
-        set bottom 1e9
-        foreach terminal $terminals {
-            if {[lindex $terminal 4] eq "down"} {set bottom [expr {min($bottom, [lindex $terminal 1])}]}
-        }
-        set dx [grid [expr {$x - $x1}]]
-        set dy [grid [expr {$base - $bottom}]]
-        if {$cell ne ""} {
-            box values 0 0 0 0
-            getcell $cell child 0 0 parent ${dx}um ${dy}um
-        }
-        set item_top [expr {$y2 + $dy}]
-        foreach terminal $terminals {
-            lassign $terminal tx tb tt net side kind
-            set tx [expr {$tx + $dx}]
-            set tb [expr {$tb + $dy}]
-            set tt [expr {$tt + $dy}]
-            if {$kind eq "tap"} {
-                set tap_type [expr {$type eq "p" && $well_net ne "vss" ? "ntap" : "ptap"}]
-                lappend taps [list $tap_type $tx $tb [expr {$tt - $tb}]]
+    set placed {}
+    foreach {well items} $segments {
+        lassign $well well_kind body x right
+        set well_top $base
+        foreach item $items {
+            lassign $item cell dx dy item_width item_height terminals
+            if {$cell ne ""} {place $cell [expr {$x + $dx}] [expr {$base + $dy}]}
+            set well_top [expr {max($well_top, $base + $item_height)}]
+            foreach terminal $terminals {
+                lassign $terminal tx tb tt net side type
+                set tx [expr {$tx + $x}]
+                set tb [expr {$tb + $base}]
+                set tt [expr {$tt + $base}]
+                if {$type eq "tap"} {
+                    set ntap [expr {$well_kind eq "nwell" || ($well_kind eq "deep" && $body eq "vdd_n")}]
+                    lappend taps [list [expr {$ntap ? "n" : "p"}] $tx $tb [expr {$tt - $tb}]]
+                }
+                if {$type eq "contact"} {
+                    rect {} [expr {$tx - 0.085}] [expr {$tb + 0.1}] [expr {$tx + 0.085}] [expr {$tt - 0.1}]
+                    sky130::mcon_draw vert
+                }
+                lappend placed [list $tx $tb $tt $net $side]
+                set well_top [expr {max($well_top, $tt)}]
             }
-            if {$kind eq "contact"} {
-                box values [grid [expr {$tx - 0.085}]]um [grid [expr {$tb + 0.1}]]um [grid [expr {$tx + 0.085}]]um [grid [expr {$tt - 0.1}]]um
-                sky130::mcon_draw vert
-            }
-            lappend placed [list $tx $tb $tt $net $side]
-            set item_top [expr {max($item_top, $tt)}]
+            set x [grid [expr {$x + $item_width + $device_gap}]]
         }
-        set top [expr {max($top, $item_top)}]
-        set x [expr {$x + $x2 - $x1 + $device_gap}]
-        lset segments end 2 [expr {$x - $device_gap}]
-        lset segments end 3 [expr {max([lindex $segments end 3], $item_top)}]
-        lappend extents [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-    }
-    set right [expr {$x - $device_gap}]
 
-    # Wells: an n-well for each plain PMOS well, a p-well hole for each deep
-    # NMOS well, and the deep n-well later over each run of deep rows
-    foreach segment $segments {
-        lassign $segment net left segment_right segment_top
-        if {$mode eq "plain" && $type eq "p" && $net ne "vss"} {
-            rect nwell [expr {$left - $nwell_margin}] [expr {$base - $nwell_margin}] \
-                [expr {$segment_right + $nwell_margin}] [expr {$segment_top + $nwell_margin}]
+        set grow [dict get $margin nwell]
+        set edges [list [expr {[lindex $well 2] - $grow}] [expr {$base - $grow}] [expr {$right + $grow}] [expr {$well_top + $grow}]]
+        if {$well_kind eq "nwell"} {rect nwell {*}$edges}
+        if {$well_kind eq "deep" && $body ne "vdd_n"} {lappend holes $edges}
+        if {$well_kind eq "deep"} {
+            lassign $island x1 y1 x2 y2
+            set island [list 0 [expr {min($y1, $base)}] [expr {max($x2, $right)}] [expr {max($y2, $well_top)}]]
         }
-        if {$mode eq "deep" && $type eq "n"} {
-            lappend holes [list [expr {$left - $nwell_margin}] [expr {$base - $nwell_margin}] \
-                [expr {$segment_right + $nwell_margin}] [expr {$segment_top + $nwell_margin}]]
-        }
-    }
-    if {$mode eq "deep"} {
-        if {[llength $deep_groups] && [lindex $deep_groups end 0] eq "open"} {
-            lassign [lindex $deep_groups end] state gx1 gy1 gx2 gy2
-            lset deep_groups end [list open [expr {min($gx1, 0)}] $gy1 [expr {max($gx2, $right)}] $top]
-        } else {
-            lappend deep_groups [list open 0 $base $right $top]
-        }
-        lappend wells [list deep [expr {$top + $deep_margin}] [expr {[llength $deep_groups] - 1}]]
-    } else {
-        if {[llength $deep_groups]} {lset deep_groups end 0 closed}
-        if {$type eq "p"} {lappend wells [list nwell [expr {$top + $nwell_margin}] -1]}
-    }
-
-    # Track positions, outward from the devices
-    set track_y [dict create]
-    set index 0
-    foreach net $tracks(down) {
-        dict set track_y down,$net [grid [expr {$base - $track_gap - ($index + 0.5) * $pitch}]]
-        incr index
-    }
-    set index 0
-    foreach net $tracks(up) {
-        dict set track_y up,$net [grid [expr {$top + $track_gap + ($index + 0.5) * $pitch}]]
-        incr index
+        if {$well_kind eq $kind} {set top [expr {max($top, $well_top)}]}
+        set grow [dict get $margin $well_kind]
+        lappend below [list $well_kind [expr {$well_top + $grow}] [expr {[lindex $well 2] - $grow}] [expr {$right + $grow}]]
     }
 
     # Straps on metal1, one via each
-    set span [dict create]
+    set spans [dict create]
     foreach terminal $placed {
         lassign $terminal tx tb tt net side
-        set ty [dict get $track_y $side,$net]
+        set index [lsearch $sides($side) $net]
         if {$side eq "down"} {
+            set ty [grid [expr {$base - $track_gap - ($index + 0.5) * $pitch}]]
             rect m1 [expr {$tx - 0.13}] [expr {$ty - 0.13}] [expr {$tx + 0.13}] [expr {$tb + 0.2}]
         } else {
+            set ty [grid [expr {$top + $track_gap + ($index + 0.5) * $pitch}]]
             rect m1 [expr {$tx - 0.13}] [expr {$tt - 0.2}] [expr {$tx + 0.13}] [expr {$ty + 0.13}]
         }
         via 1 $tx $ty
-        dict lappend span $side,$net $tx
+        dict lappend spans [list $net $ty] $tx
     }
+    dict for {key xs} $spans {lappend tracks [list {*}$key $xs]}
+    return [expr {$top + $track_gap + [llength $sides(up)] * $pitch + $row_gap}]
+}
 
-    # Tracks on metal2, run out to the trunk where the net has one
-    dict for {key xs} $span {
-        set net [lindex [split $key ,] 1]
-        set ty [dict get $track_y $key]
-        set left [tcl::mathfunc::min {*}$xs]
-        set right_end [tcl::mathfunc::max {*}$xs]
-        if {[dict exists $trunk_x $net]} {
-            set left [dict get $trunk_x $net]
-            via 2 $left $ty
-            extend_trunk $net $ty
-        }
-        rect m2 [expr {$left - 0.15}] [expr {$ty - 0.15}] [expr {$right_end + 0.15}] [expr {$ty + 0.15}]
-        dict set port_rects $net [list [expr {$left - 0.15}] [expr {$ty - 0.15}] [expr {$right_end + 0.15}] [expr {$ty + 0.15}] metal2]
+# TRUNKS
+# A trunk is a metal3 column over a net's tracks, with a via2 on each. It is
+# as wide as the metal3 pads of its via2 and via3, since a narrower trunk
+# leaves notches between two pads closer than 0.3 um (met3.2).
+proc draw_trunk {net x low high} {
+    global tracks trunk_half port_rects
+    foreach track $tracks {
+        if {[lindex $track 0] eq $net} {via 2 $x [lindex $track 1]}
     }
+    set edges [list [expr {$x - $trunk_half}] [expr {$low - 0.3}] [expr {$x + $trunk_half}] [expr {$high + 0.3}]]
+    rect m3 {*}$edges
+    dict set port_rects $net [list {*}$edges metal3]
+}
 
-    set y [expr {$top + $track_gap + [llength $tracks(up)] * $pitch + $row_gap}]
+# BUILD
+set placed $capacitors
+set below {}
+set island {0 1e9 0 -1e9}
+set port_rects [dict create]
+set holes {}
+set taps {}
+set tracks {}
+cellname create azune_core
+load azune_core
+
+set island_right 0.0
+set layouts [lmap row $rows {list [lindex $row 0] [row_wells [lindex $row 0] [lrange $row 1 end]]}]
+set y 0.0
+foreach layout $layouts {set y [draw_row {*}$layout $y]}
+set width [tcl::mathfunc::max {*}[lmap well $below {lindex $well 3}]]
+if {[lsort $placed] ne [lsort [dict keys $devices]]} {
+    error "placement does not match the schematic: placed [lsort $placed], schematic [lsort [dict keys $devices]]"
 }
 
 # DEEP N-WELL
 # The kit's procedure draws the deep n-well with its n-well ring and tap
-# ring. The n-well is filled in over the whole island and opened again over
-# each NMOS well. The ring reaches vdd_n through the n-well and the taps of
-# the PMOS row inside.
-foreach group $deep_groups {
-    lassign $group state x1 y1 x2 y2
-    box values [grid [expr {$x1 - $deep_margin}]]um [grid [expr {$y1 - $deep_margin}]]um \
-        [grid [expr {$x2 + $deep_margin}]]um [grid [expr {$y2 + $deep_margin}]]um
-    sky130::deep_nwell_draw
-    rect nwell [expr {$x1 - $deep_margin + 1.0}] [expr {$y1 - $deep_margin + 1.0}] \
-        [expr {$x2 + $deep_margin - 1.0}] [expr {$y2 + $deep_margin - 1.0}]
-}
+# ring. The n-well is filled in over the island and opened over each NMOS
+# well. Taps go in last, because Magic turns a p-tap under new n-well into
+# an n-tap, and erasing the n-well again does not turn it back.
+set deep [dict get $margin deep]
+lassign $island x1 y1 x2 y2
+rect {} [expr {$x1 - $deep}] [expr {$y1 - $deep}] [expr {$x2 + $deep}] [expr {$y2 + $deep}]
+sky130::deep_nwell_draw
+rect nwell [expr {$x1 - $deep + 1.0}] [expr {$y1 - $deep + 1.0}] [expr {$x2 + $deep - 1.0}] [expr {$y2 + $deep - 1.0}]
 foreach hole $holes {
-    box values {*}[lmap value $hole {format %sum [grid $value]}]
+    rect {} {*}$hole
     erase nwell
 }
-
-# Taps go in last, because Magic turns a p-tap under new n-well into an
-# n-tap, and erasing the n-well again does not turn it back.
-foreach tap $taps {
-    tap {*}$tap
-}
+foreach entry $taps {tap {*}$entry}
 
 # CAPACITORS
-# MIM plates sit over the rows. Each bottom plate joins the vss trunk on
-# metal3, and each top plate reaches its own trunk on metal4.
-set cap_y 0.5
-foreach name $capacitors cell $cap_cells {
-    lassign [dict get $devices $name nets] plate bottom_net
-    set rects [read_rects $cell]
-    lassign [bounds [list [dict get $rects metal3]]] x1 y1 x2 y2
-    lassign [bounds [list [dict get $rects mimcapcontact]]] cx1 cy1 cx2 cy2
-    set dx [grid [expr {0.6 - $x1}]]
+# MIM plates are stacked beside the island, over the resistor. The bottom
+# plates join the vss trunk on metal3, so no other trunk may cross them.
+# Each top plate leaves upwards on metal4 and turns to its trunk above the
+# cell, clear of the bottom plate's metal4 at the side.
+set vss_x [grid [expr {$x2 + $deep + 0.5}]]
+set cap_y $y1
+set keepout {}
+set plates {}
+set reach [dict create]
+foreach name $capacitors {
+    set device [dict get $devices $name]
+    lassign [make_cell sky130_fd_pr__cap_mim_m3_1 w [dict get $device w] l [dict get $device l]] cell rects
+    lassign [bounds [dict get $rects metal3]] x1 y1 x2 y2
+    lassign [bounds [dict get $rects mimcapcontact]] cx1 cy1 cx2 cy2
+    set dx [grid [expr {$vss_x + 1.8 - $x1}]]
     set dy [grid [expr {$cap_y - $y1}]]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${dx}um ${dy}um
-
-    set middle [grid [expr {($cy1 + $cy2) / 2 + $dy}]]
-    set vss_x [dict get $trunk_x $bottom_net]
+    place $cell $dx $dy
+    set middle [expr {($cy1 + $cy2) / 2 + $dy}]
     rect m3 $vss_x [expr {$middle - 1.0}] [expr {$x1 + $dx + 0.1}] [expr {$middle - 0.2}]
-    extend_trunk $bottom_net [expr {$middle - 0.6}]
+    dict lappend reach vss [expr {$middle - 0.6}]
+    lappend keepout [list $vss_x [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    lappend plates [list [lindex [dict get $device nets] 0] [expr {($cx1 + $cx2) / 2 + $dx}] $middle [expr {$y2 + $dy + 1.0}]]
+    set cap_y [expr {$y2 + $dy + 2.0}]
+}
+foreach plate $plates {dict lappend reach [lindex $plate 0] [lindex $plate 3]}
+foreach track $tracks {dict lappend reach {*}[lrange $track 0 1]}
 
-    set plate_x [dict get $trunk_x $plate]
-    rect m4 [expr {$plate_x - 0.25}] [expr {$middle + 0.2}] [expr {$cx1 + $dx + 0.5}] [expr {$middle + 1.0}]
-    via 3 $plate_x [expr {$middle + 0.6}]
-    extend_trunk $plate [expr {$middle + 0.6}]
-
-    set cap_y [expr {$y2 + $dy + 1.5}]
+# Each trunk goes on the column that adds the least track, clear of the
+# plates and of the trunks already placed. The vss trunk is fixed.
+set nets {}
+foreach net [concat $trunk_order [lsort [dict keys $reach]]] {
+    if {$net ni $nets && [llength [lsort -unique [dict get $reach $net]]] > 1} {lappend nets $net}
+}
+set taken {}
+foreach net $nets {
+    set ys [lsort -real [dict get $reach $net]]
+    set low [lindex $ys 0]
+    set high [lindex $ys end]
+    set best {}
+    for {set column [expr {int(floor((-1.2 - $vss_x) / $trunk_pitch))}]} {$vss_x + $column * $trunk_pitch < $width} {incr column} {
+        set x [grid [expr {$vss_x + $column * $trunk_pitch}]]
+        set cost [expr {$net eq "vss" && $column ? 1e9 : 0.0}]
+        foreach area [concat $taken [expr {$net eq "vss" ? {} : $keepout}]] {
+            lassign $area x1 y1 x2 y2
+            if {$x > $x1 - $trunk_space && $x < $x2 + $trunk_space && $high > $y1 - 1.0 && $low < $y2 + 1.0} {set cost 1e9}
+        }
+        foreach track $tracks {
+            lassign $track track_net ty xs
+            if {$track_net eq $net} {set cost [expr {$cost + max(0, [tcl::mathfunc::min {*}$xs] - $x, $x - [tcl::mathfunc::max {*}$xs])}]}
+        }
+        if {$best eq "" || $cost < [lindex $best 1]} {set best [list $x $cost]}
+    }
+    set x [lindex $best 0]
+    lappend taken [list $x $low $x $high]
+    dict set trunk_x $net $x
+    draw_trunk $net $x $low $high
 }
 
-# TRUNKS
-# A trunk is as wide as the metal3 pads of its via2 and via3. A narrower
-# trunk leaves notches between two pads closer than 0.3 um (met3.2).
-foreach net $trunk_nets {
-    set tx [dict get $trunk_x $net]
-    set low [expr {[dict get $trunk_low $net] - 0.3}]
-    set high [expr {[dict get $trunk_high $net] + 0.3}]
-    rect m3 [expr {$tx - $trunk_half}] $low [expr {$tx + $trunk_half}] $high
-    dict set port_rects $net [list [expr {$tx - $trunk_half}] $low [expr {$tx + $trunk_half}] $high metal3]
+# Tracks on metal2, run out to their trunk. Pads closer than 0.9 um are
+# joined at their full height, since the gap between two pads taller than
+# the track would be a metal2 notch (met2.2).
+foreach track $tracks {
+    lassign $track net y xs
+    if {[dict exists $trunk_x $net]} {lappend xs [dict get $trunk_x $net]}
+    set xs [lsort -real $xs]
+    set edges [list [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]]
+    rect m2 {*}$edges
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.9} {rect m2 $a [expr {$y - 0.19}] $b [expr {$y + 0.19}]}
+    }
+    if {![dict exists $port_rects $net]} {dict set port_rects $net [list {*}$edges metal2]}
+}
+
+foreach plate $plates {
+    lassign $plate net cx middle exit
+    set x [dict get $trunk_x $net]
+    rect m4 [expr {$cx - 0.4}] $middle [expr {$cx + 0.4}] [expr {$exit + 0.4}]
+    rect m4 [expr {min($x, $cx) - 0.25}] [expr {$exit - 0.4}] [expr {max($x, $cx) + 0.25}] [expr {$exit + 0.4}]
+    via 3 $x $exit
 }
 
 # PORTS
 set index 1
 foreach net $ports {
     lassign [dict get $port_rects $net] x1 y1 x2 y2 layer
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    rect {} $x1 $y1 $x2 $y2
     label $net c $layer
     port make $index
     incr index
