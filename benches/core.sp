@@ -24,6 +24,8 @@ save v(tail_level) v(vdd_n) v(xdut.vmem) v(xdut.k_gate) v(xdut.spike) v(xdut.xco
 save @m.xdut.xcore.xmembrane.xk1.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xcore.xmembrane.xk2.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xdut.xleak.xout.msky130_fd_pr__nfet_01v8_lvt[id]
+* M_na current into vmem, negative while vmem is above vdd_n
+save @m.xdut.xcore.xmembrane.xna.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * RUN
 * Five intervals of a neuron with 80 fC a spike, 1.5 nA of loss and 3 us of
@@ -39,6 +41,7 @@ let schmitt = v(xdut.xcore.na_gate)
 let ik = @m.xdut.xcore.xmembrane.xk1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xmembrane.xk2.msky130_fd_pr__nfet_01v8_lvt[id]
 let itail = vtail_meter#branch
 let ileak = @m.xdut.xleak.xout.msky130_fd_pr__nfet_01v8_lvt[id]
+let ina = -@m.xdut.xcore.xmembrane.xna.msky130_fd_pr__pfet_01v8_lvt[id]
 let half = v(vdd_n)[0] / 2
 
 * SPIKE THREE
@@ -57,6 +60,7 @@ meas tran leak_mean avg ileak from=$&t_first to=$&t_next
 meas tran t_k when ik=$&tail_mean rise=1 from=$&t_trip
 meas tran vmem_peak max vmem from=$&t_trip to=$&t_release
 meas tran vmem_low min vmem from=$&t_trip to=$&t_next
+meas tran na_trip find ina at=$&t_trip
 
 * Reset ends when vmem has fallen 90% of the way from its peak to its lowest.
 let reset_level = vmem_low + 0.1 * (vmem_peak - vmem_low)
@@ -73,6 +77,7 @@ let vmem_low_mv = vmem_low * 1e3
 let rate_khz = 2e-3 / (t_next - t_first)
 let tail_na = tail_mean * 1e9
 let charge_fc = ((tail_mean - leak_mean) * (t_next - t_release) - charge_k) * 1e15
+let na_trip_na = na_trip * 1e9
 echo "trip_to_k_us = $&trip_to_k_us"
 echo "reset_us = $&reset_us"
 echo "release_us = $&release_us"
@@ -82,6 +87,7 @@ echo "vmem_low_mv = $&vmem_low_mv"
 echo "rate_khz = $&rate_khz"
 echo "tail_na = $&tail_na"
 echo "charge_fc = $&charge_fc"
+echo "na_trip_na = $&na_trip_na"
 .endc
 
 .end

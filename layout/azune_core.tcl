@@ -17,14 +17,15 @@ set ports {vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b k_gate}
 # instance with every terminal on one net, or a well tap.
 set rows {
     {p plain {well syn_tail} {tap syn_tail} {dummy in_a syn_tail} in_a ref_a ref_b in_b {dummy in_a syn_tail} {tap syn_tail}
-        {well vss} {tap vss} {dummy sink_a vss} sink_a diode_a diode_b sink_b {dummy sink_a vss} {tap vss}}
+        {well vss} {tap vss} {dummy sink_a vss} sink_a diode_a diode_b sink_b {dummy sink_a vss} {tap vss}
+        {well upper} {tap upper} p2 {tap upper}}
     {n deep {well k_gate} {tap k_gate} {group k1 k2} {tap k_gate}
         {well k_drive} {tap k_drive} n1 n2 {tap k_drive}
         {well spike} {tap spike} sb_n {tap spike}
         {well vss} {tap vss} n3 {tap vss}
         {well na_gate} {tap na_gate} kd_n s_n {tap na_gate}}
-    {p deep {well vdd_n} {tap vdd_n} na kb p1 p2 p3 sb_p {tap vdd_n}}
-    {p plain {well na_gate} {tap na_gate} kd_p s_p {tap na_gate} {well vss} {tap vss} rk {tap vss}}
+    {p deep {well vdd_n} {tap vdd_n} kb p1 p3 sb_p {tap vdd_n}}
+    {p plain {well na_gate} {tap na_gate} kd_p s_p na {tap na_gate} {well vss} {tap vss} rk {tap vss}}
 }
 set capacitors {cm ck}
 
