@@ -9,7 +9,7 @@
 * on spike. The upper PMOS of the pull-up pair sits in an n-well of its own
 * on upper. At the release xp3 holds upper below vdd_n, and a body at
 * vdd_n would raise its threshold just when na_gate must rise.
-xp1 upper vmem vdd_n vdd_n sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.35 for the release at slow
+xp1 upper vmem vdd_n vdd_n sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ L=0.35 for the release at slow
 xp2 na_gate vmem upper upper sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ body on its source, so the release is not slowed by body effect
 xp3 vss na_gate upper vdd_n sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets V_L against xp1
 xn2 na_gate vmem lower k_drive sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, the trip is an NMOS edge at slow

@@ -1,14 +1,14 @@
 .subckt azune_membrane vdd_n vss vmem na_gate k_drive k_gate
 
 * MEMBRANE CAPACITOR
-xcm vmem vss sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ with the extracted wiring, 2 nA under 20 kHz at sf and 0.36 V
+xcm vmem vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ with the extracted wiring, 2 nA under 20 kHz at sf and 0.36 V
 
 * SODIUM BRANCH
 * M_na has its body on na_gate (dynamic threshold), in the n-well of the
 * potassium driver's PMOS. It is a plain device at rest, and as na_gate sags
-* before the trip its threshold falls with it, which regenerates the upstroke
-* at low tails where M_k would otherwise hold vmem under the trip at fast.
-xna vmem na_gate vdd_n na_gate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ under 0.2 nA off at fast
+* before the trip its threshold falls with it. That regenerates the upstroke
+* at fast and low tails, where the synapse's output fades near the trip.
+xna vmem na_gate vdd_n na_gate sky130_fd_pr__pfet_01v8_lvt w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.17 nA off at ff, 70 C and 0.44 V
 
 * POTASSIUM BRANCH
 * M_k has its body on k_gate (dynamic threshold), which gives several times
