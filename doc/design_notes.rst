@@ -334,6 +334,260 @@ cannot pull ``ls_out`` down, so a faster loop must come with a faster
 The nominal tail was found again on the extracted core with the tonic bench
 at tt and 0.40 V: 7.6 nA gives 100.1 kHz.
 
+Attempts 8 to 10
+~~~~~~~~~~~~~~~~
+
+To find where the extracted core loses its time, we ran the core bench's
+measures by hand on the netlist that ``sweep_ends`` simulates (slow, 0.36 V,
+40 nA, extracted core, ``M_k`` and ``M_na`` found by their terminals). In
+attempt 7 the interval was 5.20 us: 0.65 us from the trip to ``M_k`` above
+the tail, 0.59 us of reset, 1.61 us of release, 0.37 us lost while ``M_k``
+turns off, and about 2 us of charge. The release was the longest phase.
+Once ``vmem`` reached ``vss``, ``na_gate`` rose at 0.2 to 0.27 V/us, the
+pull-up pair carrying 20 to 28 nA into about 110 fF, and ``k_drive`` began
+to fall only when ``na_gate`` passed about 0.28 V. The low phase of
+``spike`` lasted 2.1 us and ``spike_b`` reached its rail, so the
+``spike_b`` edge did not limit the loop at this rate.
+
+A stronger pull-up raises ``V_H``, and the 2 nA step at fast, 0.36 V is
+what limits ``V_H``. Runs that stopped firing there settled at a DC point
+with ``vmem`` at 0.26 V, ``na_gate`` sagged to 0.29 to 0.31 V, ``k_gate``
+at 6 to 16 mV, ``M_k`` sinking 0.18 to 0.24 nA and ``M_na`` sourcing 0.31
+to 0.34 nA. The net current into ``vmem`` goes to zero under the trip, and
+the sag of ``na_gate`` lifts ``k_drive`` through the dynamic-threshold
+driver, which holds that point. ``M_na`` with its body on ``na_gate`` adds
+current as ``na_gate`` sags, which is the regeneration the published
+circuit has, and it lets the 2 nA step at fast fire with a higher ``V_H``.
+
+Single changes were tried first by hand on the extracted netlist of attempt
+7, and then of attempt 8, with the device edited in the netlist and no new
+extraction. The figures come from the ``sweep_ends`` decks of those runs at
+0.36 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - slow, 40 nA
+     - fast, 2 nA
+   * - Attempt 7 as extracted
+     - 192.2 kHz
+     - 12.4 kHz
+   * - Body of ``xp2`` on ``upper``
+     - 200.6 kHz
+     - 11.7 kHz
+   * - ``xp3`` from 4 to 3 um
+     - 189.8 kHz
+     - 12.9 kHz
+   * - ``xkd_n`` from 8 to 12 um
+     - 192.4 kHz, 13 pulses missed
+     - 12.5 kHz
+   * - Schmitt NMOS devices at 0.75 of their width
+     - 204.0 kHz
+     - no spike
+   * - ``xp2`` at 3 um with its body on ``upper``
+     - 211.8 kHz
+     - no spike
+   * - The same with the body of ``M_na`` on ``na_gate``
+     - 213.6 kHz
+     - 12.3 kHz
+   * - From attempt 8, ``xp1`` from 2 to 3 um
+     - 216.3 kHz
+     - no spike
+   * - From attempt 8, ``xp1`` from 2 to 2.5 um
+     - 211.0 kHz
+     - 9.0 kHz
+   * - From attempt 8, ``xp1`` at 3 um and ``M_na`` at 0.59 um
+     - 216.3 kHz
+     - 11.0 kHz
+   * - From attempt 8, ``xp2`` from 3 to 4 um
+     - 200.2 kHz
+     - 11.2 kHz
+
+The attempts, each built, extracted and run:
+
+- Attempt 8: ``xp2`` at 3 um with its body on its source ``upper``, in an
+  n-well of its own, and ``M_na`` with its body on ``na_gate``, in the
+  n-well of ``xkd_p`` and ``xs_p``. ``C_m`` went from 5.5 to 5.7 um to take
+  the 2 nA step at sf under 20 kHz. The first placement put the ``upper``
+  well in the ``na_gate`` row beside ``M_na``. DRC then found n-well
+  spacing errors (nwell.2a) between the two wells and the core grew to
+  2906 um2, so the ``upper`` well moved to the end of the synapse row.
+- Attempt 9: ``xp1`` from 2 to 3 um, ``M_na`` from 0.42 to 0.6 um, ``C_m``
+  back to 5.5 um. The tonic bench of the core configuration gave 96.6 kHz
+  at tt, 0.40 V and 7.6 nA, under the 97 kHz of main_typical, because the
+  higher trips raise the charge per spike at tt.
+- Attempt 10 (kept): attempt 9 with ``C_m`` of 5.3 um.
+
+Phases of one spike on the core bench (``signoff sim signoff/azune.toml
+core``, schematic, ideal wiring) at slow, 0.36 V and 40 nA. The sodium
+current is taken into ``vmem`` at the trip:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Attempt 7
+     - Attempt 8
+     - Attempt 9
+     - Attempt 10
+   * - trip to ``M_k`` above the tail
+     - 0.64 us
+     - 0.59 us
+     - 0.56 us
+     - 0.56 us
+   * - ``vmem`` reset
+     - 0.48 us
+     - 0.48 us
+     - 0.46 us
+     - 0.45 us
+   * - Schmitt release
+     - 1.02 us
+     - 0.69 us
+     - 0.55 us
+     - 0.55 us
+   * - time lost while ``M_k`` turns off
+     - 0.24 us
+     - 0.20 us
+     - 0.17 us
+     - 0.17 us
+   * - ``vmem`` peak
+     - 517 mV
+     - 498 mV
+     - 486 mV
+     - 487 mV
+   * - ``Q``
+     - 79 fC
+     - 82 fC
+     - 81 fC
+     - 79 fC
+   * - sodium current at the trip
+     - -0.001 pA
+     - -0.04 pA
+     - -0.26 pA
+     - -0.26 pA
+   * - rate
+     - 249 kHz
+     - 268 kHz
+     - 285 kHz
+     - 290 kHz
+
+The same phases from the hand runs on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase, extracted
+     - Attempt 7
+     - Attempt 8
+     - Attempt 9
+     - Attempt 10
+   * - trip to ``M_k`` above the tail
+     - 0.65 us
+     - 0.63 us
+     - 0.61 us
+     - 0.60 us
+   * - ``vmem`` reset
+     - 0.59 us
+     - 0.60 us
+     - 0.58 us
+     - 0.57 us
+   * - Schmitt release
+     - 1.61 us
+     - 1.16 us
+     - 0.91 us
+     - 0.91 us
+   * - time lost while ``M_k`` turns off
+     - 0.37 us
+     - 0.32 us
+     - 0.28 us
+     - 0.28 us
+   * - low phase of ``spike``
+     - 2.09 us
+     - 2.30 us
+     - 2.29 us
+     - 2.23 us
+   * - interval
+     - 5.20 us
+     - 4.89 us
+     - 4.55 us
+     - 4.49 us
+
+Note that at slow and 40 nA the trip comes with ``vmem`` at 0.38 to 0.40 V,
+above ``vdd_n``, so ``M_na`` carries a fraction of a picoampere out of
+``vmem`` there. It does nothing for the rate at 40 nA, as the design review
+estimated, and its part is the upstroke at fast and low tails.
+
+Both ends of the sweep (``sweep_ends`` of the crossings configuration,
+extracted core, 0.36 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt, extracted
+     - slow, 40 nA
+     - slow, 2 nA
+     - tt, 2 nA
+     - sf, 2 nA
+     - fast, 2 nA
+   * - Attempt 7
+     - 192.25 kHz
+     - 14.72 kHz
+     - 17.60 kHz
+     - 20.26 kHz
+     - 12.40 kHz
+   * - Attempt 8
+     - 204.41 kHz
+     - 13.81 kHz
+     - 16.19 kHz
+     - 18.91 kHz
+     - 11.44 kHz
+   * - Attempt 9
+     - 219.67 kHz
+     - 14.15 kHz
+     - 16.33 kHz
+     - 19.22 kHz
+     - 11.31 kHz
+   * - Attempt 10
+     - 222.90 kHz
+     - 14.52 kHz
+     - 16.72 kHz
+     - 19.67 kHz
+     - 11.55 kHz
+
+Attempt 10 meets rate_highest and the 2 nA step at sf. Its other figures,
+all on the extracted core:
+
+- The full sweep at slow, 0.36 V gives 222.9 kHz at 40 nA, no missed
+  spike, and output edges of 1.33 ns rising and 4.30 ns falling.
+- ``sweep_ends`` at tt, slow and fast, 0.40 and 0.44 V gives 2 nA rates
+  of 12.97 to 15.72 kHz and 40 nA rates of 299.8 kHz or more. At the nine
+  other crossings at 0.36 and 0.44 V the 2 nA step fires at 10.59 to
+  17.46 kHz and no pulse is missed. The 2 nA step fires at fast, 0.36 V
+  (11.55 kHz) and 0.44 V (13.43 kHz).
+- The rest bench at fast gives 0 spikes and ``k_gate`` at rest of 0.80 mV
+  at 0.36 V and 0.34 mV at 0.44 V.
+- ``M_na`` sources 0.167 nA at rest at ff, 70 C and 0.44 V (the rest bench
+  run by hand with its current saved, attempt 9, whose ``M_na`` is the
+  same), against 0.116 nA for the plain 0.42 um device of attempt 7, so the
+  leak loses 0.05 nA.
+- ``signoff run signoff/azune_core.toml``: DRC clean, LVS match, reset
+  level -9.4 mV or lower at every corner and supply (worst at fast,
+  0.44 V), 322.8 fF of wiring and a core of 2750.6 um2. That is over the
+  2500 um2 budget and 402 um2 more than in the final CI run, spent on the
+  well on ``upper`` and the longer ``na_gate`` well.
+- The tonic bench of the same run gives 98.8 kHz at tt, 0.40 V and 7.6 nA,
+  and the shifter's delay over the spike width is 0.328 at worst (fast,
+  0.36 V). Rates at the nominal tail run from 71.8 kHz (slow, 0.36 V) to
+  109.2 kHz (fast, 0.36 V).
+- The tonic bench with 30 mismatch samples at tt, 0.44 V gives a rate
+  spread of 5.2%.
+- Jitter is 0.37% at worst and power on the neuron rail 19.2 nW at tt,
+  0.44 V (jitter and power benches at tt, slow and fast, 0.36 and 0.44 V).
+  The start-up bench gives the first spike within 1.44 intervals, and
+  still one output pulse during the ramp at every corner and supply.
+- The model bench at tt gives an interval error of 6.4% (the limit is 10%).
+
 Level shifter that is not a Wilson mirror
 -----------------------------------------
 
