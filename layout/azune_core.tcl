@@ -17,8 +17,8 @@ set ports {vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b k_gate}
 # island.
 set rows {
     {deep {k_gate {group k1 k2}} {k_drive n1 n2} {vss n3} {sub vss rk}}
-    {deep {na_gate kd_n s_n} {spike sb_n} {vdd_n}}
-    {nwell {vdd_n kb p1 p3 sb_p} {upper p2} {na_gate kd_p s_p na} {syn_tail {dummy in_a} in_a ref_a ref_b in_b {dummy in_a}}}
+    {deep {na_gate kd_n s_n} {spike sb_n} {vdd_n sb_p}}
+    {nwell {vdd_n kb p1 p3} {upper p2} {na_gate kd_p s_p na} {syn_tail {dummy in_a} in_a ref_a ref_b in_b {dummy in_a}}}
     {sub {vss {dummy sink_a} sink_a diode_a diode_b sink_b {dummy sink_a}}}
 }
 set capacitors {cm ck}
