@@ -1,7 +1,7 @@
 .subckt azune_membrane vdd_n vss vmem na_gate k_drive k_gate
 
 * MEMBRANE CAPACITOR
-xcm vmem vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ with the extracted wiring, 2 nA under 20 kHz at sf and tt near 100 kHz at the nominal tail
+xcm vmem vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ with the denser wiring, 2 nA under 20 kHz at sf and 0.36 V
 
 * SODIUM BRANCH
 * M_na has its body on na_gate (dynamic threshold), in the n-well of the
