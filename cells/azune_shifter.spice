@@ -36,8 +36,17 @@ xclamp mirror_in mirror_in ls_out mirror_rail sky130_fd_pr__pfet_01v8 w=0.42 l=0
 * RESET INPUT
 xreset ls_out spike_b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ two 3 um fingers, for the output fall at slow
 
+* POWER-UP HOLD
+* The chain can hold spike high while the rails ramp, and the set side then wins. The
+* ramp of vdd_io lifts por through the capacitor, so ls_out is held low until the first
+* rise of spike_b discharges por.
+xcpor vdd_io por sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xarm por spike_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small gate on spike_b, which sets the output fall
+xhold ls_out por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * WIRE LOADS
 cmirror_in mirror_in vss 1f
 cmirror_rail mirror_rail vss 2f $ with the n-well of the output device and clamp
 cls_out ls_out vss 1f
+cpor por vss 0.5f
 .ends azune_shifter
