@@ -54,11 +54,13 @@ crossings: $(CROSSING_CORNERS:%=build/crossings/%/spec/table.md)
 	$(PYTHON) doc/crossings.py build/crossings doc/crossings_table.rst
 
 # One run folder a crossing, so that each crossing gets verdicts of its own.
-# make -j runs several crossings at once, each on JOBS cores.
+# make -j runs several crossings at once, each on JOBS cores. A missed row
+# makes signoff sim exit 1 and is recorded in the crossing's table, so only a
+# run that leaves no table stops make.
 build/crossings/%/spec/table.md: layout
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $* --samples 0 --at vdd=0.36,0.44 \
-		-j $(JOBS) --out build/crossings/$* > build/crossings/$*.log
+		-j $(JOBS) --out build/crossings/$* > build/crossings/$*.log || test -s $@
 
 # CI
 test: signoff pending pytest
