@@ -6,12 +6,14 @@ vn vn 0 {vdd}
 
 * STIMULUS
 * Pulses (start, width): 3u 1u settling; 10u 20u 30u 40u 1u at 100 kHz; 45u 50u 100u 600n
-* at 5 us and 50 us intervals; 105u 110u 150n, counted apart in pulses_missed_150.
+* at 5 us and 50 us intervals; 60u 62u 1u with a 1 us low phase between them, counted
+* apart in pulses_missed_low; 105u 110u 150n, counted apart in pulses_missed_150.
 vsrcb srcb 0 pwl(
 + 0 {vdd}  3u {vdd}  3.005u 0  4.005u 0  4.01u {vdd}  10u {vdd}  10.005u 0  11.005u 0
 + 11.01u {vdd}  20u {vdd}  20.005u 0  21.005u 0  21.01u {vdd}  30u {vdd}  30.005u 0
 + 31.005u 0  31.01u {vdd}  40u {vdd}  40.005u 0  41.005u 0  41.01u {vdd}  45u {vdd}
 + 45.005u 0  45.605u 0  45.61u {vdd}  50u {vdd}  50.005u 0  50.605u 0  50.61u {vdd}
++ 60u {vdd}  60.005u 0  61.005u 0  61.01u {vdd}  62u {vdd}  62.005u 0  63.005u 0  63.01u {vdd}
 + 100u {vdd}  100.005u 0  100.605u 0  100.61u {vdd}  105u {vdd}  105.005u 0  105.155u 0
 + 105.16u {vdd}  110u {vdd}  110.005u 0  110.155u 0  110.16u {vdd} )
 
@@ -136,16 +138,20 @@ let w5 = mean(edge*(te ge 40e-6)*(te lt 44e-6))*length(edge)
 let w6 = mean(edge*(te ge 45e-6)*(te lt 48.6e-6))*length(edge)
 let w7 = mean(edge*(te ge 50e-6)*(te lt 53.6e-6))*length(edge)
 let w8 = mean(edge*(te ge 100e-6)*(te lt 103.6e-6))*length(edge)
+let w9 = mean(edge*(te ge 60e-6)*(te lt 62e-6))*length(edge)
+let w10 = mean(edge*(te ge 62e-6)*(te lt 65.6e-6))*length(edge)
 let ws1 = mean(edge*(te ge 105e-6)*(te lt 108e-6))*length(edge)
 let ws2 = mean(edge*(te ge 110e-6)*(te lt 115e-6))*length(edge)
 let wall = w1+w2+w3+w4+w5+w6+w7+w8
 let pm = (w1 eq 0)+(w2 eq 0)+(w3 eq 0)+(w4 eq 0)+(w5 eq 0)+(w6 eq 0)+(w7 eq 0)+(w8 eq 0)
 let pm = pm + (w1 gt 1)*(w1-1)+(w2 gt 1)*(w2-1)+(w3 gt 1)*(w3-1)+(w4 gt 1)*(w4-1)
 let pm = pm + (w5 gt 1)*(w5-1)+(w6 gt 1)*(w6-1)+(w7 gt 1)*(w7-1)+(w8 gt 1)*(w8-1)
-let pm = pm + (nedge - wall - ws1 - ws2)
+let pm = pm + (nedge - wall - w9 - w10 - ws1 - ws2)
 let pm = floor(pm + 0.5)
 let pms = (ws1 eq 0)+(ws2 eq 0)+(ws1 gt 1)*(ws1-1)+(ws2 gt 1)*(ws2-1)
 let pms = floor(pms + 0.5)
+let pml = (w9 eq 0)+(w10 eq 0)+(w9 gt 1)*(w9-1)+(w10 gt 1)*(w10-1)
+let pml = floor(pml + 0.5)
 
 * POWER
 meas tran iio avg i(vio) from=20u to=40u
@@ -170,6 +176,7 @@ echo io_nw = $&io_nw
 echo pulses_missed = $&pm
 echo delay_fall_b_ns = $&dfallb_max
 echo pulses_missed_150 = $&pms
+echo pulses_missed_low = $&pml
 echo drv_vdd_n_nw = $&drv_nw
 echo delay_unmeasured = $&nfail
 .endc
