@@ -588,6 +588,67 @@ all on the extracted core:
   still one output pulse during the ramp at every corner and supply.
 - The model bench at tt gives an interval error of 6.4% (the limit is 10%).
 
+Attempt 10 on the denser core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempts 8 to 10 were built on the earlier layout script. Moved onto the
+denser core (see Layout), with ``xp2`` in its own n-well on ``upper`` in the
+PMOS row and ``M_na`` in the ``na_gate`` n-well, the loop got faster and
+three things failed (``signoff sim benches/crossings.toml``, extracted core):
+
+- The 2 nA step at sf and 0.36 V fired at 21.31 kHz (``sweep_ends``) with
+  ``C_m`` of 5.3 um. A ``C_m`` of 5.7 um gave 20.26 kHz. Fix: ``C_m`` of
+  6 x 6 um, which gives 19.58 kHz there. At 0.40 and 0.44 V it gave 18.85
+  and 18.13 kHz, run before ``xsb_p`` moved (the third item).
+- The tonic bench at tt and 0.40 V gave 106.7 kHz at 7.6 nA with ``C_m`` of
+  5.3 um and 97.8 kHz with 6 um. Fix: the nominal tail is 7.8 nA, which gives
+  100.7 kHz on the final layout. ``tail_50khz`` and ``tail_150khz`` are 4.22
+  and 11.62 nA (50.4 and 150.4 kHz).
+- The well on ``upper`` took the PMOS row to 37.8 um and the core to
+  1817.1 um2, over the 1800 um2 aimed at. Fix: the ``spike_b`` pull-up
+  ``xsb_p``, whose body is ``vdd_n``, moved from the PMOS row into the
+  island's ``vdd_n`` n-well beside its pull-down. The core is 1739 um2, with
+  the deep row with ``R_k`` now its widest.
+
+Sweep ends on the final layout (``sweep_ends``, 0.36 V): 230.57 kHz at
+40 nA and 14.33 kHz at 2 nA at slow, and 19.58 kHz at 2 nA at sf. The
+extracted capacitance of each loop node, read as in Layout from the netlist
+of ``signoff run signoff/azune_core.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Denser core, attempt 7 cells
+     - Final, attempt 10 cells
+   * - ``vmem``
+     - 26.7 fF
+     - 27.0 fF
+   * - ``na_gate``
+     - 30.1 fF
+     - 31.4 fF
+   * - ``k_drive``
+     - 21.5 fF
+     - 21.2 fF
+   * - ``k_gate``
+     - 23.2 fF
+     - 23.5 fF
+   * - ``spike``
+     - 12.8 fF
+     - 10.2 fF
+   * - ``spike_b``
+     - 5.6 fF
+     - 2.8 fF
+   * - ``upper``
+     -
+     - 6.6 fF
+   * - Whole core
+     - 211.8 fF
+     - 204.5 fF
+
+The device capacitors of the MIM plates are not in these sums, which count
+the capacitors that extraction adds.
+
 Level shifter that is not a Wilson mirror
 -----------------------------------------
 
@@ -818,6 +879,105 @@ shifter bench's own drivers at slow and 0.36 V, where ``spike_b`` no longer
 crosses half its rail in some short pulses. The deck already counts such a
 pulse as unmeasured, so the bench lists those measures as ones that may fail.
 
+Shifter delay at fs
+-------------------
+
+At fs (fast NMOS, slow PMOS) the shifter's delay is 0.41 of the spike width
+at 0.44 V, over the 0.333 of the shifter_delay row. The cause is the spike
+edge, not the shifter. The tonic run at fs, 0.44 V (crossings configuration,
+extracted core) shows ``na_gate`` falling from 0.36 to 0.17 V over about
+300 ns. It tracks ``vmem``, which the nominal tail lifts at about 0.1 V/us,
+instead of snapping, so ``spike`` rises over about as long as it is wide
+(133 ns at half rail). ``spike`` is at 0.20 V at its half-rail crossing and at
+0.39 V 60 ns later. The set input starts to pull ``mirror_in`` down once
+``spike`` passes about 0.31 V, and ``spike_out`` rises with ``spike`` at 87%
+of ``vdd_n``.
+
+Each change below was made by hand in the netlist of that run, from the
+larger cut of the power-up hold (the shifter's schematic swapped, or one
+device of the extracted core edited, run for 60 us). The worst ratio of its
+spikes is given:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Spike width
+     - Delay
+     - Ratio
+   * - None
+     - 132.9 ns
+     - 54.7 ns
+     - 0.411
+   * - The kept cut of the hold
+     - 132.9 ns
+     - 54.7 ns
+     - 0.411
+   * - Set input from 4 to 8 um, its well 14 fF
+     - 129.3 ns
+     - 49.8 ns
+     - 0.385
+   * - Set input at L=0.15 um
+     - 132.2 ns
+     - 61.2 ns
+     - 0.463
+   * - Set input at L=0.5 um
+     - 132.8 ns
+     - 54.8 ns
+     - 0.412
+   * - Spike inverter's pull-up from 1 to 2 um
+     - 144.4 ns
+     - 57.8 ns
+     - 0.400
+   * - A 0.42/1 um nfet_01v8 from ``mirror_in`` to ``vss`` gated by ``spike_b``, which pre-biases the mirror between spikes
+     - 132.7 ns
+     - 51.9 ns
+     - 0.391
+   * - The same at L=0.15 um
+     - 132.9 ns
+     - 54.3 ns
+     - 0.408
+   * - Reset input from 7 back to 6 um
+     - 132.9 ns
+     - 54.3 ns
+     - 0.408
+
+The same was tried on the netlists of the tonic runs at ff, 0 C, 0.44 V
+(0.366 as run) and at tt with low R and C, 0.44 V (0.340 as run), where the
+final crossings also miss:
+
+- Spike inverter's pull-up at 2 um: 0.355 at ff, 0 C. At 3 um: 0.358.
+- ``spike_b`` pull-down from 4 to 8 um, so that the reset input lets go
+  sooner: 0.355 at ff, 0 C. At 4 um and L=0.25 um: 0.369.
+- Both the 2 um pull-up and the 8 um pull-down: 0.332 at tt with low R and
+  C, and 0.400 at fs, 0.44 V.
+
+None reaches 0.333 at fs. The 8 um set input comes nearest, but it would double a
+load on ``spike`` that is already over the pin's budget of 4 um of gate at
+L=0.5 um (11.8 against 8.0 fF), so it is not kept. The pre-bias sets
+``mirror_in`` only where the output device carries 24 times the bias, which
+for a bias of picoamperes is far under its threshold. A fix needs the
+Schmitt stage to regenerate at fs, so that ``na_gate`` falls in tens of
+nanoseconds. The chain changes gain too little to be worth a new core, so
+the row stays open at the crossings (``crossing_shifter_delay`` in
+``signoff/pending``). At the sign-off corners the tonic bench gives 0.330 at
+worst (tt, 0.44 V, before the final layout move).
+
+Reset after a 1 us low phase
+----------------------------
+
+At 230 kHz at slow and 0.36 V the low phase of ``spike`` is 2.36 us or more
+(sweep of ``make crossings`` at ss, 0 C, 0.36 V, 40 nA). The shifter bench
+now also drives two 1 us pulses with a 1 us low phase between them and
+counts their misses apart as ``pulses_missed_low``. At slow and 0.36 V it
+misses the second pulse (``signoff sim signoff/azune.toml shifter --corner
+slow,tt,fast --at vdd=0.36,0.44``). The bench's own driver takes about 1 us
+to pull ``spike`` down to 0.07 V through the set input's and the
+``spike_b`` inverter's load, so ``spike_b`` peaks at 0.06 V and ``ls_out``
+stays at 0.8 to 0.98 V. Every other corner and supply of that run missed
+nothing. A loop that fires with a low phase near 1 us at slow would need a
+faster ``spike`` fall first. It is listed as ``shifter_low_phase``.
+
 Operating point of the tonic bench
 ----------------------------------
 
@@ -881,7 +1041,31 @@ the set side still wins and ``ls_out`` follows ``vdd_io`` past the buffer's
 trip. A fix needs either a set input whose well is biased from ``vdd_n``,
 which adds a ``vdd_n`` pin to the shifter, or a reset path that overpowers
 the mirror while ``vdd_n`` is low. Both change the block's interface or its
-sizing against the delay, so the pulse stays pending.
+sizing against the delay.
+
+Fix: a power-up hold in the shifter. A 1.5 x 1.5 um MIM capacitor from
+``vdd_io`` lifts a node ``por`` with the ramp, and ``por`` turns on a
+0.42 um nfet_01v8 from ``ls_out`` to ``vss``. The first rise of ``spike_b``
+discharges ``por`` through a 0.84 um lvt device, and since ``spike_b`` is
+high between spikes ``por`` stays at ``vss`` from then on. The hold needs no
+``vdd_n`` pin and leaves the set and reset inputs as they were. It adds
+0.42 um of drain to ``ls_out`` and 0.3 um2 of gate to ``spike_b``.
+
+The start-up bench (``signoff sim signoff/azune.toml startup``, extracted
+core with ``C_m`` of 6 um, before the ``spike_b`` pull-up moved into the
+island) then gave no ramp pulse at any of the nine corner and supply points,
+and the first spike 1.24 to 1.41 intervals after the ramp. At slow and
+0.36 V ``por`` peaks at 1.40 V as the ramp ends and falls under 0.4 V at
+17.2 us, 7 us after it, because the release device carries little at ss and
+0 C with 0.36 V on its gate. The first spike comes at 25.1 us there. At fast
+and 0.44 V ``spike_b`` rises at about 5 us and ``por`` is back at ``vss`` by
+6 us. ``ls_out`` peaks at 0.23 V at 2 us, while ``vdd_io`` is at 0.40 V,
+and no pulse reaches ``spike_out``.
+
+A larger cut of the same hold (mirror unit at L=0.75 um for a gain of 24,
+reset input of 7 um, hold device of 1 um and a 2 x 2 um capacitor) also gave
+no ramp pulse at the nine points and left the delay at fs, 0.44 V at 0.411,
+so the smaller cut is kept.
 
 First spike held back by the bench's tail mirror
 ------------------------------------------------

@@ -193,6 +193,76 @@ again from the specification and the plan alone (DR13 to DR16).
      - ``rest`` bench ``kgate_rest_mv`` row at every corner and supply;
        ``sweep`` at fast, 0.36 V
 
+Review of the third landing
+---------------------------
+
+The landed macro was reviewed from its netlists, its extracted core, its
+layout plot, its design notes and the figures of its CI run and of a model
+run at slow (R6 to R9). DR22 came from a reviewer who read the
+specification and the plan alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - The sodium branch is 0.42/4 um and carries 0.058 nA on at slow and
+       0.36 V, under 1% of the nominal tail. The upstroke is the tail and the
+       Schmitt stage alone, and at slow the trip leans on the tail lifting
+       ``vmem`` above the rail.
+     - Weakens the named technique, erodes rate_highest
+     - ``M_na`` is 0.6/4 um with its body on ``na_gate`` in the n-well of
+       ``xkd_p`` and ``xs_p``. It adds 0.05 nA to the leak at ff, 70 C and
+       0.44 V (0.167 nA in all), under the 0.2 nA allowed.
+     - Phase table at slow in the design notes (sodium current at the trip);
+       ``rest`` and ``sweep`` at fast, 0.36 and 0.44 V; ``i_na_on_na`` of
+       the model bench
+   * - R7
+     - The drawn core leaves a third of its island empty, and loop nodes
+       carry 19 to 46 fF of wiring and well (``na_gate`` 46 fF).
+     - Erodes rate_highest, area 2348 um2
+     - Rows of wells from a placement list, short trunks, ``xsb_p`` in the
+       island's ``vdd_n`` well. The core is 1739 um2 and ``na_gate`` carries
+       31.4 fF.
+     - Area figure of ``signoff/azune_core.toml``; loop-node capacitance in
+       the design notes
+   * - R8
+     - One output pulse while the rails ramp at every corner and supply. The
+       set input's well couples the ``vdd_io`` ramp into ``spike`` and the
+       16:1 mirror lets the set side win while ``vdd_n`` is under 0.25 V.
+     - A false event at every power-up
+     - A power-up hold in the shifter: a capacitor from ``vdd_io`` turns on a
+       pull-down on ``ls_out`` until the first rise of ``spike_b``. No
+       ``vdd_n`` pin is added.
+     - ramp_pulses row at every corner and supply; ``startup`` at the
+       crossings
+   * - R9
+     - Three crossings miss (2 nA at sf, 0.36 V, 20.26 kHz; output fall at
+       ss, 0 C, low R and C, 5.006 ns; shifter delay at fs, 0.398), and the
+       full sweep and the start-up bench were not run there.
+     - Limits missed inside the specification's ranges
+     - ``C_m`` of 6 um for the 2 nA step at sf. The output fall at ss, 0 C,
+       low R and C comes with the denser core. ``make crossings`` runs every
+       bench of the main configuration. The shifter delay at fs and the
+       other crossing misses stay open.
+     - ``make crossings``, ``doc/crossings.rst``; open items in
+       ``signoff/pending``
+   * - DR22
+     - A dynamic-threshold ``M_na`` gives about 0.6 nA on at slow, 1.5% of
+       the 40 nA tail, so it moves the 5.2 us interval by about 1% against
+       the 0.2 us needed.
+     - The lever named first for rate_highest cannot close it
+     - The loop attempts went to the loop's capacitance and the Schmitt
+       pull-up's release (attempts 8 to 10), and ``M_na`` is kept for the
+       upstroke at fast and low tails. ``M_na`` carries a fraction of a
+       picoampere at the trip at slow and 40 nA.
+     - Phase table at slow for each attempt; ``sweep`` at slow, 0.36 V
+
 Planted faults
 --------------
 

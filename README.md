@@ -170,7 +170,7 @@ by the counting rules below.
 | power | nominal tail, 100 us | neuron_nw, io_nw |
 | rest | no tail, 200 us | spikes, kgate_rest_mv |
 | model | block runs, the Morris-Lecar fit, and the macro at three tails (a command bench, `model/run.py`) | interval_error_pct, noise_jitter_pct, the fitted parameters, and each tail's intervals from the model and the transistors |
-| shifter | shifter and buffer alone, driven by lvt inverters | delays, edges, missed pulses (while designing) |
+| shifter | shifter and buffer alone, driven by lvt inverters | delays, edges, missed pulses, with the 150 ns pulses and a pair with a 1 us low phase counted apart (while designing) |
 | core | one steady spike at a fixed tail | phases of the spike (while designing, schematic only: it reads device currents by name, so it needs `signoff sim --schematic`) |
 | synapse | the core alone with `vmem` held at a quarter of `vdd_n`, `syn_in` swept from `vss` to `vdd_n` against `syn_ref` at half of it, nominal tail | i_full_na, i_opposite_na, steering_pct, slope_ns, offset_mv, syn_tail_mv (for the datasheet) |
 
@@ -228,7 +228,7 @@ an estimate. A failed run or fit makes it exit non-zero.
 | `make layout-plot` | redraws `doc/layout.png` from the built GDS |
 | `make plots RUNS=DIR` | redraws `doc/rate_vs_tail.png` and `doc/synapse.png` from the sweep and synapse runs of `signoff sim` under `DIR` |
 | `make mismatch` | 300 mismatch samples of the tonic bench at tt and 0.40 V (outside CI) |
-| `make crossings` | the tonic bench, both ends of the sweep and the shifter bench at the process, temperature and R/C crossings (outside CI) |
+| `make -j4 crossings JOBS=2` | every bench of the main configuration at the ten process, temperature and R/C crossings, one folder each, then `doc/crossings_table.rst` from the runs (outside CI) |
 | `make test` | what CI runs: `make layout`, `signoff run` on every configuration in `signoff/`, then `signoff/pending`, then the project's own tests |
 
 The project needs these tools, installed on the machine: ngspice, Magic, the
