@@ -25,7 +25,7 @@ xkd_n k_drive na_gate vss na_gate sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 
 * SPIKE BUFFERS
 xs_p spike na_gate vdd_n na_gate sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_n spike na_gate vss na_gate sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the fall of spike is the slow edge at slow
-xsb_p spike_b spike vdd_n vdd_n sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsb_n spike_b spike vss spike sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the reset input lets go early in the rise of spike; body on spike lets spike_b rise before spike is fully down
+xsb_p spike_b spike vdd_n vdd_n sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xsb_n, as at 2 and 4 um, which keeps the shifter reset at the loop's DC point
+xsb_n spike_b spike vss spike sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, so the reset input lets go early in the rise of spike; body on spike lets spike_b rise before spike is fully down
 
 .ends azune_chain
