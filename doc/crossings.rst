@@ -22,10 +22,11 @@ crossings are printed but are not misses of the design. Mismatch (rate_spread)
 is left out with ``--samples 0``. The ``core`` bench is not run, because it
 reads device currents by name and needs the schematic core.
 
-The figures come from the run at the commit "Hold the shifter's output low
-from power-up until the first rise of spike_b, so no pulse leaves while the
-rails ramp" (the final core and shifter). It took about 33 minutes of wall time on 8 cores.
-Its shifter bench had no pair of pulses with a 1 us low phase yet.
+The figures come from the run at the commit "Take the spike_b inverter to 6
+and 3 um: 8 and 4 um moved the shifter's trip so near half rail that the
+first spike from the loop's DC point at slow, 0.44 V gave a slow and early
+output edge", the design of the last CI run. It took about 23 minutes of
+wall time on 8 cores.
 
 Results
 -------
@@ -33,22 +34,22 @@ Results
 Every rate row holds at every crossing. The 2 nA step fires at 10.4 to
 19.6 kHz (highest at sf, 0.36 V) and the 40 nA step at 230.6 kHz (ss, 0 C,
 0.36 V) to 579 kHz, every sweep rises from step to step and misses no spike,
-and the output edges are 1.56 ns rising and 4.12 ns falling at worst (ss,
-0 C, 0.44 V and ss, 0 C, low R and C, 0.36 V). Jitter is 1.21% at worst (fs,
+and the output edges are 1.49 ns rising and 3.94 ns falling at worst (ss,
+0 C, 0.44 V and ss, 0 C, low R and C, 0.36 V). Jitter is 1.41% at worst (fs,
 0.36 V), the first spike comes within 1.53 intervals of the ramp (sf,
 0.44 V), no pulse leaves while the rails ramp, the neuron is silent at rest
-with ``k_gate`` at 1.84 mV or less, and the 1.8 V side draws 119 nW at
+with ``k_gate`` at 1.84 mV or less, and the 1.8 V side draws 116 nW at
 worst (ff, 70 C, high R and C, 0.44 V).
 
 Two rows miss:
 
-- shifter_delay at fs (0.403 and 0.415), at ff, 0 C (0.344 and 0.365), at
-  ss, 70 C, 0.44 V (0.349) and at tt with low R and C, 0.44 V (0.340). The
-  Schmitt stage's output falls over about 300 ns at the trip there, so
-  ``spike`` rises over about as long as it is wide, and the set input acts
-  only once ``spike`` passes about 0.3 V. The changes tried are in the
-  design notes (Shifter delay at fs).
-- model_agreement at fs, 0.36 V (15.5%), sf, 0.36 V (13.2%), ss, 0 C, low R
+- shifter_delay at fs (0.395 and 0.405), at ff, 0 C, 0.44 V (0.353) and at
+  ss, 70 C, 0.44 V (0.340). At fs the Schmitt stage's output falls over
+  about 300 ns at the trip, so ``spike`` rises over about as long as it is
+  wide, and the set input acts only once ``spike`` passes about 0.3 V. The
+  changes tried are in the design notes (Shifter delay at fs, and Shifter
+  delay at tt on the final core).
+- model_agreement at fs, 0.36 V (15.4%), sf, 0.36 V (13.2%), ss, 0 C, low R
   and C, 0.44 V (12.0%) and ss, 0 C, 0.44 V (10.9%). In each the model's
   interval is the shorter one.
 
@@ -56,9 +57,9 @@ Both stand in ``signoff/pending`` as ``crossing_shifter_delay`` and
 ``crossing_model_agreement``, with their figures and causes.
 
 Of the three crossing misses of the previous design, two are met: the 2 nA
-step at sf and 0.36 V (20.26 kHz before, 19.58 kHz now, with ``C_m`` of
+step at sf and 0.36 V (20.26 kHz before, 19.57 kHz now, with ``C_m`` of
 6 um) and the output fall at ss, 0 C, low R and C and 0.36 V (5.006 ns
-before, 4.12 ns now). The third, the shifter delay at fs, is still open.
+before, 3.94 ns now). The third, the shifter delay at fs, is still open.
 ramp_pulses, 1 before at every corner and supply, is 0 at every crossing.
 
 .. include:: crossings_table.rst
