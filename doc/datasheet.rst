@@ -10,16 +10,16 @@ potassium gate ``k_gate`` through a poly resistor ``R_k`` onto its own MIM
 capacitor ``C_k``. A PMOS transconductance synapse steers a tail current from
 the chip's bias network into ``vmem``, and a current-mirror leak drains a bias
 reference from it. The neuron fires tonically at a rate set by the tail, from
-under 20 kHz at 2 nA to 192 kHz or more at 40 nA. A Wilson current-mirror
+under 20 kHz at 2 nA to 200 kHz or more at 40 nA. A Wilson current-mirror
 level shifter and a two-inverter buffer on the 1.8 V rail give one pulse at
 ``spike_out`` for every spike.
 
 The neuron core (synapse, membrane and chain) is drawn in Magic. Leak,
 shifter and buffer are schematic cells. Every figure below is from
 simulation with the core extracted from its layout (capacitance only) and
-the other cells as schematics, unless it says otherwise. The sweep,
-synapse and power runs were made with the cells of the commit "Share one
-spike-window walk between the missed-pulse count and the shifter delay".
+the other cells as schematics, unless it says otherwise. The sweep, power
+and model figures come from the CI run named under Results, and the synapse
+runs were made separately on the same cells.
 
 Pins
 ----
@@ -88,7 +88,7 @@ Operating conditions
      - slow corner at 0 C, fast corner at 70 C
    * - Tail current into ``syn_tail``
      - 2 to 40 nA
-     - nominal tail 7.6 nA, which gives 100 kHz at tt and 0.40 V
+     - nominal tail 7.8 nA, which gives 100 kHz at tt and 0.40 V
    * - Leak reference into ``ibias_leak``
      - 1.2 nA
      - the neuron rests at zero tail with this reference
@@ -103,13 +103,14 @@ Results
 -------
 
 Every figure in this table comes from ``signoff run signoff/azune.toml`` in
-the CI run of ``.ci/run`` in a fresh clone at the commit "Describe the model
-in the README and the datasheet, and add make model". Each row ran at the
-three corners, and the binding rows at 0.36, 0.40 and 0.44 V at each. The
-source is the extracted core with leak, shifter and buffer as schematics,
-except for the two model rows, which compare the model with that netlist.
-The margin is the distance from the worst figure to the limit, as a share of
-the limit.
+the CI run of ``.ci/run`` in a fresh clone at the commit "Take the spike_b
+inverter to 6 and 3 um: 8 and 4 um moved the shifter's trip so near half
+rail that the first spike from the loop's DC point at slow, 0.44 V gave a
+slow and early output edge". Each row ran at the three corners, and the binding rows at
+0.36, 0.40 and 0.44 V at each. The source is the extracted core with leak,
+shifter and buffer as schematics, except for the two model rows, which
+compare the model with that netlist. The margin is the distance from the
+worst figure to the limit, as a share of the limit.
 
 .. list-table::
    :header-rows: 1
@@ -124,32 +125,32 @@ the limit.
      - Status
    * - main_typical
      - 97 to 103 kHz
-     - 101.3 kHz
+     - 100.7 kHz
      - tt, 0.40 V
-     - 1.7%
+     - 2.2%
      - extracted core
      - met
    * - main_corners
      - 20 to 200 kHz
-     - 69.3 kHz
+     - 73.5 kHz
      - slow, 0.36 V
-     - 41% to 200 kHz (117.1 kHz at fast, 0.36 V)
+     - 44% to 200 kHz (112.9 kHz at fast, 0.36 V)
      - extracted core
      - met
    * - rate_lowest
      - 20 kHz or less at 2 nA
-     - 17.6 kHz
+     - 16.6 kHz
      - tt, 0.36 V
-     - 12%
+     - 17%
      - extracted core
      - met
    * - rate_highest
      - 200 kHz or more at 40 nA
-     - 192.2 kHz
+     - 230.6 kHz
      - slow, 0.36 V
-     - -3.9%
+     - 15%
      - extracted core
-     - open
+     - met
    * - rate_monotonic
      - no step that does not rise
      - 0
@@ -166,65 +167,65 @@ the limit.
      - met
    * - output_rise
      - 5 ns or less
-     - 1.55 ns
+     - 1.49 ns
      - slow, 0.44 V
-     - 69%
+     - 70%
      - extracted core
      - met
    * - output_fall
      - 5 ns or less
-     - 4.92 ns
+     - 3.92 ns
      - slow, 0.36 V
-     - 1.7%
+     - 22%
      - extracted core
      - met
    * - jitter
      - 5% or less
-     - 0.62%
+     - 0.58%
      - fast, 0.44 V
      - 88%
      - extracted core
      - met
    * - startup
      - 3 intervals or less
-     - 1.48
+     - 1.41
      - fast, 0.36 V
-     - 51%
+     - 53%
      - extracted core
      - met
    * - rate_spread
      - 15% or less
-     - 4.96%, 30 samples
+     - 4.85%, 30 samples
      - tt, 0.44 V
-     - 67%
+     - 68%
      - extracted core
      - met
    * - power_neuron
      - 50 nW or less
-     - 19.4 nW
+     - 18.2 nW
      - tt, 0.44 V
-     - 61%
+     - 64%
      - extracted core
      - met
    * - power_io
      - 1 uW or less
-     - 50.8 nW
+     - 40.1 nW
      - tt, 0.44 V
-     - 95%
+     - 96%
      - schematic shifter and buffer
      - met
    * - model_agreement
      - 10% or less
-     - 6.87%
-     - tt, 0.40 V
-     - 31%
+     - 7.14%
+     - slow, 0.36 V
+     - 29%
      - model against extracted core
      - met
    * - model_noise_jitter (stretch)
      - 2% or less
-     - 0.18%, an estimate
+     - 0.21%, an estimate
      - tt, 0.40 V
-     - 91%
+     - 90%
      - model with .noise
      - met
    * - rest_silent (project row)
@@ -236,30 +237,31 @@ the limit.
      - met
    * - kgate_rest (project row)
      - 20 mV or less
-     - 0.86 mV
+     - 0.80 mV
      - fast, 0.36 V
      - 96%
      - extracted core
      - met
    * - shifter_delay (project row)
      - 0.333 or less
-     - 0.321
+     - 0.323
      - fast, 0.36 V
-     - 3.6%
+     - 2.9%
      - extracted core
      - met
    * - ramp_pulses (project row)
      - no pulse while the rails ramp
-     - 1
+     - 0
      - every run
      -
      - extracted core
-     - open
+     - met
 
-The two open rows are listed in ``signoff/pending`` with their reasons. In
-the same CI run ``signoff run signoff/azune_core.toml`` gave SIGNOFF PASS on
-the drawn core: DRC clean, LVS matched, and the reset level 40 mV or less at
-every corner and supply.
+Both configurations ended SIGNOFF PASS in that run. ``signoff run
+signoff/azune_core.toml`` passed the drawn core: DRC clean, LVS matched, and
+the reset level 40 mV or less at every corner and supply (-10.3 mV at worst,
+fast, 0.44 V). What is still open outside the sign-off corners is listed in
+``signoff/pending`` (see Crossings).
 
 Rate against tail current
 -------------------------
@@ -267,24 +269,22 @@ Rate against tail current
 .. figure:: rate_vs_tail.png
 
    Firing rate against the delivered tail current at every corner and
-   supply. Sweep bench, ``signoff sim signoff/azune.toml sweep --corner
-   tt,slow,fast --samples 0 --at vdd=0.36,0.40,0.44``, extracted core with
-   schematic leak, shifter and buffer. Spikes are counted on ``spike`` by
-   ``benches/measure.py``, as the bench counts them, and drawn by
-   ``make plots``.
+   supply. Sweep bench runs of ``signoff run signoff/azune.toml`` in the CI
+   run named under Results, extracted core with schematic leak, shifter and
+   buffer. Spikes are counted on ``spike`` by ``benches/measure.py``, as the
+   bench counts them, and drawn by ``make plots``.
 
-The rate rises at every step of every curve. At 2 nA it is 12.4 kHz (fast,
-0.36 V) to 17.6 kHz (tt, 0.36 V), under the 20 kHz limit everywhere. At
-40 nA it is 192 kHz at slow and 0.36 V and 274 to 598 kHz elsewhere, so the
-slow corner at 0.36 V misses the 200 kHz limit by 4%. That row is open and
-listed in ``signoff/pending``. The slow corner is slower because its lvt
-NMOS edges take hundreds of nanoseconds at 0.36 V, and the spike time adds
-to every interval. The fast corner fires slowest at 2 nA, where
-the zero-gate currents of ``M_k`` and the mirrors add to the leak.
+The rate rises at every step of every curve. At 2 nA it is 11.6 kHz (fast,
+0.36 V) to 16.6 kHz (tt, 0.36 V), under the 20 kHz limit everywhere. At
+40 nA it is 230.6 kHz at slow and 0.36 V and 304 to 579 kHz elsewhere. The
+slow corner is slower because its lvt NMOS edges take hundreds of
+nanoseconds at 0.36 V, and the spike time adds to every interval. The fast
+corner fires slowest at 2 nA, where the zero-gate currents of ``M_k`` and
+the mirrors add to the leak.
 
 In the same run no spike was missed at ``spike_out`` and no extra pulse was
-seen, at any step. The slowest output edges were 1.55 ns rising (slow,
-0.44 V) and 4.92 ns falling (slow, 0.36 V), against a limit of 5 ns.
+seen, at any step. The slowest output edges were 1.49 ns rising (slow,
+0.44 V) and 3.92 ns falling (slow, 0.36 V), against a limit of 5 ns.
 
 Synapse
 -------
@@ -295,8 +295,8 @@ Synapse
    syn_ref``, at the nominal tail, with ``syn_ref`` at half of ``vdd_n`` and
    ``vmem`` held at a quarter of ``vdd_n``. Synapse bench, ``signoff sim
    signoff/azune.toml synapse --corner tt --samples 0 --at vdd=0.40``, and
-   the same at slow and 0.36 V and at fast and 0.44 V. Extracted core, with
-   no leak block.
+   the same at slow and 0.36 V and at fast and 0.44 V, on the cells of the
+   CI run named under Results. Extracted core, with no leak block.
 
 The synapse is a pfet_01v8_lvt pair fed at its common node by the tail, with
 an nfet_01v8_lvt mirror load. With ``syn_in`` below ``syn_ref`` it sources
@@ -311,28 +311,28 @@ The curve follows the usual hyperbolic tangent of a subthreshold pair.
      - slow, 0.36 V
      - fast, 0.44 V
    * - Delivered tail
-     - 7.64 nA
-     - 7.62 nA
-     - 7.66 nA
+     - 7.84 nA
+     - 7.82 nA
+     - 7.86 nA
    * - Output with ``syn_in`` at ``vss``
-     - 7.51 nA (98.3%)
-     - 7.49 nA (98.3%)
-     - 7.25 nA (94.7%)
+     - 7.71 nA (98.3%)
+     - 7.69 nA (98.3%)
+     - 7.51 nA (95.5%)
    * - Output with ``syn_in`` at ``vdd_n``
-     - -6.84 nA
-     - -6.59 nA
-     - -7.01 nA
+     - -7.02 nA
+     - -6.76 nA
+     - -7.13 nA
    * - Slope at zero difference
-     - -79 nS
-     - -84 nS
-     - -69 nS
+     - -81 nS
+     - -87 nS
+     - -71 nS
    * - Input offset for zero output
      - 11.6 mV
      - 11.2 mV
-     - 24.4 mV
+     - 25.1 mV
    * - ``syn_tail`` with ``syn_in`` at ``vss``
-     - 233 mV
-     - 378 mV
+     - 234 mV
+     - 380 mV
      - 123 mV
 
 The offset is systematic. The mirror's output device sits at the held
@@ -347,13 +347,14 @@ condition.
 Power and energy per spike
 --------------------------
 
-The power bench runs the macro at the nominal tail for 100 us at tt and
-0.40 V and averages each rail over whole intervals after the first two
-pulses (``signoff sim signoff/azune.toml power --corner tt --samples 0 --at
-vdd=0.40``, extracted core). It fired at 101.0 kHz over the same window. The
-tail and the leak reference come from the bench supply, so the neuron rail
-figure leaves out the charge that the tail delivers. The second row counts
-that charge at ``vdd_n``, as the tail current times ``vdd_n`` over the rate.
+The power bench runs the macro at the nominal tail for 100 us and averages
+each rail over whole intervals after the first two pulses. The figures come
+from its run at tt and 0.40 V in the CI run named under Results (extracted
+core), and the energy per spike divides them by the 100.7 kHz of the tonic
+bench in the same run. The tail and the leak reference come from the bench
+supply, so the neuron rail figure leaves out the charge that the tail
+delivers. The second row counts that charge at ``vdd_n``, as the tail
+current times ``vdd_n``.
 
 .. list-table::
    :header-rows: 1
@@ -362,14 +363,14 @@ that charge at ``vdd_n``, as the tail current times ``vdd_n`` over the rate.
      - Power
      - Energy per spike
    * - ``vdd_n``, without the tail
-     - 13.6 nW
-     - 134 fJ
-   * - ``vdd_n``, with the 7.6 nA tail at 0.40 V (3.04 nW)
-     - 16.6 nW
-     - 164 fJ
+     - 12.4 nW
+     - 123 fJ
+   * - ``vdd_n``, with the 7.8 nA tail at 0.40 V (3.12 nW)
+     - 15.5 nW
+     - 154 fJ
    * - ``vdd_io``
-     - 49.9 nW
-     - 494 fJ
+     - 38.9 nW
+     - 387 fJ
 
 The limits are 50 nW on ``vdd_n`` and 1 uW on ``vdd_io`` at tt.
 
@@ -381,11 +382,13 @@ Layout
    ``azune_core`` as drawn by ``layout/azune_core.tcl`` and built by
    ``make layout``, plotted from the GDS by ``make layout-plot``.
 
-The core is 47.2 x 49.7 um, 2348 um2, against a budget of 2500 um2. ``C_m``
-and ``C_k`` are cap_mim_m3_1 placed over the synapse row. The synapse pair
-and mirror are ABBA groups with dummies, and every dynamic-threshold NMOS
-sits in a p-well of its own body net inside one deep n-well island. In the
-CI run that the README's results come from, the core was DRC clean and
+The core is 39.5 x 44.0 um, 1739 um2, against a budget of 2500 um2. ``C_m``
+and ``C_k`` are cap_mim_m3_1 stacked over ``R_k`` beside one deep n-well
+island, in which every dynamic-threshold NMOS sits in a p-well of its own
+body net. The ``spike_b`` pull-up sits in the island's own n-well, and the
+other PMOS devices are in a row of n-wells above it, one for each body net.
+The synapse mirror is on top. The synapse pair and mirror are ABBA groups
+with dummies. In the CI run named under Results the core was DRC clean and
 matched its schematic in LVS.
 
 Mismatch
@@ -393,23 +396,24 @@ Mismatch
 
 ``make mismatch JOBS=3`` ran 300 mismatch samples of the tonic bench at tt
 and 0.40 V on the extracted core, at the commit "Take the shifter's reset
-input to 6 um so the shifter bench still sees spike_b at slow". The rate had
-a sigma over mean of 3.86%, from 90.5 to 113.4 kHz around 101.3 kHz at
-nominal. The shifter's set input was widened after that run, which does not
-move the rate. In the README's CI run the rate_spread row (30 samples at
-each corner and supply) gave 4.96% at worst, at tt and 0.44 V, against a
-limit of 15%.
+input to 6 um so the shifter bench still sees spike_b at slow", an earlier
+design with a 7.6 nA nominal tail. The rate had a sigma over mean of 3.86%,
+from 90.5 to 113.4 kHz around 101.3 kHz at nominal. It was not run again on
+the final design. In the CI run named under Results the rate_spread row
+(30 samples at each corner and supply) gave 4.85% at worst, at tt and
+0.44 V, against a limit of 15%.
 
 Crossings
 ---------
 
-``make crossings JOBS=3`` ran the tonic bench, both ends of the sweep and the
-shifter bench at ss and ff at 0 C and 70 C, at sf and fs, and at tt with
-opposite R and C, each at 0.36 and 0.44 V, at the same commit as the mismatch
-run, with the core extracted and the other cells as schematics. The nominal
-rate stayed between 69.4 and 117.1 kHz, the 2 nA rate between 11.3 and
-20.26 kHz and the 40 nA rate between 192 and 598 kHz. No output pulse was
-missed. Four limits miss there:
+``make -j4 crossings JOBS=2`` ran every bench of the main configuration at
+ss and ff at 0 C and 70 C, at sf and fs, and at tt and the process corners
+with opposite R and C, each at 0.36 and 0.44 V, on the cells of the CI run
+named under Results, with the core extracted and the other cells as
+schematics. The nominal rate stayed between 73.5 and 112.9 kHz, the 2 nA
+rate between 10.4 and 19.6 kHz and the 40 nA rate between 230.6 and
+579 kHz. No output pulse was missed, and no pulse left while the rails
+ramped. Two rows miss there:
 
 .. list-table::
    :header-rows: 1
@@ -418,28 +422,37 @@ missed. Four limits miss there:
      - Row
      - Figure
      - Limit
-   * - ss, 0 C, high R and C, 0.36 V
-     - rate_highest
-     - 192 kHz
-     - 200 kHz or more
-   * - sf, 27 C, 0.36 V
-     - rate_lowest
-     - 20.26 kHz
-     - 20 kHz or less
-   * - ss, 0 C, low R and C, 0.36 V
-     - output_fall
-     - 5.006 ns
-     - 5 ns or less
    * - fs, 27 C, 0.36 and 0.44 V
      - shifter_delay
-     - 0.398 and 0.394
+     - 0.395 and 0.405
      - 0.333 or less
+   * - ff, 0 C, low R and C, 0.44 V
+     - shifter_delay
+     - 0.353
+     - 0.333 or less
+   * - ss, 70 C, high R and C, 0.44 V
+     - shifter_delay
+     - 0.340
+     - 0.333 or less
+   * - fs, 27 C, 0.36 V
+     - model_agreement
+     - 15.4%
+     - 10% or less
+   * - sf, 27 C, 0.36 V
+     - model_agreement
+     - 13.2%
+     - 10% or less
+   * - ss, 0 C, low R and C, 0.44 V
+     - model_agreement
+     - 12.0%
+     - 10% or less
+   * - ss, 0 C, high R and C, 0.44 V
+     - model_agreement
+     - 10.9%
+     - 10% or less
 
-The shifter_delay figures at fs come from a later tonic run with the 4 um
-set input (``signoff sim benches/crossings.toml tonic --corner
-fs,ff_hot,ss_hot --samples 0 --at vdd=0.36,0.44``), which also cleared the
-misses at ff, 70 C and ss, 70 C. Every miss is listed in
-``signoff/pending``. ``doc/crossings.rst`` gives the whole table.
+Every miss is listed in ``signoff/pending``. ``doc/crossings.rst`` gives
+the whole table.
 
 Changes from the published circuit
 ----------------------------------
@@ -455,8 +468,11 @@ branches, the two capacitors and the inverter gain, and changed the
 following:
 
 - **Schmitt first stage.** ``M_na`` must stay small to leak under 0.2 nA at
-  the fast corner, so at the slow corner it cannot regenerate the upstroke.
-  The Schmitt stage regenerates at every corner. It also holds ``k_drive``
+  the fast corner, so at the slow corner it cannot regenerate the upstroke
+  alone. ``M_na`` has its body on ``na_gate``, which lowers its threshold as
+  ``na_gate`` sags before the trip and adds the published circuit's
+  regeneration at fast and low tails, while the Schmitt stage regenerates
+  at every corner. It also holds ``k_drive``
   high until ``vmem`` is below its lower trip near ``vss``, which sets the
   reset depth and so the charge per spike, and its trips are set by ratios
   of like devices, so the N/P skew of the kit moves them little. The design
@@ -480,8 +496,8 @@ following:
   an lvt PMOS mirror on ``vdd_n`` large enough for 40 nA at the slow corner
   passes tens of nA at the fast corner with its gate at the rail, and
   could not deliver 2 nA.
-- **Dynamic-threshold devices.** ``M_k`` (body on ``k_gate``), the potassium
-  driver and the spike inverter (body on ``na_gate``), the Schmitt pull-down
+- **Dynamic-threshold devices.** ``M_k`` (body on ``k_gate``), ``M_na``,
+  the potassium driver and the spike inverter (body on ``na_gate``), the Schmitt pull-down
   pair (body on ``k_drive``), the ``spike_b`` pull-down and the shifter's
   set input (body on ``spike``) are lvt devices with the body on a signal
   net. An nfet_01v8_lvt made this way carries about ten times the current
@@ -500,7 +516,9 @@ following:
   so a Wilson current-mirror shifter on ``vdd_io`` turns ``spike`` and
   ``spike_b`` into a pulse on ``ls_out`` with a sixteen-to-one mirror. It
   has no unconditional pull-up, so between spikes it draws only leakage,
-  and it holds no state of its own. The set input has its body on
+  and it holds no state of its own. A capacitor from ``vdd_io`` holds
+  ``ls_out`` low from power-up until the first rise of ``spike_b``, because
+  the chain can hold ``spike`` high while the rails ramp. The set input has its body on
   ``spike`` to keep the delay under a third of the spike width, and a clamp
   lets the output device turn off as soon as ``spike`` falls. The buffer's
   first inverter is long-channel to limit its crowbar current while
@@ -512,7 +530,7 @@ following:
 - **Rail and capacitors.** The neuron runs from 0.36 to 0.44 V with ``vss``
   at ground, instead of 0.2 V. At the slow corner an nfet_01v8_lvt carries
   only about 2 nA/um with 0.36 V on its gate, so a lower rail could not
-  reach 200 kHz at 40 nA. ``C_m`` is a 5.5 x 5.5 um MIM and ``C_k`` a
+  reach 200 kHz at 40 nA. ``C_m`` is a 6 x 6 um MIM and ``C_k`` a
   5 x 5 um MIM, many times the 4 and 8 fF of the published fast neuron,
   because the charge per spike must keep the 2 nA rate under 20 kHz.
 
@@ -534,8 +552,8 @@ extracted: the branch currents as DC tables, the trips and delays from
 ramps of ``vmem``, ``C(V)`` and ``C_k`` from small-signal runs, the
 synaptic current less the leak at each tail, and the charge that the
 Schmitt output's release couples into ``vmem``. The table gives the fitted
-parameters from ``signoff sim signoff/azune.toml model --corner
-tt,slow,fast``, each corner at its own rail.
+parameters from the model bench in the CI run named under Results, each
+corner at its own rail.
 
 .. list-table::
    :header-rows: 1
@@ -545,49 +563,53 @@ tt,slow,fast``, each corner at its own rail.
      - slow, 0.36 V
      - fast, 0.44 V
    * - Upper trip
-     - 309 mV
-     - 340 mV
-     - 310 mV
+     - 311 mV
+     - 337 mV
+     - 322 mV
    * - Lower trip
-     - 151 mV
-     - 49 mV
-     - 213 mV
+     - 178 mV
+     - 84 mV
+     - 237 mV
    * - Chain delay at the upper trip
-     - 0.80 us
-     - 1.50 us
-     - 0.22 us
+     - 0.71 us
+     - 1.41 us
+     - 0.18 us
    * - Potassium gate rise, time constant
-     - 104 ns
-     - 332 ns
-     - 39 ns
+     - 92 ns
+     - 283 ns
+     - 31 ns
    * - Delay after the lower trip
-     - 119 ns
-     - 1.76 us
-     - 38 ns
+     - 78 ns
+     - 0.96 us
+     - 28 ns
    * - Potassium gate decay, time constant
-     - 68 ns
-     - 844 ns
-     - 39 ns
+     - 56 ns
+     - 559 ns
+     - 36 ns
    * - Mean ``C(V)`` from 0 V to the upper trip
-     - 157 fF
-     - 157 fF
-     - 186 fF
+     - 166 fF
+     - 166 fF
+     - 198 fF
    * - Mean ``C_k`` from ``k_gate`` into ``vmem``
      - 20 fF
      - 37 fF
-     - 22 fF
+     - 21 fF
    * - Charge taken out of ``vmem`` at the release
-     - 6.7 fC
-     - 0.24 fC
+     - 6.3 fC
+     - -0.48 fC
      - 5.9 fC
    * - ``I_K`` with ``k_gate`` at the rail and ``vmem`` at the upper trip
-     - 2.79 uA
+     - 2.80 uA
      - 0.29 uA
-     - 17.6 uA
+     - 17.7 uA
+   * - ``I_Na`` with ``na_gate`` at ``vss`` and ``vmem`` at half the upper trip
+     - 43.9 nA
+     - 2.04 nA
+     - 213 nA
    * - Net input current at half the upper trip, nominal tail
-     - 6.48 nA
-     - 6.48 nA
-     - 6.39 nA
+     - 6.68 nA
+     - 6.68 nA
+     - 6.63 nA
 
 In the same run the model's mean interval agreed with the transistor macro
 within the 10% of the specification at every corner:
@@ -596,36 +618,36 @@ within the 10% of the specification at every corner:
    :header-rows: 1
 
    * - Corner
-     - 4.05 nA (50 kHz at tt)
-     - 7.6 nA (100 kHz at tt)
-     - 11.3 nA (150 kHz at tt)
+     - 4.22 nA (50 kHz at tt)
+     - 7.8 nA (100 kHz at tt)
+     - 11.62 nA (150 kHz at tt)
      - Worst error
    * - tt, 0.40 V
-     - 18.63 us against 20.00 us
-     - 9.27 us against 9.90 us
-     - 6.39 us against 6.67 us
-     - 6.9%
+     - 18.59 us against 19.87 us
+     - 9.38 us against 9.96 us
+     - 6.40 us against 6.67 us
+     - 6.5%
    * - slow, 0.36 V
-     - 24.52 us against 26.06 us
-     - 14.06 us against 14.44 us
-     - 10.76 us against 10.61 us
-     - 5.9%
+     - 23.13 us against 24.91 us
+     - 13.01 us against 13.62 us
+     - 9.68 us against 9.73 us
+     - 7.1%
    * - fast, 0.44 V
-     - 21.35 us against 20.75 us
-     - 9.89 us against 9.45 us
-     - 6.45 us against 6.11 us
-     - 5.6%
+     - 21.56 us against 20.73 us
+     - 10.31 us against 9.76 us
+     - 6.71 us against 6.30 us
+     - 6.5%
 
-The model runs short at tt and at slow's low tails and long at fast. It
-holds the membrane capacitance at its value in the chain's resting state up
-to the trip, so the chain's own input charge near the trip is left to the
-delay term.
+The model runs short at tt and slow and long at fast. It holds the membrane
+capacitance at its value in the chain's resting state up to the trip, so
+the chain's own input charge near the trip is left to the delay term. At
+some crossings it runs short by more than 10% (see Crossings).
 
 The noise estimate takes the noise current on ``vmem`` from ``.noise``
 with ``vmem`` held just under the upper trip in the resting state (about
-61 fA per root hertz at 100 kHz at tt), adds it as a seeded random current,
-and gives an interval jitter of 0.18% at tt at the nominal tail, over 20
+62 fA per root hertz at 100 kHz at tt), adds it as a seeded random current,
+and gives an interval jitter of 0.21% at tt at the nominal tail, over 20
 intervals, against the stretch goal of 2%. It is an estimate: ngspice has
 no periodic noise analysis and its devices are silent in transient. In the
-same run the poly resistor ``R_k`` gave 187 uV of the 193 uV of integrated
+same run the poly resistor ``R_k`` gave 193 uV of the 199 uV of integrated
 noise at ``k_gate``, so the kit's res_high_po is noisy in ngspice.

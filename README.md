@@ -34,12 +34,14 @@ spike-routing logic.
 ## Results
 
 Every figure in this table comes from the CI run of `.ci/run` in a fresh
-clone at the commit "Describe the model in the README and the datasheet,
-and add make model". `signoff run signoff/azune.toml` ran the benches at the corners tt
-(0.40 V, 27 C, 1.8 V), slow (ss, 0 C, 1.62 V, high R and C) and fast (ff,
-70 C, 1.98 V, low R and C), each at 0.36, 0.40 and 0.44 V on `vdd_n`. The
-drawn core is simulated extracted from its layout (capacitance only), and
-leak, shifter and buffer as schematics, so every figure below is from the
+clone at the commit "Take the spike_b inverter to 6 and 3 um: 8 and 4 um
+moved the shifter's trip so near half rail that the first spike from the
+loop's DC point at slow, 0.44 V gave a slow and early output edge".
+`signoff run signoff/azune.toml` ran the benches at the corners tt (0.40 V,
+27 C, 1.8 V), slow (ss, 0 C, 1.62 V, high R and C) and fast (ff, 70 C,
+1.98 V, low R and C), each at 0.36, 0.40 and 0.44 V on `vdd_n`. The drawn
+core is simulated extracted from its layout (capacitance only), and leak,
+shifter and buffer as schematics, so every figure below is from the
 extracted core with schematic periphery, except model_agreement and
 model_noise_jitter, which come from the model bench: the model fitted from
 block runs of the extracted core, against transistor runs of the macro (for
@@ -47,77 +49,70 @@ model_agreement). The worst value over all runs is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| main_typical | 97 to 103 kHz | 101.3 kHz | tt | met |
-| main_corners | 20 to 200 kHz | 69.3 kHz | slow 0.36 V | met |
-| rate_lowest | 20 kHz or less at 2 nA | 17.6 kHz | tt 0.36 V | met |
-| rate_highest | 200 kHz or more at 40 nA | 192.2 kHz | slow 0.36 V | pending |
+| main_typical | 97 to 103 kHz | 100.7 kHz | tt | met |
+| main_corners | 20 to 200 kHz | 73.5 kHz | slow 0.36 V | met |
+| rate_lowest | 20 kHz or less at 2 nA | 16.6 kHz | tt 0.36 V | met |
+| rate_highest | 200 kHz or more at 40 nA | 230.6 kHz | slow 0.36 V | met |
 | rate_monotonic | 0 steps not rising | 0 | every run | met |
 | output_missed | 0 | 0 | every run | met |
-| output_rise | 5 ns or less | 1.55 ns | slow 0.44 V | met |
-| output_fall | 5 ns or less | 4.92 ns | slow 0.36 V | met |
-| jitter | 5% or less | 0.62% | fast 0.44 V | met |
-| startup | 3 intervals or less | 1.48 | fast 0.36 V | met |
-| rate_spread | 15% or less sigma over mean | 4.96% (30 samples) | tt 0.44 V | met |
-| power_neuron | 50 nW or less | 19.4 nW | tt 0.44 V | met |
-| power_io | 1000 nW or less | 50.8 nW | tt 0.44 V | met |
-| model_agreement | 10% or less | 6.87% | tt | met |
-| model_noise_jitter (stretch) | 2% or less, an estimate from .noise | 0.18% | tt | met |
+| output_rise | 5 ns or less | 1.49 ns | slow 0.44 V | met |
+| output_fall | 5 ns or less | 3.92 ns | slow 0.36 V | met |
+| jitter | 5% or less | 0.58% | fast 0.44 V | met |
+| startup | 3 intervals or less | 1.41 | fast 0.36 V | met |
+| rate_spread | 15% or less sigma over mean | 4.85% (30 samples) | tt 0.44 V | met |
+| power_neuron | 50 nW or less | 18.2 nW | tt 0.44 V | met |
+| power_io | 1000 nW or less | 40.1 nW | tt 0.44 V | met |
+| model_agreement | 10% or less | 7.14% | slow | met |
+| model_noise_jitter (stretch) | 2% or less, an estimate from .noise | 0.21% | tt | met |
 | rest_silent (project row) | 0 spikes at zero tail | 0 | every run | met |
-| kgate_rest (project row) | 20 mV or less | 0.86 mV | fast 0.36 V | met |
-| shifter_delay (project row) | 0.333 of the spike width or less | 0.321 | fast 0.36 V | met |
-| ramp_pulses (project row) | 0 | 1 | every run | pending |
+| kgate_rest (project row) | 20 mV or less | 0.80 mV | fast 0.36 V | met |
+| shifter_delay (project row) | 0.333 of the spike width or less | 0.323 | fast 0.36 V | met |
+| ramp_pulses (project row) | 0 | 0 | every run | met |
 
-`signoff run signoff/azune_core.toml` in the same CI run gave SIGNOFF PASS
-on the drawn core alone: DRC clean, LVS match, capacitance extracted, the
-layout fault caught by LVS, and the lowest `vmem` in steady firing (the
-reset level) at 40 mV or less at every corner and supply. The core's area
-is 2348 um2 (budget 2500 um2). `signoff run signoff/azune.toml` ended
-SIGNOFF OPEN: every row that failed is listed in `signoff/pending`, and
+Both configurations ended SIGNOFF PASS in that run. `signoff run
+signoff/azune_core.toml` signed off the drawn core alone: DRC clean, LVS
+match, capacitance extracted, the layout fault caught by LVS, and the lowest
+`vmem` in steady firing (the reset level) at 40 mV or less at every corner
+and supply (-10.3 mV at worst, fast 0.44 V). The core's area is 1739 um2
+(budget 2500 um2). `signoff run signoff/azune.toml` passed every row, and
 both planted circuit faults were caught (by main_typical and by
-model_agreement, see the design review). The model's figures at each
-corner are in the datasheet, `doc/datasheet.rst`.
+model_agreement, see the design review). The model's figures at each corner
+are in the datasheet, `doc/datasheet.rst`. `signoff run --release` was not
+run on this clone.
 
-`signoff run --release`, run on the same clone after CI, gave SIGNOFF PASS
-for `signoff/azune_core.toml` and SIGNOFF FAIL for `signoff/azune.toml`,
-whose only failures are the two open rows rate_highest and ramp_pulses. No
-release can be cut while they stand. The same two release runs, made again on
-the clone of the CI run at the commit "Hold the macro and its output load in
-one bench file, and drop two unused values from the model" (see the end of
-Commands), gave the same verdicts, and every row's worst figure and corner in
-that release run equals the one in the table above.
-
-At the nominal tail of 7.6 nA the tonic bench gave these rates and lowest
+At the nominal tail of 7.8 nA the tonic bench gave these rates and lowest
 `vmem` values in the same run:
 
 | Corner | 0.36 V | 0.40 V | 0.44 V |
 |---|---|---|---|
-| tt | 100.7 kHz, -44 mV | 101.3 kHz, -38 mV | 101.7 kHz, -26 mV |
-| slow | 69.3 kHz, -24 mV | 77.0 kHz, -48 mV | 80.7 kHz, -52 mV |
-| fast | 117.1 kHz, -24 mV | 111.6 kHz, -16 mV | 106.0 kHz, -12 mV |
+| tt | 100.7 kHz, -43 mV | 100.7 kHz, -36 mV | 100.4 kHz, -24 mV |
+| slow | 73.5 kHz, -33 mV | 78.7 kHz, -50 mV | 81.2 kHz, -49 mV |
+| fast | 112.9 kHz, -23 mV | 107.7 kHz, -15 mV | 102.6 kHz, -10 mV |
 
-The 40 nA step at slow and 0.36 V is the open rate row. The design notes
-record the phases of a spike there and every loop attempt. Everything still
-open is listed in `signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints, holds what is still open outside the
+sign-off corners: the shifter delay and the model's agreement at some
+crossings, and the shifter bench's pair of pulses with a 1 us low phase at
+slow, 0.36 V. The design notes open with a table of the current state.
 
 ### Mismatch
 
 `make mismatch JOBS=3` ran 300 mismatch samples of the tonic bench at tt and
 0.40 V on the extracted core, at the commit "Take the shifter's reset input
-to 6 um so the shifter bench still sees spike_b at slow", before the set
-input was widened (which does not move the rate). The rate had a sigma over
-mean of 3.86%, with the lowest sample at 90.5 kHz and the highest at
-113.4 kHz around 101.3 kHz at nominal. In the same samples, with the 2 um
-set input of that commit, the shifter delay reached 0.349 of the spike
-width against 0.270 at nominal.
+to 6 um so the shifter bench still sees spike_b at slow", an earlier design
+with a 7.6 nA nominal tail. The rate had a sigma over mean of 3.86%, with
+the lowest sample at 90.5 kHz and the highest at 113.4 kHz around 101.3 kHz
+at nominal. It was not run again on the final design, whose rate_spread row
+in CI (30 samples at each corner and supply) gave 4.85% at worst.
 
 ### Crossings
 
-`make crossings` puts the tonic bench, both ends of the sweep and the shifter
-bench at ss and ff at 0 C and 70 C, at sf and fs, and at tt with opposite R
-and C. The results, failures too, are in `doc/crossings.rst`. Three limits
-miss there: the 2 nA rate at sf and 0.36 V (20.26 kHz), the output fall at
-ss, 0 C and low R and C (5.006 ns) and the shifter delay at fs (0.398). Each
-is listed in `signoff/pending`.
+`make -j4 crossings JOBS=2` runs every bench of the main configuration at
+ss and ff at 0 C and 70 C, at sf and fs, and at tt and the process corners
+with opposite R and C, each at 0.36 and 0.44 V. The results, failures too,
+are in `doc/crossings.rst`. Every rate, edge, jitter, start-up, power and
+rest row holds there. The shifter delay misses at fs, at ff and 0 C and at
+ss and 70 C, and the model's agreement at sf, fs and two ss crossings at
+0 C. Both are listed in `signoff/pending`.
 
 ## Blocks
 
@@ -135,13 +130,17 @@ is listed in `signoff/pending`.
 Every cell is hand-written SPICE. `k_gate` is a probe pin of the core, left
 open in the macro. The chain, `M_k` and the potassium driver use
 dynamic-threshold devices, lvt transistors with the body on a signal net,
-each body net in a p-well or n-well of its own.
+each body net in a p-well or n-well of its own. The shifter holds `ls_out`
+low from power-up until the first rise of `spike_b`, through a node that a
+MIM capacitor lifts with the ramp of `vdd_io`, so no pulse leaves while the
+rails come up.
 
 `azune_core` (synapse, membrane and chain) is drawn by `layout/azune_core.tcl`,
-a Magic script that places the kit's device generators, and built into
-`build/layout` by `make layout`. The drawn core is 2348 um2 against a
-budget of 2500 um2, with the MIM capacitors `C_m` and `C_k` over the synapse
-row and every dynamic-threshold NMOS well in one deep n-well island.
+a Magic script that places the kit's device generators from a placement
+list of rows of wells, and built into `build/layout` by `make layout`. The
+drawn core is 1739 um2 (budget 2500 um2), with the MIM capacitors `C_m` and
+`C_k` stacked over `R_k` beside one deep n-well island that holds every
+dynamic-threshold NMOS well.
 Sign-off simulates it extracted, with capacitance only. Leak, shifter and
 buffer stay schematics with junction areas and estimated wire loads.
 
@@ -157,7 +156,7 @@ The benches in `benches/` are plain ngspice decks around the whole macro.
 synapse inputs through 10 kOhm. `benches/macro.inc` holds the macro and a
 `sky130_fd_sc_hd__inv_1` plus 10 fF on `spike_out`, and `benches/testbench.inc`
 includes the cells and both files. The nominal tail, the one that gives 100 kHz at tt and 0.40 V on
-the extracted core, is `tail_nominal` (7.6 nA) in `benches/nominal.inc`. Each
+the extracted core, is `tail_nominal` (7.8 nA) in `benches/nominal.inc`. Each
 deck writes its waveforms, and `benches/measure.py` turns them into figures
 by the counting rules below.
 
@@ -212,7 +211,7 @@ chain's delay. `model/simulate.py` runs the decks in `model/decks/`:
 
 `model/run.py` fits, integrates the equations with scipy, and compares the
 mean interval with the macro at `tail_50khz`, `tail_nominal` and
-`tail_150khz` (4.05, 7.6 and 11.3 nA, which give 50, 100 and 150 kHz at tt
+`tail_150khz` (4.22, 7.8 and 11.62 nA, which give 50, 100 and 150 kHz at tt
 and 0.40 V on the extracted core). It prints the worst error as
 `interval_error_pct`, and the interval jitter at the nominal tail with the
 `.noise` current added as a seeded random current as `noise_jitter_pct`,
@@ -238,16 +237,11 @@ its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, with its figure and reason.
 Python 3 needs numpy, scipy, matplotlib and pytest, which `.ci/run` installs.
 
-`.ci/run` took 4 min 26 s in a fresh clone at the commit "Describe the
-model in the README and the datasheet, and add make model" on an 8-core
-machine with an empty HOME, of which `make test` took 263 s. Most of that is
-the sign-off run of `signoff/azune.toml` (172 s for its rows and 55 s for its
-two faults), whose benches run in parallel on every core. A run at the
-commit "Hold the macro and its output load in one bench file, and drop two
-unused values from the model" took 10 min 57 s, and the latest, at the
-commit "Say in the README which result rows come from the model bench",
-took 8 min 21 s, of which `make test` took 497 s (289 s for the rows of
-`signoff/azune.toml` and 130 s for its faults), both on 8-core machines and
-with the same verdicts; in the latest every row's worst figure and corner
-equals the one in the results table. Why these two runs were slower than
-the first was not looked into. A 2-core machine will take about four times as long.
+`.ci/run` took 14 min 34 s in a fresh clone at the commit "Take the spike_b
+inverter to 6 and 3 um: 8 and 4 um moved the shifter's trip so near half
+rail that the first spike from the loop's DC point at slow, 0.44 V gave a
+slow and early output edge", on an 8-core machine with an empty HOME, of
+which `make test` took 868 s. Most of that is the sign-off run of
+`signoff/azune.toml` (530 s for its rows and 210 s for its two faults),
+whose benches run in parallel on every core. A 2-core machine will take
+about four times as long.
