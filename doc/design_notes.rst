@@ -5,6 +5,66 @@ Each entry is a design failure met while building the macro, with its cause
 and the fix. Figures name the run that gave them. All are schematic
 simulations of the cells in ``cells/`` unless stated otherwise.
 
+Current state
+-------------
+
+The CI run of ``.ci/run`` in a fresh clone at the commit "Take the spike_b
+inverter to 6 and 3 um: 8 and 4 um moved the shifter's trip so near half
+rail that the first spike from the loop's DC point at slow, 0.44 V gave a
+slow and early output edge" ended SIGNOFF PASS for both configurations
+(extracted core, schematic periphery). Its tightest rows, and what stays
+open:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Limit
+     - Where
+   * - rate_highest
+     - 230.6 kHz
+     - 200 kHz or more
+     - slow, 0.36 V
+   * - rate_lowest
+     - 16.6 kHz
+     - 20 kHz or less
+     - tt, 0.36 V
+   * - output_fall
+     - 3.92 ns
+     - 5 ns or less
+     - slow, 0.36 V
+   * - shifter_delay
+     - 0.323
+     - 0.333 or less
+     - fast, 0.36 V
+   * - model_agreement
+     - 7.1%
+     - 10% or less
+     - slow
+   * - ramp_pulses
+     - 0
+     - 0
+     - every corner and supply
+   * - Core area
+     - 1739 um2
+     - 2500 um2 budget, 1800 um2 aimed at
+     - ``azune_core``
+   * - Open: shifter_delay at the crossings
+     - 0.405 (fs, 0.44 V)
+     - 0.333 or less
+     - fs, ff at 0 C, ss at 70 C
+   * - Open: model_agreement at the crossings
+     - 15.4% (fs, 0.36 V)
+     - 10% or less
+     - fs, sf, ss at 0 C
+   * - Open: shifter bench, 1 us low phase
+     - 1 missed pulse
+     - 0
+     - slow, 0.36 V
+
+The open items are listed in ``signoff/pending`` and ``doc/crossings.rst``.
+
 Runs that sat at the oscillator's DC point
 ------------------------------------------
 
@@ -623,7 +683,7 @@ of ``signoff run signoff/azune_core.toml``:
      - Final, attempt 10 cells
    * - ``vmem``
      - 26.7 fF
-     - 27.0 fF
+     - 27.1 fF
    * - ``na_gate``
      - 30.1 fF
      - 31.4 fF
@@ -635,19 +695,96 @@ of ``signoff run signoff/azune_core.toml``:
      - 23.5 fF
    * - ``spike``
      - 12.8 fF
-     - 10.2 fF
+     - 10.8 fF
    * - ``spike_b``
      - 5.6 fF
-     - 2.8 fF
+     - 3.1 fF
    * - ``upper``
      -
      - 6.6 fF
    * - Whole core
      - 211.8 fF
-     - 204.5 fF
+     - 205.5 fF
 
 The device capacitors of the MIM plates are not in these sums, which count
-the capacitors that extraction adds.
+the capacitors that extraction adds. The final column includes the 6 and
+3 um ``spike_b`` inverter of the next section.
+
+Shifter delay at tt on the final core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run on a clean clone at the commit "Give the denser core, the
+power-up hold, the shifter delay at fs and the 1 us low phase in the design
+notes, and add R6 to R9 and DR22 to the design review" failed the
+shifter_delay row at tt and 0.44 V (0.3345 against 0.333), with every other
+row met. The faster loop makes the spike narrower while the shifter's delay
+stays, and at tt the reset input is still fully on while ``spike`` rises,
+because ``spike_b`` falls only once ``spike`` is near 0.39 V. Changes made
+by hand in the netlist of that run (tt, 0.44 V, 60 us):
+
+- ``spike_b`` pull-down from 4 to 8 um: 0.323.
+- The same at 12 um: 0.316.
+- The 8 um pull-down and a 2 um spike inverter pull-up: 0.328.
+
+The 8 um pull-down was built first, and ``make crossings`` then found one
+missed spike at ss, 0 C, 0.44 V, which is the slow corner at 0.44 V, and at
+ss, 0 C, low R and C, 0.44 V. The sweep at 40 nA starts from the loop's DC
+point with ``syn_in`` at the rail, where ``spike`` sits at 0.20 V, about
+half of ``vdd_n``. There the transient's operating point, found by gmin
+stepping, had ``ls_out`` high, so the first spike had no rising edge of its
+own. A ``.ic`` holding ``ls_out`` at ``vss`` through the operating point
+only moved the fault: ``ls_out`` then crept up while ``spike`` sat at 0.21 V
+and gave a 9.3 ns output edge just before ``spike`` crossed half its rail.
+With a pull-up of 4 um as well (the 2 to 4 ratio of before) the same
+happened, while the delay at tt, 0.44 V went to 0.311. The wider inverter
+moves the point where the shifter trips towards half of ``vdd_n``, which is
+what shortens the delay, and at the DC point that reaches the level where
+``spike`` rests. ``sweep_ends`` at slow, 0.44 V (both steps) and the tonic
+bench at tt, 0.44 V and fast, 0.36 V gave, for each size of ``xsb_n`` and
+``xsb_p``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``xsb_n``, ``xsb_p``
+     - Missed at slow, 0.44 V
+     - Slowest output rise there
+     - Delay over width, tt 0.44 V
+     - Delay over width, fast 0.36 V
+   * - 4 and 2 um (before)
+     - 0
+     - 1.56 ns (CI)
+     - 0.334 (CI)
+     - 0.330 (by hand)
+   * - 5 and 2 um
+     - 0
+     - 1.50 ns
+     - 0.329
+     - 0.327
+   * - 6 and 2 um
+     - 1
+     - not read
+     - not run
+     - not run
+   * - 6 and 3 um (kept)
+     - 0
+     - 1.49 ns
+     - 0.322
+     - 0.323
+   * - 8 and 4 um
+     - 1
+     - 9.29 ns (with the ``.ic``)
+     - 0.311
+     - 0.318
+
+Fix: the ``spike_b`` inverter is 6 um (pull-down) and 3 um (pull-up), and
+the benches start without an ``.ic``. ``sweep_ends`` with it gives no missed
+spike and edges under 1.5 ns at slow, 0.36, 0.40 and 0.44 V, at ss, 0 C,
+low R and C, 0.44 V and at tt, 0.44 V, with the 40 nA step at slow and
+0.36 V at 230.6 kHz and its output fall at 3.91 ns. Note that the margin at
+the DC point is not measured directly. The 6 and 3 um inverter passes where
+6 and 2 um did not, so the level of ``spike`` at that point lies close to
+the shifter's trip.
 
 Level shifter that is not a Wilson mirror
 -----------------------------------------
@@ -944,7 +1081,7 @@ spikes is given:
 
 The same was tried on the netlists of the tonic runs at ff, 0 C, 0.44 V
 (0.366 as run) and at tt with low R and C, 0.44 V (0.340 as run), where the
-final crossings also miss:
+crossings of the core with the 4 um ``spike_b`` pull-down also missed:
 
 - Spike inverter's pull-up at 2 um: 0.355 at ff, 0 C. At 3 um: 0.358.
 - ``spike_b`` pull-down from 4 to 8 um, so that the reset input lets go
@@ -958,15 +1095,16 @@ L=0.5 um (11.8 against 8.0 fF), so it is not kept. The pre-bias sets
 ``mirror_in`` only where the output device carries 24 times the bias, which
 for a bias of picoamperes is far under its threshold. A fix needs the
 Schmitt stage to regenerate at fs, so that ``na_gate`` falls in tens of
-nanoseconds. The chain changes gain too little to be worth a new core, so
-the row stays open at the crossings (``crossing_shifter_delay`` in
-``signoff/pending``). At the sign-off corners the tonic bench gives 0.330 at
-worst (tt, 0.44 V, before the final layout move).
+nanoseconds. The chain changes gain too little at fs, and a wider
+``spike_b`` inverter moves the shifter's trip towards the level at which
+``spike`` rests at the loop's DC point (see Shifter delay at tt on the
+final core), so the row stays open at the crossings
+(``crossing_shifter_delay`` in ``signoff/pending``).
 
 Reset after a 1 us low phase
 ----------------------------
 
-At 230 kHz at slow and 0.36 V the low phase of ``spike`` is 2.36 us or more
+At 230 kHz at slow and 0.36 V the low phase of ``spike`` is 2.33 us or more
 (sweep of ``make crossings`` at ss, 0 C, 0.36 V, 40 nA). The shifter bench
 now also drives two 1 us pulses with a 1 us low phase between them and
 counts their misses apart as ``pulses_missed_low``. At slow and 0.36 V it

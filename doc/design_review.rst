@@ -218,7 +218,9 @@ specification and the plan alone.
      - Weakens the named technique, erodes rate_highest
      - ``M_na`` is 0.6/4 um with its body on ``na_gate`` in the n-well of
        ``xkd_p`` and ``xs_p``. It adds 0.05 nA to the leak at ff, 70 C and
-       0.44 V (0.167 nA in all), under the 0.2 nA allowed.
+       0.44 V (0.167 nA in all), under the 0.2 nA allowed, and carries
+       2.04 nA on at slow (``i_na_on_na`` of the model bench in the last CI
+       run), against the 2 nA asked.
      - Phase table at slow in the design notes (sodium current at the trip);
        ``rest`` and ``sweep`` at fast, 0.36 and 0.44 V; ``i_na_on_na`` of
        the model bench
@@ -246,10 +248,12 @@ specification and the plan alone.
        ss, 0 C, low R and C, 5.006 ns; shifter delay at fs, 0.398), and the
        full sweep and the start-up bench were not run there.
      - Limits missed inside the specification's ranges
-     - ``C_m`` of 6 um for the 2 nA step at sf. The output fall at ss, 0 C,
-       low R and C comes with the denser core. ``make crossings`` runs every
-       bench of the main configuration. The shifter delay at fs and the
-       other crossing misses stay open.
+     - ``C_m`` of 6 um for the 2 nA step at sf (19.57 kHz). The output
+       fall at ss, 0 C, low R and C is 3.94 ns with the denser core and the
+       6 um ``spike_b`` pull-down. ``make crossings`` runs every bench of
+       the main configuration. The shifter delay at fs (0.405) stays open,
+       with misses at ff, 0 C and ss, 70 C and of the model's agreement at
+       four crossings that the full run found.
      - ``make crossings``, ``doc/crossings.rst``; open items in
        ``signoff/pending``
    * - DR22
@@ -269,7 +273,11 @@ Planted faults
 Each planted fault is a patch that sign-off applies to a copy of the
 project, whose first lines say that it is a deliberate test bug. The table
 gives the check or row that caught each one in the CI run at the commit
-"Describe the model in the README and the datasheet, and add make model".
+"Take the spike_b inverter to 6 and 3 um: 8 and 4 um moved the shifter's
+trip so near half rail that the first spike from the loop's DC point at
+slow, 0.44 V gave a slow and early output edge". The patched-copy figures
+come from earlier runs, at the commit "Describe the model in the README and
+the datasheet, and add make model".
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +293,7 @@ gives the check or row that caught each one in the CI run at the commit
    * - ``leak_mirror_wide`` (``signoff/azune.toml``)
      - The leak mirror's output device is drawn at twice the width of its
        reference, a slip in a block that the model is fitted from.
-     - main_typical, at 80.8 kHz at tt. On a patched copy the model bench
+     - main_typical, at 80.6 kHz at tt. On a patched copy the model bench
        (``signoff sim``, tt) moved with it: the net input current at the
        50 kHz tail fell from 2.91 to 1.45 nA and the model's interval there
        rose from 18.6 to 34.3 us, while it still agreed with the macro within
@@ -293,6 +301,6 @@ gives the check or row that caught each one in the CI run at the commit
    * - ``leak_output_on_vss`` (``signoff/azune.toml``)
      - The leak's output is wired to ``vss`` instead of ``vmem`` in the
        macro, a wiring slip that the blocks alone do not show.
-     - model_agreement, at 17.9 to 45.8% over the three corners, while the
+     - model_agreement, at 15.9 to 44.5% over the three corners, while the
        macro still fires (15.1, 8.6 and 6.1 us at the three tails at tt on
        a patched copy).
