@@ -54,7 +54,10 @@ Two rows miss:
   interval is the shorter one.
 
 Both stand in ``signoff/pending`` as ``crossing_shifter_delay`` and
-``crossing_model_agreement``, with their figures and causes.
+``crossing_model_agreement``, with their figures and causes. The shifter
+bench's pair of 1 us pulses with a 1 us low phase, which no row judges,
+misses its second pulse at ss, 0 C, 0.36 V with high and with low R and C,
+as at the slow corner (``shifter_low_phase`` in ``signoff/pending``).
 
 Of the three crossing misses of the previous design, two are met: the 2 nA
 step at sf and 0.36 V (20.26 kHz before, 19.57 kHz now, with ``C_m`` of

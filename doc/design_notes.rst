@@ -1113,7 +1113,8 @@ slow,tt,fast --at vdd=0.36,0.44``). The bench's own driver takes about 1 us
 to pull ``spike`` down to 0.07 V through the set input's and the
 ``spike_b`` inverter's load, so ``spike_b`` peaks at 0.06 V and ``ls_out``
 stays at 0.8 to 0.98 V. Every other corner and supply of that run missed
-nothing. A loop that fires with a low phase near 1 us at slow would need a
+nothing. Of the crossings, only ss, 0 C, low R and C, 0.36 V misses it as
+well. A loop that fires with a low phase near 1 us at slow would need a
 faster ``spike`` fall first. It is listed as ``shifter_low_phase``.
 
 Operating point of the tonic bench
