@@ -1273,9 +1273,10 @@ We place four rows, from the bottom:
 
 - two rows of p-well holes in one deep n-well island, with ``R_k`` on the
   substrate beside the island,
-- the PMOS row, with an n-well on ``vdd_n``, one on ``na_gate`` for
-  ``xkd_p`` and ``xs_p``, and one on ``syn_tail`` for the input pair, an
-  ABBA group with a dummy at each end,
+- the PMOS row, with an n-well on ``vdd_n``, one on ``upper`` for ``xp2``
+  (since attempt 8), one on ``na_gate`` for ``xkd_p``, ``xs_p`` and
+  ``M_na``, and one on ``syn_tail`` for the input pair, an ABBA group with
+  a dummy at each end,
 - the synapse mirror on the substrate, also an ABBA group (sinks outside,
   diodes inside) with dummies.
 
@@ -1315,7 +1316,8 @@ island, one hole for each body net:
      - ``xsb_n``
 
 A tap on ``vdd_n`` at the end of the upper row ties the island's n-well and
-the ring that the kit's deep n-well procedure draws. ``M_na`` moves to a
+the ring that the kit's deep n-well procedure draws. The ``spike_b``
+pull-up ``xsb_p`` sits in that n-well, beside its pull-down. ``M_na`` moves to a
 dynamic-threshold PMOS by one edit of the placement list: ``na`` goes from
 the ``vdd_n`` n-well to the ``na_gate`` n-well of the PMOS row. We tried
 this on a copy of the membrane cell with the body of ``xna`` on

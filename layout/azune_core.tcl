@@ -10,7 +10,8 @@ set ports {vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b k_gate}
 # PLACEMENT
 # Rows from the bottom, each of one kind: sub (NMOS and resistor on the
 # substrate), nwell (PMOS) or deep (NMOS in p-well holes of the deep n-well
-# island, whose own n-well is its vdd_n well). A row holds wells from the
+# island, whose own n-well is its vdd_n well and may hold PMOS devices with
+# their body on vdd_n). A row holds wells from the
 # left, each its body net and then its devices: an instance, {group A B}
 # drawn as one multi-finger device, or {dummy A}, a copy of A with every
 # terminal on the body. A well led by sub lies on the substrate beside the
