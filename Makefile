@@ -80,3 +80,14 @@ pytest:
 
 clean:
 	rm -rf build
+
+# FLOW
+# make aer runs the stock flow afresh whenever the RTL or a flow file changes.
+AER_SOURCES := rtl/azune_aer.sv flow/run.sh flow/config.mk flow/constraint.sdc flow/keep_buffers.tcl flow/release_buffers.tcl
+
+.PHONY: aer
+
+aer: build/aer/azune_aer.odb
+
+build/aer/azune_aer.odb: $(AER_SOURCES)
+	flow/run.sh
