@@ -66,6 +66,10 @@ def worst_slacks(text):
     return setup, hold
 
 
+def slew_violations(text):
+    return int(one_number(r"^max slew violations (\S+)\s*$", text, "max slew violation count"))
+
+
 def spike_buffers(text):
     lines = re.findall(r"^spike buffer (.*)$", text, re.M)
     kept = set()
@@ -123,18 +127,20 @@ def main():
     lib_dir = Path(os.environ["PDK_ROOT"]) / LIB_DIR
     names = liberty_names(read(ROOT / "flow" / "config.mk"))
 
+    logs = Path(os.environ.get("SIGNOFF_DIR", OUT))
     figures = {}
     figures["route_drc_violations"] = drc_violations(read(OUT / "route_drc.rpt"), read(OUT / "route.log"))
 
     # SLACK AT EACH CORNER
     for corner in ("slow", "fast"):
-        text = run_sta(lib_dir / names[corner], False, OUT / f"sta_{corner}.log")
+        text = run_sta(lib_dir / names[corner], False, logs / f"sta_{corner}.log")
         setup, hold = worst_slacks(text)
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
+        figures[f"slew_violations_{corner}"] = slew_violations(text)
 
     # AREA AND POWER AT TT
-    text = run_sta(lib_dir / TYPICAL_LIB, True, OUT / "sta_tt.log")
+    text = run_sta(lib_dir / TYPICAL_LIB, True, logs / "sta_tt.log")
     figures["spike_buffers"] = spike_buffers(text)
     figures["cell_area_um2"] = cell_area(text)
     figures["power_tt_uw"] = total_power_uw(text)

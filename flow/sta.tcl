@@ -22,6 +22,10 @@ set_propagated_clock [all_clocks]
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 
+# SLEW LIMITS
+puts "max slew violations [sta::max_slew_violation_count]"
+report_check_types -max_slew -violators
+
 # SPIKE CLOCK BUFFERS
 set block [ord::get_db_block]
 foreach inst [$block getInsts] {

@@ -76,6 +76,18 @@ def test_missing_or_garbled_slack_fails():
 
 
 # SPIKE CLOCK BUFFERS
+def test_slew_violations_are_counted():
+    assert figures.slew_violations(case("sta_slow.log")) == 4
+    assert figures.slew_violations("max slew violations 0\n") == 0
+
+
+def test_missing_or_garbled_slew_count_fails():
+    with pytest.raises(figures.ReportError):
+        figures.slew_violations(case("sta_tt.log"))
+    with pytest.raises(figures.ReportError):
+        figures.slew_violations("max slew violations four\n")
+
+
 def test_four_buffers_kept():
     assert figures.spike_buffers(case("sta_tt.log")) == 4
 
