@@ -46,6 +46,19 @@ layout-plot: layout
 plots:
 	$(PYTHON) doc/plots.py $(RUNS)
 
+# LOGIC
+# The transmitter's Icarus benches, outside sign-off. The reset test of the gate
+# netlist reads build/aer/azune_aer.synth.v (make aer) or AER_NETLIST, and fails
+# while neither exists.
+LOGIC_SEED ?= 1
+
+.PHONY: logic
+
+logic:
+	bash benches/logic/run.sh aer $(LOGIC_SEED)
+	bash benches/logic/run.sh reset $(LOGIC_SEED)
+	bash benches/logic/run.sh reset_netlist $(LOGIC_SEED)
+
 # OUTSIDE CI
 mismatch: layout
 	$(SIGNOFF) sim $(MAIN) tonic --corner tt --samples 300 --at vdd=0.40 -j $(JOBS) --out build/mismatch | tee build/mismatch.log
