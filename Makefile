@@ -80,3 +80,17 @@ pytest:
 
 clean:
 	rm -rf build
+
+# ARRAY
+# AER_NETLIST may name a stand-in netlist until the flow has written its own.
+AER_NETLIST ?= build/aer/azune_aer.synth.v
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: cosim
+
+cosim: build/aer/array_cosim.vvp
+
+build/aer/array_cosim.vvp: benches/array_cosim.v $(AER_NETLIST)
+	@mkdir -p build/aer
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s array_cosim -o $@ $^ \
+		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
