@@ -5,6 +5,8 @@ Azune four-neuron array with the synthesised event transmitter in cosimulation
 .include "$ROOT/cells/azune_array4.spice"
 
 .param leak_reference = 1.2n
+* Four different tails, so that a swapped address shows as missing and
+* extra events.
 .param tail0 = 4.05n
 .param tail1 = 7.6n
 .param tail2 = 20n
@@ -109,11 +111,12 @@ aready [lfsr4_b ready_last] ready nand_gate
 * TRANSMITTER
 * array_cosim takes {clk, rst_n, event_ready, spike_out[3:0]} and gives
 * {event_valid, event_addr[1:0], overflow}, most significant bit first.
-* Its outputs reach XSPICE 30 ns late on purpose. With the default 1 ns,
-* an output inside a longer analog step makes d_cosim cut the step, and
-* the retried step starts behind Icarus, which then takes inputs late and
-* prints time reversal errors. Every step ends at a clock edge, 25 ns apart,
-* and the outputs still settle 19 ns before the next rising edge.
+* Its outputs reach XSPICE 30 ns late, and the analog step is held to
+* 20 ns, so an output never lies more than that delay behind the end of
+* its step. Otherwise d_cosim cuts the step back to the output, the retried
+* step starts behind Icarus, and events are lost or repeated while Icarus
+* prints time reversal errors. The outputs still settle 19 ns before the
+* next rising clk.
 atransmitter [clk rst_n ready spike_bit3 spike_bit2 spike_bit1 spike_bit0] [valid addr1 addr0 overflow] transmitter
 .model transmitter d_cosim simulation="ivlng" sim_args=["$ROOT/build/aer/array_cosim.vvp"] delay=30n
 
@@ -126,7 +129,7 @@ set num_threads=1
 * time). The neuron is faster than that at every corner, so it gives the
 * four counted spikes that the post script asks for.
 let stop = 1.2e-6 + intervals * (130e-15 / (tail_slowest - 0.5e-9) + 4e-6)
-tran 100n $&stop
+tran 100n $&stop 0 20n
 
 let spike0 = v(xarray.xneuron0.spike)
 let spike1 = v(xarray.xneuron1.spike)
