@@ -78,7 +78,7 @@ build/crossings/%/spec/table.md: layout
 # CI
 test: signoff pending pytest
 
-signoff: layout aer
+signoff: layout aer cosim
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -104,3 +104,21 @@ aer: build/aer/azune_aer.odb
 
 build/aer/azune_aer.odb: $(AER_SOURCES)
 	flow/run.sh
+
+# ARRAY
+# AER_NETLIST may name a stand-in netlist until the flow has written its own.
+AER_NETLIST ?= build/aer/azune_aer.synth.v
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: cosim
+
+cosim: build/aer/array_cosim.vvp
+
+# The flow writes the netlist along with its database.
+build/aer/azune_aer.synth.v: build/aer/azune_aer.odb
+	test -s $@
+
+build/aer/array_cosim.vvp: benches/array_cosim.v $(AER_NETLIST)
+	@mkdir -p build/aer
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s array_cosim -o $@ $^ \
+		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
