@@ -454,6 +454,104 @@ ramped. Two rows miss there:
 Every miss is listed in ``signoff/pending``. ``doc/crossings.rst`` gives
 the whole table.
 
+Array and event transmitter
+---------------------------
+
+Four macros form the array ``azune_array4`` on shared ``vdd_n``, ``vdd_io``
+and ``vss``. The address-event transmitter ``azune_aer`` takes their four
+``spike_out`` pulses, each through a clock buffer into a toggle flop of its
+own, synchronises the toggles into ``clk`` and offers one event at a time
+on ``event_valid`` and ``event_addr``, which the router takes on a rising
+``clk`` with ``event_ready`` high. A spike that comes while its neuron's
+event is still pending raises the sticky ``overflow`` and counts in
+``lost_spikes``. The README gives the ports and the handshake.
+
+We ran the array bench (``signoff sim signoff/azune.toml array``) at each
+corner at the commit "Merge branch 'array', and build the flow and the
+cosimulation before sign-off". The four macros are transistors with the
+cores extracted and the periphery as schematics, and the transmitter is the
+flow's synthesised netlist in ``d_cosim``. Each spike counted on ``spike``
+was paired with one event of its own address, taken within 8 ``clk`` cycles
+of its ``spike_out`` rise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 4.05 nA
+     - 7.6 nA
+     - 20 nA
+     - 40 nA
+     - Missing, extra, unknown
+   * - tt, 0.40 V
+     - 9 / 9
+     - 20 / 20
+     - 51 / 51
+     - 93 / 93
+     - 0, 0, 0
+   * - slow, 0.36 V
+     - 7 / 7
+     - 14 / 14
+     - 31 / 31
+     - 46 / 46
+     - 0, 0, 0
+   * - fast, 0.44 V
+     - 9 / 9
+     - 20 / 20
+     - 56 / 56
+     - 111 / 111
+     - 0, 0, 0
+
+Each cell gives spikes / events. ``overflow`` stayed low in every run.
+
+The transmitter was taken through the kit's stock OpenROAD flow on
+sky130_fd_sc_hd (``make aer``) with the ss 1.60 V and ff 1.95 V Liberty at
+-40 C as its slow and fast corners and a 5% derate. ``signoff run
+signoff/azune_aer.toml`` at the commit "Merge branch 'logic'" read the
+routed design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Note
+   * - Routed DRC violations
+     - 0
+     -
+   * - Setup and hold slack, slow
+     - 32.56 ns, 0.636 ns
+     - OpenSTA with the flow's OpenRCX parasitics, 20 MHz ``clk``
+   * - Setup and hold slack, fast
+     - 37.83 ns, 0.155 ns
+     - the same
+   * - Pins over their max_transition
+     - 4 at slow, 4 at fast
+     - the four clock buffers' inputs, open
+   * - Cell area
+     - 1881 um2
+     - 34 flops, taps and fill left out
+   * - Die area
+     - 4440 um2
+     - 40% utilisation in the flow
+   * - Power on ``vdd_io`` at tt
+     - 109 uW
+     - ``clk`` at 20 MHz, each ``spike_out`` at 200 kHz
+
+Most of the power is the clock tree (five clkbuf_16, 27.7 uW) and the flops'
+internal power at 20 MHz, which do not depend on the spike rate. The
+combinational 47 uW comes from OpenSTA's default activity and overstates
+logic that moves a few times per spike. The transmitter draws far more than
+the four neurons' shifters (about 40 nW each), and gating ``clk`` while no
+event is pending is the lever if the chip needs less.
+
+The clock buffers keep the 3.92 ns fall of ``spike_out`` (10 to 90%, slow,
+0.36 V) off the toggle flops' clock pins, but their own inputs have the same
+1.5 ns limit in the kit's Liberty, so four pins stay over their
+max_transition at both corners. The toggle flops act on the rise, which is
+1.49 ns. This is listed in ``signoff/pending`` until the macro's output
+falls faster.
+
 Changes from the published circuit
 ----------------------------------
 

@@ -62,6 +62,10 @@ open:
      - 1 missed pulse
      - 0
      - slow, 0.36 V
+   * - Open: transmitter's clock buffer inputs
+     - 4 pins over max_transition
+     - 0
+     - flow's slow and fast Liberty
 
 The open items are listed in ``signoff/pending`` and ``doc/crossings.rst``.
 
@@ -1253,6 +1257,74 @@ and that the sweep rises. ``tests/test_plots.py`` now draws both plots from
 made-up runs with known rates, and fails on the script as it was. ``make
 plots`` was run again on a sweep and a synapse run at tt and 0.40 V only
 (extracted core); it drew both plots. The committed PNGs were not redrawn.
+
+Array and event transmitter
+---------------------------
+
+The transmitter was written first, then its logic benches, its flow and the
+array bench were built side by side. The figures are from the runs named in
+the README.
+
+Clock buffers removed by the flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first routed design had no sky130_fd_sc_hd__clkbuf_1 in front of the
+toggle flops. The flow removes buffers that synthesis leaves, and the RTL's
+instances went with them, so each toggle flop was clocked by ``spike_out``
+itself.
+
+Fix: the four buffers get dont-touch before the floorplan. The power grid's
+global connect then skipped their supply pins, so they are released for that
+step and kept again after it. The flow bench counts the buffers that are
+left on their own ``spike_out`` with their supplies (spike_buffers, 4).
+
+Clock buffer inputs over their max_transition
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The buffers keep the slow edge of ``spike_out`` off the flops' clock pins,
+but the kit's Liberty gives every input, the buffer's A included, a
+max_transition of 1.5 ns. With the macro's worst 10 to 90% edges at slow
+(rise 1.49 ns, fall 3.92 ns) set as the input transitions, OpenSTA reports
+the four buffer inputs at the slow and at the fast Liberty. The toggle flops
+act on the rise. A slow fall into an edge-triggered input can still glitch
+under supply noise and give an extra toggle.
+
+Not fixed. The lever is a faster fall at the macro's output, which comes
+from the shifter's reset input and the buffer's long-channel first stage.
+The slew rows stay in ``signoff/pending``.
+
+Events lost and repeated in cosimulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``d_cosim``'s default output delay of 1 ns the array bench at slow
+printed time reversal errors, lost one event and repeated four. Icarus had
+already run past the end of an analog step when ngspice cut that step back
+to the transmitter's output change, and the retried step started behind
+it.
+
+Fix: the transmitter's outputs reach XSPICE 30 ns late, and the analog step
+is held to 20 ns, so an output change always lies beyond the end of its
+step. The outputs still settle 19 ns before the next rising ``clk``. Both
+numbers follow the 20 MHz clock. With them no run at tt, slow or fast
+printed an error.
+
+Unknowns from a concatenation in Icarus
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``$isunknown`` returned 1 in Icarus 13 for some concatenations whose bits
+were all known, so a check written that way reports unknown outputs that
+are not there. Both logic benches gather the outputs on one wire and reduce
+that instead.
+
+Transmitter power over its estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan put the transmitter at 10 to 20 uW on ``vdd_io``. The routed
+design draws 109 uW at tt in OpenSTA: 27.7 uW in a clock tree of five
+clkbuf_16 that the flow built for 34 flops, 34 uW in the flops and 47 uW of
+logic at OpenSTA's default activity, which overstates logic that moves a few
+times per spike. The power is reported and not bounded. Clock gating and a
+smaller clock tree are the levers if the chip needs less.
 
 Layout
 ------

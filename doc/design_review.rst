@@ -267,6 +267,76 @@ specification and the plan alone.
        picoampere at the trip at slow and 40 nA.
      - Phase table at slow for each attempt; ``sweep`` at slow, 0.36 V
 
+Review of the array plan
+------------------------
+
+The array and its event transmitter were reviewed from the plan before they
+were built, first for budgets by reading and hand calculation (DR17) and then
+by a reviewer who read the specification and the plan alone (DR18 to DR21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - The first budget gave the transmitter under 1 uW on ``vdd_io``. About
+       20 flops and their clock tree at 20 MHz make 0.15 to 0.3 pF, so 10 to
+       20 uW.
+     - A budget that cannot be met
+     - The power is reported from the routed design, not bounded. Clock
+       gating is the lever if the chip needs less. The flow's clock tree
+       (four clkbuf_16 and a root buffer) came out larger than the estimate,
+       and the routed design draws 109 uW at tt.
+     - ``power_tt`` of ``signoff/azune_aer.toml`` (stretch, no limit)
+   * - DR18
+     - An ADC bridge with the default 0.1 to 0.9 V band gives an unknown on
+       nearly every ``spike_out`` edge. The kit's flop model keeps an
+       unknown output after an unknown clock edge unless D equals Q, which a
+       toggle flop never has.
+     - The array bench fails at every corner
+     - Both bridge thresholds at half of ``vdd_io`` at each corner, ``clk``
+       and ``event_ready`` made on the digital side, and a figure for any
+       unknown output after the reset release.
+     - array_unknown at tt, slow and fast
+   * - DR19
+     - Counting spikes and events over a fixed window reports a loss when a
+       spike falls in the last few hundred nanoseconds, with its event still
+       in the synchroniser.
+     - False failures
+     - Each spike is paired with one event of its address taken within 8
+       ``clk`` cycles of its ``spike_out`` rise, spikes in the last 1 us are
+       not counted, and missing and extra events are separate figures.
+     - array_missing and array_extra; the pairing cases of
+       ``tests/test_array.py``
+   * - DR20
+     - ``d_cosim`` takes vectors most significant bit first, so neurons
+       listed 0 to 3 would be read at addresses 3 to 0, and equal tails
+       would hide it.
+     - Wrong addresses pass
+     - A cosimulation top with one 7-bit input and one 4-bit output vector
+       in a stated order, and four tails of 4.05, 7.6, 20 and 40 nA. A deck
+       with the spike bits reversed gave 32 missing and 33 extra events at
+       tt.
+     - array_missing and array_extra
+   * - DR21
+     - ``spike_out`` falls in about 3.5 ns at slow against the flop's 1.5 ns
+       clock transition, and at fast its shortest pulse may be 60 to
+       75 ns.
+     - The toggle flop's timing is unchecked; the logic bench misses the
+       shortest pulses
+     - A sky130_fd_sc_hd__clkbuf_1 before each toggle flop, kept through the
+       flow, and logic bench widths from 50 ns. The buffer's own input has the
+       same 1.5 ns limit, so OpenSTA reports the four buffer inputs at slow
+       and fast (the fall is 3.92 ns at slow, 0.36 V, 10 to 90%). This stays
+       open until the macro's output falls faster.
+     - spike_buffers, slew_slow and slew_fast (open, in ``signoff/pending``);
+       shortest_width_ns of the logic bench
+
 Planted faults
 --------------
 
@@ -298,6 +368,13 @@ the datasheet, and add make model".
        50 kHz tail fell from 2.91 to 1.45 nA and the model's interval there
        rose from 18.6 to 34.3 us, while it still agreed with the macro within
        8.1%.
+   * - ``aer_taken_reversed`` (``signoff/azune_aer.toml``)
+     - The mask of the event being taken is built most significant bit
+       first, so taking one neuron's event clears another neuron's pending
+       bit.
+     - aer_failures of the self-checking bench, in
+       ``signoff run signoff/azune_aer.toml`` at the commit "Merge branch
+       'logic'". This fault is not in the CI run named above.
    * - ``leak_output_on_vss`` (``signoff/azune.toml``)
      - The leak's output is wired to ``vss`` instead of ``vmem`` in the
        macro, a wiring slip that the blocks alone do not show.

@@ -121,6 +121,15 @@ def test_third_synchroniser_flop_adds_one_cycle(tmp_path):
     assert figures["failures"] == 0
 
 
+# The late neuron sits at either end of the spike vector, so the worst is
+# taken over every neuron whichever one is slow.
+@pytest.mark.parametrize("patch", ["neuron0_three_edges_late.patch", "neuron3_three_edges_late.patch"])
+def test_worst_latency_follows_the_late_neuron_on_either_side(clean, tmp_path, patch):
+    (_, figures), _ = clean
+    _, late = run_bench(project_copy(tmp_path, patch), "aer")
+    assert figures["random_worst_latency"] < late["random_worst_latency"] <= figures["random_worst_latency"] + 3
+
+
 def test_lost_count_without_reset_is_unknown(tmp_path):
     work = project_copy(tmp_path, "lost_not_reset.patch")
     _, figures = run_bench(work, "aer")

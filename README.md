@@ -9,7 +9,9 @@ capacitor. The neuron runs from one rail `vdd_n` of 0.36 to 0.44 V and fires
 tonically at a rate set by the synaptic tail current, from about 20 kHz at
 2 nA to 200 kHz at 40 nA. A Wilson current-mirror level shifter and a
 two-inverter buffer on `vdd_io` (1.8 V) give one pulse per spike to the
-spike-routing logic.
+spike-routing logic. Four macros form the array `azune_array4`, and the
+address-event transmitter `azune_aer`, synthesised to sky130_fd_sc_hd on
+`vdd_io`, turns their output pulses into events for that logic.
 
 ```
  syn_tail (from bench)  syn_in  syn_ref                  ibias_leak (from bench)
@@ -217,6 +219,109 @@ and 0.40 V on the extracted core). It prints the worst error as
 `.noise` current added as a seeded random current as `noise_jitter_pct`,
 an estimate. A failed run or fit makes it exit non-zero.
 
+## Array and event interface
+
+`azune_array4` (`cells/azune_array4.spice`) holds four `azune` macros on
+shared `vdd_n`, `vdd_io` and `vss`, each with its own `syn_tail`, `syn_in`,
+`syn_ref`, `ibias_leak` and `spike_out`. The transmitter `azune_aer`
+(`rtl/azune_aer.sv`) sits beside them on `vdd_io`.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| `clk` | in | 1 | routing clock, 20 MHz in the benches |
+| `rst_n` | in | 1 | asynchronous assert, release synchronised to `clk` |
+| `spike_out` | in | 4 | one pulse per spike from each neuron, asynchronous to `clk` |
+| `event_valid` | out | 1 | an event is offered |
+| `event_addr` | out | 2 | the neuron that fired, held while `event_valid` is high |
+| `event_ready` | in | 1 | the router takes the event on a rising `clk` with both high |
+| `overflow` | out | 1 | sticky, a spike came while its neuron's event was still pending |
+| `lost_spikes` | out | 8 | spikes lost that way, saturating at 255 |
+
+Each `spike_out` passes a sky130_fd_sc_hd__clkbuf_1 and clocks a toggle flop
+of its own, so a pulse of any width is caught without sampling. The toggle
+is synchronised into `clk` by two flops, and its edge sets the neuron's
+pending bit. A round-robin arbiter offers one pending neuron at a time,
+starting after the address offered last.
+
+Handshake timing, in rising `clk` edges after the `spike_out` rise:
+- the toggle is sampled at the first edge and reaches the second flop at the
+  second, and the event is offered at the third (`event_valid` high with its
+  `event_addr`);
+- an offered event stays unchanged until an edge with `event_ready` high
+  takes it, and the next pending neuron is offered at that same edge, so the
+  router can take one event per cycle;
+- four spikes at once are all offered within 8 edges with `event_ready` held
+  high (6 in the logic bench);
+- a spike that arrives while its neuron's event is still pending is lost,
+  raises `overflow` and counts in `lost_spikes`. Both clear only in reset.
+
+`rst_n` clears the toggle flops at once and the rest through the
+synchroniser, so the outputs are low two edges after the first `clk` edge in
+reset. A spike that rises within a few nanoseconds of the `rst_n` release may
+be lost.
+
+The transmitter has a configuration of its own, `signoff/azune_aer.toml`,
+whose command benches need no corner:
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| aer | `benches/logic/azune_aer_tb.sv` in Icarus: 250 random spikes a neuron (widths 50 ns to 3.5 us, intervals 5 to 10 us, random `event_ready`), 16 bursts of four spikes at once, and holds of `event_ready` that lose spikes, with the bench's own count of the loss | failures, burst_cycles, overflow_lost_error, overflow_raised |
+| reset | `benches/logic/azune_aer_reset_tb.sv` on the RTL from unknown state, twelve resets with the spikes moving | unknown_outputs, wrong_reset_values |
+| reset_netlist | the same test on the flow's synthesised netlist with the kit's functional cell models | unknown_outputs |
+| flow | `flow/figures.py` on the routed design of `make aer`: OpenSTA at the flow's slow and fast Liberty alone, with the flow's OpenRCX parasitics and a 5% derate, and at tt for power | route_drc_violations, setup and hold slack at slow and fast, slew_violations at slow and fast, spike_buffers, cell_area_um2, power_tt_uw |
+
+`make aer` takes the RTL through the stock OpenROAD flow (`flow/run.sh`,
+`flow/config.mk`, `flow/constraint.sdc`) on sky130hd into `build/aer`, with
+the ss 1.60 V and ff 1.95 V Liberty at -40 C as its slow and fast corners.
+The flow's own LVS is not used. The array bench, `benches/array.sp` in the
+main configuration, runs the four macros as transistors (cores extracted) at
+tails of 4.05, 7.6, 20 and 40 nA with the flow's synthesised netlist in
+`d_cosim` (Icarus, `benches/array_cosim.v`, compiled by `make cosim`). Each
+`spike_out` reaches the transmitter through an ADC bridge with both
+thresholds at half of `vdd_io`, and `clk` and a seeded `event_ready` that is
+never low two cycles running are made by XSPICE gates. `benches/array.py`
+pairs each spike (counted on `spike`) with one event of its address taken
+within 8 `clk` cycles of its `spike_out` rise, leaves out spikes in the last
+1 us of the run, and prints missing, extra and unknown outputs.
+
+Figures of the array bench (`signoff sim signoff/azune.toml array`, one
+corner at a time, at the commit "Merge branch 'array', and build the flow
+and the cosimulation before sign-off"), with the cores extracted and the
+periphery as schematics. The run times are of one ngspice thread, slow and
+fast running side by side. Spikes equal events for every neuron, and
+missing, extra and unknown outputs are 0 at every corner:
+
+| Corner | 4.05 nA | 7.6 nA | 20 nA | 40 nA | Run time |
+|---|---|---|---|---|---|
+| tt, 0.40 V | 9 | 20 | 51 | 93 | 2 min 19 s |
+| slow, 0.36 V | 7 | 14 | 31 | 46 | about 1 min |
+| fast, 0.44 V | 9 | 20 | 56 | 111 | about 2 min 40 s |
+
+Figures of `signoff run signoff/azune_aer.toml` at the commit "Merge branch
+'logic'" (SIGNOFF OPEN, the two slew rows listed in `signoff/pending`):
+
+| Row | Limit | Figure |
+|---|---|---|
+| aer_failures | 0 | 0 (1000 spikes, 1000 events, worst latency 5 edges) |
+| aer_burst_cycles | 8 cycles or less | 6 |
+| aer_lost_count | 0 | 0 (37 lost, 37 counted; 255 at saturation) |
+| aer_overflow_raised | 1 | 1 |
+| aer_reset_unknown, aer_reset_netlist_unknown, aer_reset_values | 0 | 0 |
+| route_drc | 0 | 0 |
+| setup_slow, hold_slow | 0 ns or more | 32.56 ns, 0.636 ns |
+| setup_fast, hold_fast | 0 ns or more | 37.83 ns, 0.155 ns |
+| spike_buffers | 4 | 4 |
+| slew_slow, slew_fast | 0 | 4 and 4 (open) |
+| cell_area (no limit) | | 1880.6 um2 |
+| power_tt (no limit) | | 109.1 uW |
+
+The slew rows are the four clock buffers' inputs, which see the 3.92 ns
+fall of `spike_out` at slow against the 1.5 ns that the kit's Liberty
+allows every input. The toggle flops act on the rise (1.49 ns). The power is
+mostly the clock tree and the flops' internal power at 20 MHz, and the
+combinational share comes from OpenSTA's default activity, which overstates
+logic that moves a few times per spike.
+
 ## Commands
 
 | Command | What it does |
@@ -228,10 +333,15 @@ an estimate. A failed run or fit makes it exit non-zero.
 | `make plots RUNS=DIR` | redraws `doc/rate_vs_tail.png` and `doc/synapse.png` from the sweep and synapse runs of `signoff sim` under `DIR` |
 | `make mismatch` | 300 mismatch samples of the tonic bench at tt and 0.40 V (outside CI) |
 | `make -j4 crossings JOBS=2` | every bench of the main configuration at the ten process, temperature and R/C crossings, one folder each, then `doc/crossings_table.rst` from the runs (outside CI) |
-| `make test` | what CI runs: `make layout`, `signoff run` on every configuration in `signoff/`, then `signoff/pending`, then the project's own tests |
+| `make aer` | takes `azune_aer` through the stock OpenROAD flow into `build/aer` |
+| `make cosim` | compiles the flow's synthesised netlist and `benches/array_cosim.v` for `d_cosim` |
+| `make logic` | the transmitter's Icarus benches, outside sign-off |
+| `make test` | what CI runs: `make layout`, `make aer` and `make cosim`, `signoff run` on every configuration in `signoff/`, then `signoff/pending`, then the project's own tests |
 
-The project needs these tools, installed on the machine: ngspice, Magic, the
-sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run`
+The project needs these tools, installed on the machine: ngspice (with its
+XSPICE `d_cosim` and Icarus's libvvp), Magic, Icarus Verilog, Yosys,
+OpenROAD with its stock flow under `$FLOW_HOME`, KLayout, the sky130A PDK
+under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run`
 judges every row of the specification at every corner and prints a verdict on
 its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, with its figure and reason.
