@@ -4,40 +4,12 @@
 module azune_aer_reset_tb;
 
   localparam real PERIOD_NS     = 50.0;      // 20 MHz
+  localparam int  STREAMS       = 6;
   localparam int  TRIALS        = 12;
   localparam int  BEFORE_RESET  = 10;        // cycles of random inputs on unknown state
   localparam int  AFTER_RELEASE = 32;        // cycles checked after rst_n rises
 
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic [3:0] spike_out;
-  logic       event_valid;
-  logic [1:0] event_addr;
-  logic       event_ready;
-  logic       overflow;
-  logic [7:0] lost_spikes;
-
-  azune_aer dut (.*);
-
-  // Icarus 13 gives $isunknown of some concatenations as 1 with every bit
-  // known, so the outputs are gathered on a wire and reduced to find an x or z.
-  wire [11:0] outputs = {event_valid, event_addr, overflow, lost_spikes};
-
-  always #(PERIOD_NS / 2.0) clk = ~clk;
-
-  // RANDOM STREAMS
-  logic [31:0] streams [0:5];
-  int          seed = 1;
-
-  function automatic int draw(input int stream, input int low, input int high);
-    logic [31:0] x;
-    x = streams[stream];
-    x ^= x << 13;
-    x ^= x >> 17;
-    x ^= x << 5;
-    streams[stream] = x;
-    draw = low + int'(x % (high - low + 1));
-  endfunction
+  `include "azune_aer_harness.svh"
 
   // INPUTS
   // Pulses here are as short as 50 ns and come far faster than any neuron
@@ -78,7 +50,7 @@ module azune_aer_reset_tb;
   // SEQUENCE
   initial begin
     void'($value$plusargs("seed=%d", seed));
-    for (int stream = 0; stream < 6; stream++)
+    for (int stream = 0; stream < STREAMS; stream++)
       streams[stream] = 32'h9e3779b9 * (seed * 8 + stream + 1) | 32'h1;
 
     rst_n     = 1'b1;

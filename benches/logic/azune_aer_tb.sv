@@ -4,6 +4,7 @@
 module azune_aer_tb;
 
   localparam real PERIOD_NS      = 50.0;     // 20 MHz
+  localparam int  STREAMS        = 5;        // four neurons and event_ready
   localparam int  LATENCY_LIMIT  = 8;        // clk edges with event_ready high
   localparam int  LONGEST_LOW    = 6;        // event_ready low run in the random run
   localparam int  QUEUE_DEPTH    = 64;
@@ -15,41 +16,10 @@ module azune_aer_tb;
 
   typedef enum int {READY_LOW, READY_HIGH, READY_RANDOM} ready_mode_t;
 
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic [3:0] spike_out;
-  logic       event_valid;
-  logic [1:0] event_addr;
-  logic       event_ready;
-  logic       overflow;
-  logic [7:0] lost_spikes;
-
-  azune_aer dut (.*);
-
-  // Icarus 13 gives $isunknown of some concatenations as 1 with every bit
-  // known, so the outputs are gathered on a wire and reduced to find an x or z.
-  wire [11:0] outputs = {event_valid, event_addr, overflow, lost_spikes};
-
-  always #(PERIOD_NS / 2.0) clk = ~clk;
-
-  // RANDOM STREAMS
-  // One xorshift stream per neuron and one for event_ready, so a change in one
-  // process leaves the others' draws alone.
-  logic [31:0] streams [0:4];
-  int          seed = 1;
-
-  function automatic int draw(input int stream, input int low, input int high);
-    logic [31:0] x;
-    x = streams[stream];
-    x ^= x << 13;
-    x ^= x >> 17;
-    x ^= x << 5;
-    streams[stream] = x;
-    draw = low + int'(x % (high - low + 1));
-  endfunction
+  `include "azune_aer_harness.svh"
 
   task automatic seed_streams(input int phase);
-    for (int stream = 0; stream < 5; stream++)
+    for (int stream = 0; stream < STREAMS; stream++)
       streams[stream] = 32'h9e3779b9 * (seed * 16 + phase * 5 + stream + 1) | 32'h1;
   endtask
 

@@ -23,7 +23,7 @@ for file in "${sources[@]}" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"; do
 done
 
 mkdir -p "$out"
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s "$top" -o "$out/$bench.vvp" \
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I "$root/benches/logic" -s "$top" -o "$out/$bench.vvp" \
   "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "${sources[@]}"
 
 # vvp can end with status 0 before a bench is through (an early $finish, or no
