@@ -372,9 +372,11 @@ the datasheet, and add make model".
      - The mask of the event being taken is built most significant bit
        first, so taking one neuron's event clears another neuron's pending
        bit.
-     - aer_failures of the self-checking bench, in
-       ``signoff run signoff/azune_aer.toml`` at the commit "Merge branch
-       'logic'". This fault is not in the CI run named above.
+     - aer_failures of the self-checking bench, in ``signoff run
+       signoff/azune_aer.toml`` at the commit "Merge branch 'logic'" and in
+       the CI run at the commit "Hold the logic benches' signals, instance,
+       clock and random streams in one include". This fault was added after
+       the CI run named above.
    * - ``leak_output_on_vss`` (``signoff/azune.toml``)
      - The leak's output is wired to ``vss`` instead of ``vmem`` in the
        macro, a wiring slip that the blocks alone do not show.

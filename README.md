@@ -347,11 +347,16 @@ its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, with its figure and reason.
 Python 3 needs numpy, scipy, matplotlib and pytest, which `.ci/run` installs.
 
-`.ci/run` took 14 min 34 s in a fresh clone at the commit "Take the spike_b
-inverter to 6 and 3 um: 8 and 4 um moved the shifter's trip so near half
-rail that the first spike from the loop's DC point at slow, 0.44 V gave a
-slow and early output edge", on an 8-core machine with an empty HOME, of
-which `make test` took 868 s. Most of that is the sign-off run of
-`signoff/azune.toml` (530 s for its rows and 210 s for its two faults),
-whose benches run in parallel on every core. A 2-core machine will take
-about four times as long.
+`.ci/run` took 11 min 49 s in a fresh clone at the commit "Hold the logic
+benches' signals, instance, clock and random streams in one include", on an
+8-core machine with an empty HOME, of which `make test` took 693 s. Most of
+that is the sign-off run of `signoff/azune.toml` (357 s for its rows, the
+array bench among them, and 115 s for its two faults), whose benches run in
+parallel on every core, then the stock flow of `make aer` (about 110 s on
+two cores) and pytest (75 s, 139 tests). That run ended SIGNOFF PASS for
+`signoff/azune.toml` and `signoff/azune_core.toml`, and SIGNOFF OPEN for
+`signoff/azune_aer.toml`, whose two slew rows are listed in
+`signoff/pending`. Every figure it printed for the macro equals the table
+under Results, and every array and transmitter figure equals the tables
+under Array and event interface. A 2-core machine will take about four
+times as long.
