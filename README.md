@@ -304,7 +304,7 @@ Figures of `signoff run signoff/azune_aer.toml` at the commit "Merge branch
 |---|---|---|
 | aer_failures | 0 | 0 (1000 spikes, 1000 events, worst latency 5 edges) |
 | aer_burst_cycles | 8 cycles or less | 6 |
-| aer_lost_count | 0 | 0 (37 lost, 37 counted; 255 at saturation) |
+| aer_lost_count | 0 | 0 (overflow run: 328 spikes sent, 15 events taken, 37 lost and 37 counted after three holds, 255 read and expected at saturation) |
 | aer_overflow_raised | 1 | 1 |
 | aer_reset_unknown, aer_reset_netlist_unknown, aer_reset_values | 0 | 0 |
 | route_drc | 0 | 0 |
