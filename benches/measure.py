@@ -84,6 +84,24 @@ def answers(rise, fall, pulse):
             yield later[0] - start, pulse[(pulse >= start) & (pulse < stop)] - start
 
 
+def high_stretches(time, signal, level):
+    """Start and end of each stretch of signal above level; one that runs off either end of the data ends there."""
+    above = signal > level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    fraction = (level - signal[change]) / (signal[change + 1] - signal[change])
+    times = time[change] + fraction * (time[change + 1] - time[change])
+    if above[0]:
+        times = np.append(time[0], times)
+    if above[-1]:
+        times = np.append(times, time[-1])
+    return times.reshape(-1, 2)
+
+
+def longest_high(time, signal, level):
+    stretches = high_stretches(time, signal, level)
+    return float(np.max(np.diff(stretches, axis=1))) if len(stretches) else 0.0
+
+
 def window_mean(time, values, start, stop):
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     points = np.interp(grid, time, values)
@@ -184,6 +202,64 @@ def rest(wave, settings, least=200e-6):
     return {"spikes": len(spikes(wave, settings.vdd)[0])}
 
 
+OVERLOAD_TAILS = (40e-9, 80e-9, 120e-9, 200e-9)  # the steps of the overload bench
+ONE_PULSE_TO = 80e-9  # every spike up to this tail gives a pulse
+
+
+def overload(wave, settings):
+    time, tail = wave["time"], wave["itail"]
+    if (tail <= 0).any():
+        raise MeasureError("the tail current is not positive throughout")
+
+    # Each sample belongs to the step whose tail is nearest on a log scale
+    nominal = np.array(OVERLOAD_TAILS)
+    step = np.abs(np.log(tail[:, None] / nominal)).argmin(axis=1)
+    rise, fall = spikes(wave, settings.vdd)
+    found = pulses(wave, settings.vdd_io)
+    step_at = lambda when: step[np.clip(np.searchsorted(time, when), 0, len(time) - 1)]
+
+    figures, missed = {}, 0
+    for index, value in enumerate(nominal):
+        label = f"{value * 1e9:.0f}na"
+        inside = step == index
+        if not inside.any():
+            raise MeasureError(f"no part of the run at a tail near {value * 1e9:g} nA")
+        figures[f"tail_{label}"] = tail[inside].mean() * 1e9
+        figures[f"spikes_{label}"] = int(np.sum(step_at(rise) == index))
+        figures[f"pulses_{label}"] = int(np.sum(step_at(found) == index))
+
+    # A spike's pulse is the one between its rise and the next rise
+    for start, stop in zip(rise, np.append(rise[1:], np.inf)):
+        if nominal[step_at(start)] <= ONE_PULSE_TO * 1.001:
+            missed += not np.any((found >= start) & (found < stop))
+    figures["missed_to_80na"] = missed
+    figures["longest_high_us"] = longest_high(time, wave["spike_out"], settings.vdd_io / 2) * 1e6
+    return figures
+
+
+RAIL_FLOOR = 0.05  # volts on vdd_n, under which the core cannot spike
+SPIKE_LEAD = 3e-6  # a pulse with no spike rise this long before it is false
+
+
+def sequence(wave, settings):
+    time, rail, out = wave["time"], wave["vdd_n"], wave["spike_out"]
+
+    # Spikes are counted against the rail as it is at that moment
+    ratio = np.where(rail > RAIL_FLOOR, wave["spike"] / np.maximum(rail, RAIL_FLOOR), 0.0)
+    rise = crossings(time, ratio, 0.5, HYSTERESIS)
+    found = pulses(wave, settings.vdd_io)
+
+    last = np.searchsorted(rise, found, side="right") - 1
+    lead = found - np.where(last >= 0, rise[np.maximum(last, 0)], -np.inf)
+    after = rise[rise >= settings.dip_end]
+    missed = sum(not np.any((found >= start) & (found < stop))
+                 for start, stop in zip(after, np.append(after[1:], np.inf)))
+    return {"false_pulses": int(np.sum(lead > SPIKE_LEAD)),
+            "longest_high_us": longest_high(time, out, settings.vdd_io / 2) * 1e6,
+            "spikes_after_dip": len(after),
+            "missed_after_dip": missed}
+
+
 # COMMAND LINE
 
 BENCHES = {
@@ -193,6 +269,8 @@ BENCHES = {
     "startup": (startup, ["spike_out"], ["vdd_io", "ramp_end"]),
     "power": (power, ["spike_out", "p_neuron", "p_io"], ["vdd_io"]),
     "rest": (rest, ["spike"], ["vdd"]),
+    "overload": (overload, ["spike", "spike_out", "itail"], ["vdd", "vdd_io"]),
+    "sequence": (sequence, ["spike", "spike_out", "vdd_n"], ["vdd_io", "dip_end"]),
 }
 
 
@@ -219,6 +297,7 @@ def main(argv=None):
     parser.add_argument("--vdd-io", type=float, default=os.environ.get("SIGNOFF_VDD_IO"), help="default $SIGNOFF_VDD_IO")
     parser.add_argument("--steps", type=int, choices=range(1, 11), default=10, help="sweep files (default 10)")
     parser.add_argument("--ramp-end", type=float, help="end of the start-up ramp in s")
+    parser.add_argument("--dip-end", type=float, help="end of the neuron rail's dip in s")
     settings = parser.parse_args(argv)
 
     # The sign-off tool reads stdout and stderr merged, so a failure starts
