@@ -9,7 +9,8 @@ xtail_diode ref_tail ref_tail vbench vbench sky130_fd_pr__pfet_01v8 w=1 l=16 ad=
 xtail_out tail_meter ref_tail vbench vbench sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vtail_meter tail_meter syn_tail 0
 xleak_diode ref_leak ref_leak vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xleak_out ibias_leak ref_leak vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleak_out leak_meter ref_leak vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vleak_meter leak_meter ibias_leak 0
 
 * SYNAPSE INPUTS
 rsyn_in syn_in_source syn_in 10k

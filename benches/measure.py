@@ -170,7 +170,7 @@ def jitter(wave, settings, skip=3, count=20):
     return {"interval_jitter_pct": 100 * np.std(intervals, ddof=1) / np.mean(intervals)}
 
 
-def startup(wave, settings, steady=3):
+def startup(wave, settings, steady=3, before=1e-6):
     found = pulses(wave, settings.vdd_io)
 
     # A pulse that starts while the rails are still ramping is a power-up
@@ -183,6 +183,16 @@ def startup(wave, settings, steady=3):
     # The first interval is left out of the steady mean
     if len(after) >= steady + 2:
         figures["first_spike_intervals"] = (after[0] - settings.ramp_end) / np.mean(np.diff(after)[-steady:])
+
+        # The spike couples into the leak pin and moves the metered current by
+        # a few percent at the pulse itself, so the leak at the first spike is
+        # its mean over the microsecond before. Whole steady intervals hold as
+        # much of that kick as of its return, and their mean is the settled leak.
+        time, leak = wave["time"], wave["ileak"]
+        settled = window_mean(time, leak, after[-steady - 1], after[-1])
+        if not settled > 0:
+            raise MeasureError(f"the settled leak current is {settled * 1e9:.3g} nA, not positive")
+        figures["leak_at_first_spike"] = window_mean(time, leak, after[0] - before, after[0]) / settled
     return figures
 
 
@@ -266,7 +276,7 @@ BENCHES = {
     "tonic": (tonic, ["vmem", "spike", "spike_out"], ["vdd", "vdd_io"]),
     "sweep": (sweep, ["spike", "spike_out", "itail"], ["vdd", "vdd_io"]),
     "jitter": (jitter, ["spike_out"], ["vdd_io"]),
-    "startup": (startup, ["spike_out"], ["vdd_io", "ramp_end"]),
+    "startup": (startup, ["spike_out", "ileak"], ["vdd_io", "ramp_end"]),
     "power": (power, ["spike_out", "p_neuron", "p_io"], ["vdd_io"]),
     "rest": (rest, ["spike"], ["vdd"]),
     "overload": (overload, ["spike", "spike_out", "itail"], ["vdd", "vdd_io"]),

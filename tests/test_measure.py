@@ -265,34 +265,78 @@ def test_jitter_of_alternating_intervals(tmp_path, capsys):
     assert figures(capsys, "jitter", "--dir", tmp_path, "--vdd-io", VDD_IO) == {}
 
 
+def startup_leak(crossings, low=1.0 * NA, high=1.4 * NA):
+    """ileak rising from 0 to low at the fourth crossing from the end, then a triangle up to high and back over each
+    interval after it, so that the last three intervals average (low + high) / 2."""
+    corners = [(0.0, 0.0)]
+    for start, stop in zip(crossings[-4:], crossings[-3:]):
+        corners += [(start, low), ((start + stop) / 2, high)]
+    return corners + [(crossings[-1], low)]
+
+
 @pytest.mark.parametrize("first, ramp_pulses", [(8 * US, 1), (25 * US, 0)])
 def test_startup_first_spike(tmp_path, capsys, first, ramp_pulses):
     vdd_io, rise = 1.62, 1 * US
     starts = [first]
     for interval in [14, 12, 10, 10, 10]:
         starts.append(starts[-1] + interval * US)
+    found_at = [crossing(start, rise, vdd_io, 0.9) for start in starts]
     write_wave(tmp_path / "startup.dat", starts[-1] + 5 * US,
-               spike_out=trapezoids(starts, vdd_io, rise, 5 * NS, width=1 * US))
+               spike_out=trapezoids(starts, vdd_io, rise, 5 * NS, width=1 * US), ileak=startup_leak(found_at))
 
     # spike_out is counted at 0.9 V, not at half of its rail. A pulse during
     # the ramp is a glitch, and the first spike is the next one.
     found = figures(capsys, "startup", "--dir", tmp_path, "--vdd-io", vdd_io, "--ramp-end", 10e-6)
-    first_crossing = crossing(starts[ramp_pulses], rise, vdd_io, 0.9)
+    first_crossing = found_at[ramp_pulses]
     assert found["ramp_pulses"] == ramp_pulses
     assert found["first_spike_us"] == pytest.approx(first_crossing / US, rel=1e-7)
     assert found["first_spike_intervals"] == pytest.approx((first_crossing - 10 * US) / (10 * US), abs=1e-7)
 
+    # The leak ramp over the microsecond before the first spike, against 1.2 nA
+    before = 1.0 * (first_crossing - 0.5 * US) / found_at[-4]
+    assert found["leak_at_first_spike"] == pytest.approx(before / 1.2, rel=1e-6)
+
     # Five pulses after the ramp are needed
     write_wave(tmp_path / "startup.dat", starts[-2] + 5 * US,
-               spike_out=trapezoids(starts[:-1], vdd_io, rise, 5 * NS, width=1 * US))
+               spike_out=trapezoids(starts[:-1], vdd_io, rise, 5 * NS, width=1 * US), ileak=startup_leak(found_at))
     found = figures(capsys, "startup", "--dir", tmp_path, "--vdd-io", vdd_io, "--ramp-end", 10e-6)
     assert ("first_spike_intervals" in found) == (ramp_pulses == 0)
+    assert ("leak_at_first_spike" in found) == (ramp_pulses == 0)
 
 
 def test_startup_pulse_only_during_ramp(tmp_path, capsys):
-    write_wave(tmp_path / "startup.dat", 100 * US, spike_out=output_pulses([5 * US]))
+    write_wave(tmp_path / "startup.dat", 100 * US, spike_out=output_pulses([5 * US]), ileak=constant(1.2 * NA, 100 * US))
     found = figures(capsys, "startup", "--dir", tmp_path, "--vdd-io", VDD_IO, "--ramp-end", 10e-6)
     assert found == {"ramp_pulses": 1}
+
+
+STARTUP_GARBLED = {
+    "missing": "no column ileak",
+    "not a number": "could not convert string",
+    "nan": "not finite at line 6",
+    "reversed": "settled leak current is -1.2 nA, not positive",
+}
+
+
+@pytest.mark.parametrize("kind", STARTUP_GARBLED)
+def test_cli_fails_on_a_bad_leak_column(tmp_path, kind):
+    starts = [(15 + 10 * k) * US for k in range(8)]
+    leak = -1.2 * NA if kind == "reversed" else 1.2 * NA
+    columns = {"spike_out": output_pulses(starts), "ileak": constant(leak, 100 * US)}
+    if kind == "missing":
+        del columns["ileak"]
+    path = write_wave(tmp_path / "startup.dat", 100 * US, **columns)
+    lines = path.read_text().splitlines()
+    if kind == "not a number":
+        replace_line(path, 5, lines[5].replace("e-09", "e-0x", 1))
+    elif kind == "nan":
+        replace_line(path, 5, " ".join(lines[5].split()[:2] + ["nan"]))
+
+    done = run_cli("startup", "--dir", tmp_path, "--vdd-io", VDD_IO, "--ramp-end", 10e-6)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert done.stderr.startswith("measure: startup: failed") and done.stderr.count("\n") == 1
+    assert STARTUP_GARBLED[kind] in done.stderr
 
 
 def test_power_over_whole_intervals(tmp_path, capsys):
