@@ -373,6 +373,142 @@ def test_rest_counts_spikes(tmp_path, capsys, spikes, count):
 
 # COMMAND LINE
 
+# OVERLOAD AND SEQUENCING
+
+OVERLOAD_STEPS = [(40 * NA, 4 * US), (80 * NA, 3 * US), (120 * NA, 2.5 * US), (200 * NA, 2 * US)]
+
+
+def overload_spikes(length=40 * US):
+    """Spike starts and the tail for four steps of the given length, a spike 1 us into each interval."""
+    starts, tail = [], []
+    for index, (current, period) in enumerate(OVERLOAD_STEPS):
+        begin = index * length
+        starts += list(np.arange(begin + 1 * US, begin + length - 0.5 * US, period))
+        tail += [(begin, current), (begin + length - 50 * NS, current)]
+    return starts, tail, 4 * length
+
+
+def high_span(width, rise=2.5 * NS, fall=5 * NS):
+    """Time above half of the rail for a trapezoid with a flat top of the given width."""
+    return width + rise / 2 + fall / 2
+
+
+@pytest.mark.parametrize("stuck_first", [True, False])
+def test_overload_counts_and_longest_high_in_either_order(tmp_path, capsys, stuck_first):
+    starts, tail, stop = overload_spikes()
+
+    # Every spike up to 80 nA gets a pulse but the fourth at 80 nA. One output
+    # stretch of 7 us and one of 3 us sit at 120 and 200 nA, in either order.
+    at_80 = [start for start in starts if 40 * US <= start < 80 * US]
+    normal = [start + 20 * NS for start in starts if start < 80 * US and start != at_80[3]]
+    long_at, short_at = (81 * US, 121 * US) if stuck_first else (121 * US, 81 * US)
+    out = sorted(trapezoids(normal, VDD_IO, 2.5 * NS, 5 * NS)[1:] + trapezoids([long_at], VDD_IO, 2.5 * NS, 5 * NS, 7 * US)[1:]
+                 + trapezoids([short_at], VDD_IO, 2.5 * NS, 5 * NS, 3 * US)[1:])
+    write_wave(tmp_path / "overload.dat", stop, spike=trapezoids(starts, VDD, 5 * NS, 5 * NS),
+               spike_out=[(0.0, 0.0)] + out, itail=tail)
+
+    found = figures(capsys, "overload", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO)
+    for current, period in OVERLOAD_STEPS:
+        label = f"{current / NA:.0f}na"
+        assert found[f"tail_{label}"] == pytest.approx(current / NA, rel=1e-6)
+        assert found[f"spikes_{label}"] == len(np.arange(1 * US, 39.5 * US, period))
+    assert found["pulses_40na"] == 10
+    assert found["pulses_80na"] == 12
+    assert found["pulses_120na"] + found["pulses_200na"] == 2
+    assert found["missed_to_80na"] == 1
+    assert found["longest_high_us"] == pytest.approx(high_span(7 * US) / US, rel=1e-6)
+
+
+def test_overload_stretch_at_the_end_runs_to_the_end(tmp_path, capsys):
+    starts, tail, stop = overload_spikes()
+    pulses = [start + 20 * NS for start in starts if start < 80 * US]
+    out = trapezoids(pulses, VDD_IO, 2.5 * NS, 5 * NS) + [(150 * US, 0.0), (150 * US + 2.5 * NS, VDD_IO), (stop, VDD_IO)]
+    write_wave(tmp_path / "overload.dat", stop, spike=trapezoids(starts, VDD, 5 * NS, 5 * NS), spike_out=out, itail=tail)
+    found = figures(capsys, "overload", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO)
+    assert found["missed_to_80na"] == 0
+    assert found["longest_high_us"] == pytest.approx((stop - 150 * US - 1.25 * NS) / US, rel=1e-6)
+
+
+OVERLOAD_GARBLED = {
+    "missing": "no column itail",
+    "reversed": "tail current is not positive",
+    "no 200 nA step": "no part of the run at a tail near 200 nA",
+}
+
+
+@pytest.mark.parametrize("kind", OVERLOAD_GARBLED)
+def test_cli_fails_on_a_bad_overload_tail(tmp_path, kind):
+    starts, tail, stop = overload_spikes()
+    if kind == "reversed":
+        tail = [(time, -current) for time, current in tail]
+    elif kind == "no 200 nA step":
+        tail = [(time, min(current, 120 * NA)) for time, current in tail]
+    columns = {"spike": trapezoids(starts, VDD, 5 * NS, 5 * NS), "spike_out": output_pulses(starts), "itail": tail}
+    if kind == "missing":
+        del columns["itail"]
+    write_wave(tmp_path / "overload.dat", stop, **columns)
+    done = run_cli("overload", "--dir", tmp_path, "--vdd", VDD, "--vdd-io", VDD_IO)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert done.stderr.startswith("measure: overload: failed") and done.stderr.count("\n") == 1
+    assert OVERLOAD_GARBLED[kind] in done.stderr
+
+
+def sequence_rail(stop):
+    """The neuron rail up over 100 us, a dip to 0.1 V from 150 to 160 us, then steady."""
+    return [(0.0, 0.0), (100 * US, VDD), (150 * US, VDD), (151 * US, 0.1), (160 * US, 0.1), (161 * US, VDD), (stop, VDD)]
+
+
+def test_sequence_false_pulses_and_recovery(tmp_path, capsys):
+    stop = 240 * US
+    rail = sequence_rail(stop)
+
+    # Spikes scaled to the rail of their moment: one at 60 us on 0.24 V, one in
+    # the dip on 0.1 V, and regular ones from 110 us and from 170 us.
+    spikes = [(60 * US, 0.24), (153 * US, 0.1)] + [(time * US, VDD) for time in [110, 120, 130, 140, 170, 180, 190, 200, 210, 220]]
+    spike = [(0.0, 0.0)]
+    for start, high in spikes:
+        spike += [(start, 0.0), (start + 5 * NS, high), (start + 205 * NS, high), (start + 210 * NS, 0.0)]
+
+    # Good pulses 20 ns after each spike but the one at 200 us (missed after the
+    # dip); false ones at 20 us (vdd_n at 0.016 V, under the floor), at 80 us
+    # (no spike) and 4 us after the spike at 130 us; one 2 us after the spike at
+    # 140 us is not false.
+    good = [start + 20 * NS for start, _ in spikes if start not in (130 * US, 140 * US, 200 * US)]
+    false = [20 * US, 80 * US, 134 * US]
+    pulses = sorted(good + false + [142 * US])
+    write_wave(tmp_path / "sequence.dat", stop, spike=sorted(spike), vdd_n=rail, spike_out=output_pulses(pulses))
+    found = figures(capsys, "sequence", "--dir", tmp_path, "--vdd-io", VDD_IO, "--dip-end", 161e-6)
+    assert found["false_pulses"] == 3
+    assert found["spikes_after_dip"] == 6
+    assert found["missed_after_dip"] == 1
+    assert found["longest_high_us"] == pytest.approx(high_span(200 * NS) / US, rel=1e-6)
+
+
+def test_sequence_spike_scaled_to_a_low_rail(tmp_path, capsys):
+    stop = 240 * US
+    # A spike of 0.1 V in the dip is a spike, and the same 0.1 V on the full
+    # rail is not, so the pulse after it at 200 us is false.
+    spike = [(0.0, 0.0), (153 * US, 0.0), (153.005e-6, 0.1), (153.2e-6, 0.1), (153.205e-6, 0.0),
+             (200 * US, 0.0), (200.005e-6, 0.1), (200.2e-6, 0.1), (200.205e-6, 0.0), (stop, 0.0)]
+    write_wave(tmp_path / "sequence.dat", stop, spike=spike, vdd_n=sequence_rail(stop),
+               spike_out=output_pulses([153.1e-6, 200.1e-6]))
+    found = figures(capsys, "sequence", "--dir", tmp_path, "--vdd-io", VDD_IO, "--dip-end", 161e-6)
+    assert found["false_pulses"] == 1
+    assert found["spikes_after_dip"] == 0
+
+
+def test_cli_fails_on_a_bad_sequence_run(tmp_path):
+    stop = 240 * US
+    write_wave(tmp_path / "sequence.dat", stop, spike=constant(0.0, stop), spike_out=output_pulses([50 * US]))
+    done = run_cli("sequence", "--dir", tmp_path, "--vdd-io", VDD_IO, "--dip-end", 161e-6)
+    assert done.returncode == 2 and "no column vdd_n" in done.stderr
+    write_wave(tmp_path / "sequence.dat", stop, spike=constant(0.0, stop), spike_out=output_pulses([50 * US]),
+               vdd_n=sequence_rail(stop))
+    done = run_cli("sequence", "--dir", tmp_path, "--vdd-io", VDD_IO)
+    assert done.returncode == 2 and "no --dip-end given" in done.stderr
+
+
 def run_cli(*argv, env=None):
     clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, argv)], cwd=ROOT, env=clean | (env or {}),
