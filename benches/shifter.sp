@@ -5,40 +5,58 @@ vio vio 0 {vdd_io}
 vn vn 0 {vdd}
 
 * STIMULUS
-* Pulses (start, width): 3u 1u settling; 10u 20u 30u 40u 1u at 100 kHz; 45u 50u 100u 600n
-* at 5 us and 50 us intervals; 60u 62u 1u with a 1 us low phase between them, counted
-* apart in pulses_missed_low; 105u 110u 150n, counted apart in pulses_missed_150.
-vsrcb srcb 0 pwl(
-+ 0 {vdd}  3u {vdd}  3.005u 0  4.005u 0  4.01u {vdd}  10u {vdd}  10.005u 0  11.005u 0
-+ 11.01u {vdd}  20u {vdd}  20.005u 0  21.005u 0  21.01u {vdd}  30u {vdd}  30.005u 0
-+ 31.005u 0  31.01u {vdd}  40u {vdd}  40.005u 0  41.005u 0  41.01u {vdd}  45u {vdd}
-+ 45.005u 0  45.605u 0  45.61u {vdd}  50u {vdd}  50.005u 0  50.605u 0  50.61u {vdd}
-+ 60u {vdd}  60.005u 0  61.005u 0  61.01u {vdd}  62u {vdd}  62.005u 0  63.005u 0  63.01u {vdd}
-+ 100u {vdd}  100.005u 0  100.605u 0  100.61u {vdd}  105u {vdd}  105.005u 0  105.155u 0
-+ 105.16u {vdd}  110u {vdd}  110.005u 0  110.155u 0  110.16u {vdd} )
+* Spike pulses (start, width): 3u 1u settling; 10u 20u 30u 40u 1u at 100 kHz; 45u 50u
+* 100u 600n at 5 us and 50 us intervals; 60u 62u 1u with a 1 us low phase between them,
+* counted apart in pulses_missed_low; 105u 110u 150n, counted apart in pulses_missed_150.
+* na_gate is low while spike is high. Its source steps are placed lead ahead of each
+* spike and shortened by skew, so the schedule holds on spike at every corner.
+.param lead = 0
+.param skew = 0
+.param low_long = {max(1u - skew, 10n)}
+.param low_mid = {max(600n - skew, 10n)}
+.param low_short = {max(150n - skew, 10n)}
+vsource source 0 pwl(0 {vdd}
++ {3u - lead} {vdd}  {3u - lead + 5n} 0  {3u - lead + low_long} 0  {3u - lead + low_long + 5n} {vdd}
++ {10u - lead} {vdd}  {10u - lead + 5n} 0  {10u - lead + low_long} 0  {10u - lead + low_long + 5n} {vdd}
++ {20u - lead} {vdd}  {20u - lead + 5n} 0  {20u - lead + low_long} 0  {20u - lead + low_long + 5n} {vdd}
++ {30u - lead} {vdd}  {30u - lead + 5n} 0  {30u - lead + low_long} 0  {30u - lead + low_long + 5n} {vdd}
++ {40u - lead} {vdd}  {40u - lead + 5n} 0  {40u - lead + low_long} 0  {40u - lead + low_long + 5n} {vdd}
++ {45u - lead} {vdd}  {45u - lead + 5n} 0  {45u - lead + low_mid} 0  {45u - lead + low_mid + 5n} {vdd}
++ {50u - lead} {vdd}  {50u - lead + 5n} 0  {50u - lead + low_mid} 0  {50u - lead + low_mid + 5n} {vdd}
++ {60u - lead} {vdd}  {60u - lead + 5n} 0  {60u - lead + low_long} 0  {60u - lead + low_long + 5n} {vdd}
++ {62u - lead} {vdd}  {62u - lead + 5n} 0  {62u - lead + low_long} 0  {62u - lead + low_long + 5n} {vdd}
++ {100u - lead} {vdd}  {100u - lead + 5n} 0  {100u - lead + low_mid} 0  {100u - lead + low_mid + 5n} {vdd}
++ {105u - lead} {vdd}  {105u - lead + 5n} 0  {105u - lead + low_short} 0  {105u - lead + low_short + 5n} {vdd}
++ {110u - lead} {vdd}  {110u - lead + 5n} 0  {110u - lead + low_short} 0  {110u - lead + low_short + 5n} {vdd} )
 
-* INPUT DRIVERS
-* spike comes from an lvt inverter and spike_b from a second one on spike, in the
-* order the neuron's chain gives them, so the set and reset inputs never overlap
-* with both pins high. Every device is 4 x (w=2 l=0.5) except the spike_b pull-up,
-* because one w=2 device gives only about 17 nA (pfet) or 5 nA (nfet) at ss 0 C, and
-* the shifter needs both edges of each pin.
-xdpn1 spike srcb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpn2 spike srcb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpn3 spike srcb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpn4 spike srcb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpp1 spike srcb vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpp2 spike srcb vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpp3 spike srcb vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpp4 spike srcb vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbn1 spike_b spike 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbn2 spike_b spike 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbn3 spike_b spike 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbn4 spike_b spike 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbp1 spike_b spike vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdbp2 spike_b spike vn vn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwire_spike spike 0 5f $ about 50 um from the neuron
-cwire_spike_b spike_b 0 5f $ about 50 um from the neuron
+* na_gate SOURCE
+* The extracted core's na_gate at slow 0.36 V follows vmem and takes 1.6 us to fall
+* and 0.7 us to rise (10-90%). A source that slow cannot make the 600 ns pulses or
+* the 1 us low phase on spike, so 1 MOhm into the net's wire load gives edges of about
+* 90 ns and the spike edges are set by the inverter copies themselves.
+rsource source na_gate 1meg
+cna_gate_vdd na_gate vn 8.2f
+cna_gate_vss na_gate 0 21f $ with the couplings to vmem, k_drive and the chain's inner nets
+
+* SPIKE INVERTERS
+* Copies of the core's spike and spike_b inverters, with xsb_n as its two drawn fingers
+xs_p spike na_gate vn na_gate sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_n spike na_gate 0 na_gate sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsb_p spike_b spike vn vn sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsb_n1 0 spike spike_b spike sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.435 pd=6.58 ps=3.29
+xsb_n2 spike_b spike 0 spike sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.435 as=0.87 pd=3.29 ps=6.58
+
+* WIRE LOADS
+* As extracted in the core, then the route to the shifter
+cspike_vdd spike vn 5.1f
+cspike_vss spike 0 2.2f
+cspike_na_gate spike na_gate 1.7f
+cspike_spike_b spike spike_b 0.66f
+cspike_b_vdd spike_b vn 1.2f
+cspike_b_vss spike_b 0 0.8f
+cspike_b_na_gate spike_b na_gate 0.34f
+croute_spike spike 0 5f $ about 50 um to the shifter
+croute_spike_b spike_b 0 5f $ about 50 um to the shifter
 
 * DEVICE UNDER TEST
 xsh vio 0 spike spike_b ls_out azune_shifter
@@ -54,6 +72,36 @@ cload spike_out 0 10f
 
 .control
 set num_threads=1
+
+* SCHEDULE ON SPIKE
+* The settling pulse is run alone twice, and its spike edges give the lead of the
+* na_gate source and, by a secant step, its skew. At slow a 1 us spike does not swing
+* fully, so its width is not linear in the skew.
+tran 20n 5.5u
+let vhalf = v(vn)[0]/2
+meas tran cal_rise when v(spike)=$&vhalf rise=1 from=2u to=5.5u
+meas tran cal_fall when v(spike)=$&vhalf fall=1 from=2u to=5.5u
+let lead = cal_rise - 3e-6
+let miss = cal_fall - cal_rise - 1e-6
+set lead = "$&lead"
+set first_miss = "$&miss"
+alterparam lead = $lead
+alterparam skew = $first_miss
+reset
+
+tran 20n 5.5u
+let vhalf = v(vn)[0]/2
+meas tran cal_rise when v(spike)=$&vhalf rise=1 from=2u to=5.5u
+meas tran cal_fall when v(spike)=$&vhalf fall=1 from=2u to=5.5u
+let miss = cal_fall - cal_rise - 1e-6
+let skew = $first_miss
+if abs(miss - $first_miss) > 1e-9
+  let skew = $first_miss - miss*$first_miss/(miss - $first_miss)
+end
+set skew = "$&skew"
+alterparam skew = $skew
+reset
+
 tran 20n 115u
 
 let vio0 = v(vio)[0]
@@ -153,6 +201,23 @@ let pms = floor(pms + 0.5)
 let pml = (w9 eq 0)+(w10 eq 0)+(w9 gt 1)*(w9-1)+(w10 gt 1)*(w10-1)
 let pml = floor(pml + 0.5)
 
+* SPIKE IN THE PAIR AND THE SHORT PULSES
+* The low phase and the 150 ns widths are read back from spike, because a driver at
+* slow may not swing it fully in that time.
+let dt = time[1,$&n1] - time[0,$&n2]
+let t0 = time[0,$&n2]
+let spike_high = (v(spike)[0,$&n2] gt vhalf)*dt
+let spike_low = (v(spike)[0,$&n2] le vhalf)*dt
+let low_ns = mean(spike_low*(t0 ge 60.5e-6)*(t0 lt 62.5e-6))*length(dt)*1e9
+let width_first = mean(spike_high*(t0 ge 104.5e-6)*(t0 lt 107e-6))*length(dt)*1e9
+let width_second = mean(spike_high*(t0 ge 109.5e-6)*(t0 lt 112e-6))*length(dt)*1e9
+let width_150 = width_first
+if width_second < width_first
+  let width_150 = width_second
+end
+meas tran peak_b max v(spike_b) from=61u to=62u
+let low_b_mv = peak_b*1e3
+
 * POWER
 meas tran iio avg i(vio) from=20u to=40u
 meas tran inn avg i(vn) from=20u to=40u
@@ -179,5 +244,8 @@ echo pulses_missed_150 = $&pms
 echo pulses_missed_low = $&pml
 echo drv_vdd_n_nw = $&drv_nw
 echo delay_unmeasured = $&nfail
+echo low_phase_ns = $&low_ns
+echo low_spike_b_mv = $&low_b_mv
+echo width_150_ns = $&width_150
 .endc
 .end
