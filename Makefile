@@ -11,7 +11,7 @@ CROSSINGS := benches/crossings.toml
 JOBS ?= 2
 RUNS ?= build/datasheet
 CROSSING_CORNERS := ss_cold ss_hot ff_cold ff_hot sf fs ss_rc_low ff_rc_high tt_rc_high tt_rc_low
-CROSSING_BENCHES := tonic sweep jitter startup power rest model shifter synapse
+CROSSING_BENCHES := tonic sweep jitter startup power rest model shifter synapse overload sequence
 
 .PHONY: all typical shifter sweep-tt model layout layout-plot plots mismatch crossings test signoff pytest pending clean
 

@@ -8,8 +8,9 @@
 xtail_diode ref_tail ref_tail vbench vbench sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail_out tail_meter ref_tail vbench vbench sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vtail_meter tail_meter syn_tail 0
-xleak_diode ref_leak ref_leak vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xleak_out leak_meter ref_leak vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.param leak_mirror_w = 4 leak_mirror_l = 16
+xleak_diode ref_leak ref_leak vbench vbench sky130_fd_pr__pfet_01v8 w={leak_mirror_w} l={leak_mirror_l} ad={0.29*leak_mirror_w} as={0.29*leak_mirror_w} pd={2*leak_mirror_w+0.58} ps={2*leak_mirror_w+0.58}
+xleak_out leak_meter ref_leak vbench vbench sky130_fd_pr__pfet_01v8 w={leak_mirror_w} l={leak_mirror_l} ad={0.29*leak_mirror_w} as={0.29*leak_mirror_w} pd={2*leak_mirror_w+0.58} ps={2*leak_mirror_w+0.58}
 vleak_meter leak_meter ibias_leak 0
 
 * SYNAPSE INPUTS

@@ -3,6 +3,10 @@ Azune with the 1.8 V rail up first, the neuron rail over 1 ms, then a dip of the
 .include "$ROOT/benches/nominal.inc"
 .include "$ROOT/benches/testbench.inc"
 
+* The leak mirror is 4 um2 here, so it follows the reference's 1 ms ramp. At 64 um2
+* its gate slews on the reference alone and the leak lags the ramp by about 200 us.
+.param leak_mirror_w = 1 leak_mirror_l = 4
+
 * SUPPLIES
 * vdd_io rises in 10 us. vdd_n, the bench supply and both references then rise
 * over 1 ms, as from a slow regulator. At 1.1 ms vdd_n dips to 0.1 V for 100 us,

@@ -59,7 +59,13 @@ croute_spike spike 0 5f $ about 50 um to the shifter
 croute_spike_b spike_b 0 5f $ about 50 um to the shifter
 
 * DEVICE UNDER TEST
-xsh vio 0 spike spike_b ls_out azune_shifter
+xsh vn vio 0 spike spike_b ibias_leak ls_out azune_shifter
+
+* LEAK REFERENCE
+* The leak cell carries the bench's 1.2 nA reference, as in the macro, and its
+* output returns to the neuron rail.
+iref_leak vn ibias_leak 1.2n
+xleak 0 ibias_leak vn azune_leak
 xbuf vio 0 ls_out spike_out azune_buffer
 
 * LOAD
