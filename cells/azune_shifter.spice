@@ -45,24 +45,20 @@ xarm por spike_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=
 xhold ls_out por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SPIKE TIMEOUT
-* timeout integrates a copy of the leak reference while spike_b is low, and spike_b
-* clears it at the end of each spike. A spike_b held low for longer than a spike (a
-* tail far past 40 nA, where the low phase of spike is too short for spike_b to rise)
-* or a neuron rail too low for spike_b to beat the copy leaves timeout high and ls_out
-* held low.
+* A copy of the leak reference charges timeout while spike_b is low, and spike_b
+* clears it after every spike. A spike_b that stays low for longer than a spike, as
+* under overload or at a low neuron rail, lets timeout pull ls_out low.
 xbias_n bias_p ibias_leak vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the leak
 xbias_p bias_p bias_p vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcharge timeout bias_p vdd_io vdd_io sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclear timeout spike_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears a spike's charge within the 1.1 us low phase at 80 nA
-xtimeout ls_out timeout vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtimeout ls_out timeout vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard threshold, so one spike's charge leaves it off
 
 * RAIL SENSE
-* At ff and 70 C the chain's inverters lose their gain once vdd_n falls under about
-* 0.27 V, so spike and spike_b both sit near vdd_n, xclear keeps timeout low and the
-* set side wins. sense compares the leakage of a wide lvt pfet with a long lvt nfet,
-* both gated by vdd_n, so it rises near vdd_n below about 0.32 V at ff and 70 C
-* (0.21 V at tt), and xrail then adds to the charge of timeout.
-xsense_p sense vdd_n vdd_n vdd_n sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Under about 0.27 V on vdd_n at ff and 70 C the chain loses its gain and spike_b
+* never falls, so xclear alone would keep timeout low. sense rises to vdd_n below
+* about 0.32 V there (0.21 V at tt) and xrail then speeds the charge of timeout.
+xsense_p sense vdd_n vdd_n vdd_n sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off-state leakage against xsense_n
 xsense_n sense vdd_n vss vdd_n sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.26 ps=3.26
 xrail bias_p sense vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times xclear
 

@@ -59,7 +59,8 @@ Pins
    * - ``ibias_leak``
      - input, current
      - leak reference of 1.2 nA sourced into the pin, an nfet_01v8_lvt diode
-       at 0.20 V (fast) to 0.32 V (slow)
+       at 0.20 V (fast) to 0.32 V (slow). The shifter's spike timeout
+       mirrors half of it onto ``vdd_io``.
    * - ``spike_out``
      - output
      - one ``vdd_io`` pulse per spike, into a sky130_fd_sc_hd__inv_1 and
@@ -616,7 +617,12 @@ following:
   has no unconditional pull-up, so between spikes it draws only leakage,
   and it holds no state of its own. A capacitor from ``vdd_io`` holds
   ``ls_out`` low from power-up until the first rise of ``spike_b``, because
-  the chain can hold ``spike`` high while the rails ramp. The set input has its body on
+  the chain can hold ``spike`` high while the rails ramp. A spike timeout,
+  charged from a copy of the leak reference while ``spike_b`` is low, pulls
+  ``ls_out`` low when ``spike_b`` stays low for longer than a spike, and a
+  leakage-ratio sense on ``vdd_n`` speeds that timeout while ``vdd_n`` is
+  too low for the chain to switch. The output then falls under overload and
+  at a low neuron rail instead of sticking high. The set input has its body on
   ``spike`` to keep the delay under a third of the spike width, and a clamp
   lets the output device turn off as soon as ``spike`` falls. The buffer's
   first inverter is long-channel to limit its crowbar current while

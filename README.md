@@ -124,7 +124,7 @@ ss and 70 C, and the model's agreement at sf, fs and two ss crossings at
 | azune_leak | `cells/azune_leak.spice` | vss ibias_leak vmem |
 | azune_membrane | `cells/azune_membrane.spice` | vdd_n vss vmem na_gate k_drive k_gate |
 | azune_chain | `cells/azune_chain.spice` | vdd_n vss vmem na_gate k_drive spike spike_b |
-| azune_shifter | `cells/azune_shifter.spice` | vdd_io vss spike spike_b ls_out |
+| azune_shifter | `cells/azune_shifter.spice` | vdd_n vdd_io vss spike spike_b ibias_leak ls_out |
 | azune_buffer | `cells/azune_buffer.spice` | vdd_io vss ls_out spike_out |
 | azune_core | `cells/azune_core.spice`, `layout/azune_core.tcl` | vdd_n vss syn_tail syn_in syn_ref vmem spike spike_b k_gate |
 | azune | `cells/azune.spice` | vdd_n vdd_io vss syn_tail syn_in syn_ref ibias_leak spike_out |
@@ -135,7 +135,12 @@ dynamic-threshold devices, lvt transistors with the body on a signal net,
 each body net in a p-well or n-well of its own. The shifter holds `ls_out`
 low from power-up until the first rise of `spike_b`, through a node that a
 MIM capacitor lifts with the ramp of `vdd_io`, so no pulse leaves while the
-rails come up.
+rails come up. A spike timeout, charged from half the leak reference while
+`spike_b` is low and cleared by `spike_b`, pulls `ls_out` low when a spike
+lasts too long, and a leakage-ratio sense on `vdd_n` speeds it while the
+neuron rail is too low for the chain to switch. So `spike_out` is never held
+high under overload, while `vdd_n` comes up after `vdd_io`, or in a dip of
+`vdd_n`.
 
 `azune_core` (synapse, membrane and chain) is drawn by `layout/azune_core.tcl`,
 a Magic script that places the kit's device generators from a placement
@@ -167,11 +172,13 @@ by the counting rules below.
 | tonic | nominal tail, 300 us | rate_khz at spike_out, vmem_min_mv, spike_width_ns, output_delay_ns, delay_to_width |
 | sweep | ten tails 2 nA x 20^(k/9), ten intervals each | rate_lowest_khz, rate_highest_khz, steps_not_rising, missed_spikes, extra_pulses, rise_ns, fall_ns, and rate_K_khz and tail_K_na for each step |
 | jitter | nominal tail, 20 mV peak-to-peak at 1.3 MHz on vdd_n, 800 us | interval_jitter_pct |
-| startup | both rails and both references ramp from zero in 10 us | first_spike_intervals, first_spike_us, ramp_pulses |
+| startup | both rails ramp from zero in 10 us, the bench supply and both references steady from the start | first_spike_intervals, first_spike_us, ramp_pulses, leak_at_first_spike |
 | power | nominal tail, 100 us | neuron_nw, io_nw |
 | rest | no tail, 200 us | spikes, kgate_rest_mv |
+| overload | tail stepped through 40, 80, 120 and 200 nA, 60 us each | tail, spikes and pulses of each step, missed_to_80na, longest_high_us |
+| sequence | `vdd_io` up in 10 us, then `vdd_n`, the bench supply and both references over 1 ms, then a 100 us dip of `vdd_n` to 0.1 V | false_pulses, longest_high_us, spikes_after_dip, missed_after_dip |
 | model | block runs, the Morris-Lecar fit, and the macro at three tails (a command bench, `model/run.py`) | interval_error_pct, noise_jitter_pct, the fitted parameters, and each tail's intervals from the model and the transistors |
-| shifter | shifter and buffer alone, driven by lvt inverters | delays, edges, missed pulses, with the 150 ns pulses and a pair with a 1 us low phase counted apart (while designing) |
+| shifter | shifter and buffer alone, `spike` and `spike_b` from copies of the core's spike inverters at their extracted load | delays, edges, missed pulses, with the 150 ns pulses and a pair with a 1 us low phase counted apart |
 | core | one steady spike at a fixed tail | phases of the spike (while designing, schematic only: it reads device currents by name, so it needs `signoff sim --schematic`) |
 | synapse | the core alone with `vmem` held at a quarter of `vdd_n`, `syn_in` swept from `vss` to `vdd_n` against `syn_ref` at half of it, nominal tail | i_full_na, i_opposite_na, steering_pct, slope_ns, offset_mv, syn_tail_mv (for the datasheet) |
 
