@@ -1118,8 +1118,19 @@ to pull ``spike`` down to 0.07 V through the set input's and the
 ``spike_b`` inverter's load, so ``spike_b`` peaks at 0.06 V and ``ls_out``
 stays at 0.8 to 0.98 V. Every other corner and supply of that run missed
 nothing. Of the crossings, only ss, 0 C, low R and C, 0.36 V misses it as
-well. A loop that fires with a low phase near 1 us at slow would need a
-faster ``spike`` fall first. It is listed as ``shifter_low_phase``.
+well. It was listed as ``shifter_low_phase``.
+
+Fix: the shifter bench now drives ``na_gate`` through 1 MOhm into copies of
+the core's own spike inverters, at the wire loads of the extracted core plus
+5 fF of route, so ``spike`` and ``spike_b`` have the edges that the chain
+gives (see "Shifter bench that fought its own inputs"). With that driver the
+landed shifter already took both 1 us pulses at slow and 0.36 V
+(``pulses_missed_low`` of 0, development run), and the mended shifter of
+"Output held high under overload and at a low neuron rail" keeps a reset
+path of its own for low phases too short for ``spike_b``. The 150 ns pulses
+are still missed at slow (``pulses_missed_150`` of 2), because the core's
+spike inverter cannot make a 150 ns spike there; the tonic spike is 3.1 us
+wide.
 
 Operating point of the tonic bench
 ----------------------------------
@@ -1209,6 +1220,152 @@ A larger cut of the same hold (mirror unit at L=0.75 um for a gain of 24,
 reset input of 7 um, hold device of 1 um and a 2 x 2 um capacitor) also gave
 no ramp pulse at the nine points and left the delay at fs, 0.44 V at 0.411,
 so the smaller cut is kept.
+
+Output held high under overload and at a low neuron rail
+--------------------------------------------------------
+
+Two benches run the whole macro (core extracted, shifter and buffer as
+transistors, ``spike_out`` into its inverter load) where the chip can take
+it and the earlier benches did not. ``benches/overload.sp`` steps the tail
+through 40, 80, 120 and 200 nA for 60 us each and prints per step the
+core's spikes and the output pulses, ``missed_to_80na`` and
+``longest_high_us``. ``benches/sequence.sp`` brings ``vdd_io`` up in 10 us,
+then ``vdd_n``, the bench supply and both references over 1 ms, dips
+``vdd_n`` to 0.1 V for 100 us at 1.1 ms and prints ``false_pulses``,
+``longest_high_us``, the time from the end of the dip to the first output
+pulse, and the spikes after the dip.
+
+On the landed shifter, at the commit "Test the overload and sequencing
+measurements" (``signoff sim signoff/azune.toml overload sequence --corner
+tt,slow,fast --at vdd=0.36,0.40,0.44`` in a development run whose folder
+was later lost), the benches printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (0.36, 0.40, 0.44 V)
+     - slow
+     - fast
+   * - overload ``longest_high_us``
+     - 0.47, 0.22, 0.12
+     - 118.8, 2.94, 0.60
+     - 0.11, 0.063, 0.042
+   * - sequence ``false_pulses``
+     - 1, 1, 1
+     - 0, 1, 0
+     - 3, 2, 2
+   * - sequence ``longest_high_us``
+     - 87.0, 86.4, 86.0
+     - 103.7, 83.9, 102.4
+     - 527.9, 456.5, 403.3
+
+No spike to 80 nA went without a pulse. At slow and 0.36 V the 120 nA step
+leaves a low phase of ``spike`` of about 0.67 us, in which ``spike_b`` rises
+only to 0.23 V, and at 200 nA ``spike`` dips only to 0.11 V between spikes,
+so the reset input never wins again and ``spike_out`` stays high through
+both steps. The power-up hold is a timer from the ``vdd_io`` ramp: at fast
+it lets go about 210 us in, with ``vdd_n`` near 0.07 V, where the set side
+wins. During the dip the hold is long spent, and ``spike_out`` is high for
+the whole dip at every corner.
+
+Fix: a spike timeout and a rail sense in the shifter, which gains the pins
+``vdd_n`` and ``ibias_leak``. A pfet_01v8 mirror on ``vdd_io`` charges the
+node ``timeout`` with half of the leak reference (about 0.6 nA) while
+``spike_b`` is low. A 2 um lvt device gated by ``spike_b`` clears it after
+every spike. A 1 um nfet_01v8 on ``timeout`` pulls ``ls_out`` low once a
+spike lasts some microseconds; its standard threshold keeps it off for the
+charge of one spike at 80 nA. The rail sense sets a wide lvt pfet's leakage
+against a long lvt nfet, both gated by ``vdd_n``, so that ``sense`` rises to
+``vdd_n`` below a DC trip of about 0.21 V at tt and 0.32 V at ff, 70 C, and a
+6 um lvt device on ``sense`` then pulls the mirror's gate down and charges
+``timeout`` far faster. The mend adds 1 um of drain to ``ls_out`` and
+0.7 um2 of gate to ``spike_b``. The power-up hold is kept for the ramp of
+``vdd_io`` before ``vdd_n``.
+
+The plan of the mend was reviewed before simulation (the design review,
+"Review of the fourth landing and of the shifter's mend", M1 to M3). The
+mend that was built differs from that plan after the attempts below and was
+not reviewed again. Each attempt was run on the overload and sequencing
+benches at slow and fast, 0.36 V (development runs whose folders were lost
+with the machine):
+
+#. A MIM capacitor on the timeout node, charged by a combined node of the
+   hold and the timeout. At slow and 0.36 V 17 of the 18 spikes at 80 nA
+   gave no pulse, because the charge left from one spike added to the next.
+   Next: no MIM, the node's own capacitance.
+#. No MIM, the timeout cleared by ``spike_b``. At fast and 0.36 V
+   ``spike_out`` was high for 240 us during the ramp of ``vdd_n``, with
+   ``spike_b`` at 0.96 to 0.995 of ``vdd_n``, so the timeout was cleared
+   all the time (M1), and one pulse came during the ramp because the hold
+   did not wait for ``spike_b``. Next: a sense that does not read the
+   chain.
+#. A stack gated by ``spike`` and ``spike_b``, sixteen times the unit, to
+   charge the timeout when both sit high. At fast and 0.36 V ``spike_out``
+   was high for 528 us, with ``spike`` anywhere from 0.47 to 0.99 of
+   ``vdd_n``, and the timeout at tt took 10 us. Next: sense the rail
+   itself.
+#. Copies of the chain's inverters as a rail detector. They invert only
+   above about 0.16 V, and at fast ``spike_out`` was again high for 240 us.
+   Next: a leakage detector that needs no gain.
+#. The leakage sense, with the bench's 64 um2 leak mirror. At tt the output
+   was high for 9.3 us at the end of the ramp, since the mirror gave 0.05 of
+   its 0.68 nA at 577 us and the timeout charged from nothing. Next: a
+   4 um2 leak mirror on the sequencing bench, which follows a 1 ms ramp.
+#. An lvt ``xtimeout``. The output fall at slow and 0.36 V went to 4.63 ns
+   (the cause was not traced), and one a third narrower was high for
+   5.69 us under overload. Next: a 1 um nfet_01v8, kept.
+
+The mended figures at every corner and supply are in the CI run named
+under "Current state", and at the crossings in ``doc/crossings.rst``.
+
+Pulses missed at 80 nA at ss, 0 C, low R and C
+----------------------------------------------
+
+``make -j4 crossings JOBS=2`` on the mended shifter (design of the commit
+"Give the shifter a spike timeout and a rail sense, so its output is never
+held high under overload or at a low neuron rail, and add the overload,
+sequencing and low-phase rows") gave ``missed_to_80na`` of 17 at ss, 0 C,
+low R and C, 0.36 V: 3 output pulses for the 20 spikes of the 80 nA step.
+Every other crossing and supply missed none. At that crossing the 80 nA
+step leaves a low phase of ``spike`` of 0.97 to 1.01 us, ``spike_b`` reaches
+only 0.33 to 0.35 V in it, and ``spike_out`` is high for about 2.9 us of
+each 3.1 us interval (a probe run of the crossing's overload deck with
+``spike_b``, ``timeout`` and ``ls_out`` written out). The timeout charges
+for the 2.1 us of each spike and ``xclear`` takes back only part of it in
+the low phase, so ``timeout`` climbs from 0.51 V after the first spike to
+the trip of ``xtimeout`` by the fourth and then holds ``ls_out`` low. The
+charge and the clear both run through ``spike_b``, whose rise at ss, 0 C
+and 0.36 V sets the time.
+
+Attempts, each on the overload bench at that crossing (``signoff sim
+benches/crossings.toml overload --corner ss_rc_low --at vdd=0.36``) and on
+the overload and sequencing benches at slow, 0.36 V:
+
+#. ``xclear`` of 4 um. 11 spikes missed, and ``spike_out`` stayed high for
+   6.18 us over the first two spikes of the step, because the added gate on
+   ``spike_b`` slowed its rise enough that ``ls_out`` was not reset in the
+   first low phase. ``shifter_delay`` at fast, 0.36 V went from 0.3265 to
+   0.3269.
+#. ``xcharge`` of 0.5 um for half the charge. It carries 0.88 nA against
+   0.61 nA at 1 um (DC run at ss, 0 C, the narrow pfet_01v8 conducts more),
+   so the timeout came sooner: 14 spikes missed at slow, 0.36 V, where none
+   were missed before.
+#. ``xcharge`` at L of 8 um (0.23 nA in the same DC run). No spike missed
+   at the crossing or at slow, but ``longest_high_us`` was 11.6 us on the
+   overload bench and 9.0 us on the sequencing bench at slow, 0.36 V,
+   against 5 us. A scan between them gave at L of 5 um 14 missed at the
+   crossing and 5.15 us on the sequencing bench at slow, and at L of 6 um
+   none missed at the crossing and 8.0 us on the overload bench at slow.
+
+No charge current meets both rows with a clear gated by ``spike_b``: the
+timeout has to trip inside 5 us at slow, and at the crossing the spike and
+the shifter's own reset take up nearly the whole 3.1 us interval. The
+design is kept as it was. The levers left are in the core, a floor on the
+low phase of ``spike`` (the refractory time that the potassium gate sets)
+or a faster rise of ``spike_b`` at slow, and both need the drawn core
+changed. It is listed as ``crossing_overload_missed`` in
+``signoff/pending``.
 
 First spike held back by the bench's tail mirror
 ------------------------------------------------

@@ -337,6 +337,89 @@ by a reviewer who read the specification and the plan alone (DR18 to DR21).
      - spike_buffers, slew_slow and slew_fast (open, in ``signoff/pending``);
        shortest_width_ns of the logic bench
 
+Review of the fourth landing and of the shifter's mend
+------------------------------------------------------
+
+The landed macro was run outside the project's benches under overload and
+under supply sequencing, and three findings came out of it (R10, R11, R14).
+The plan of the shifter's mend was then given, before any simulation, to a
+reviewer who read the specification, the plan and the shifter's netlist
+alone, and asked to break it at slow at the lowest rail, at fast at
+0.36 V, under sequencing, dips and overload (M1 to M3). The mend as built
+differs from that plan (see the design notes, "Output held high under
+overload and at a low neuron rail"), and the built mend was not given to a
+reviewer again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - At slow and 0.36 V a tail of 120 nA gives a low phase of ``spike`` of
+       about 0.64 us, ``spike_b`` reaches only 0.24 V in it, and
+       ``spike_out`` rises once and stays high for both the 120 and 200 nA
+       steps while the core goes on firing.
+     - One event then a silent neuron, read as such by the chip's routing
+       logic
+     - A spike timeout in the shifter: a copy of the leak reference charges
+       a node while ``spike_b`` is low, ``spike_b`` clears it after every
+       spike, and the node pulls ``ls_out`` low once a spike lasts too long.
+     - overload_missed and overload_high at every corner and supply;
+       shifter_low_phase
+   * - R11
+     - The start-up bench's leak mirror (64 um2, L of 16 um) ramped with the
+       rails and settled about 200 us after the ramp, as 1.2 nA slews its
+       gate, so the start-up row ran with no leak (an early rate of about
+       115 kHz at tt, against 100.95 kHz settled).
+     - The start-up row does not test the macro
+     - The bench references are steady from time zero, leading the rails as
+       a chip's bias block would, and the bench prints
+       ``leak_at_first_spike``.
+     - startup row at every corner and supply
+   * - R14
+     - The power-up hold is a timer from the ``vdd_io`` ramp. With
+       ``vdd_io`` up first and ``vdd_n`` ramping over 1 ms, it lets go at
+       about 210 us at fast and 0.36 V, with ``vdd_n`` at 0.07 V, and
+       ``spike_out`` stays high for 530.9 us. A dip of ``vdd_n`` to 0.1 V
+       holds it high for the whole dip at every corner.
+     - A false event and a stuck output at each power-up and brown-out
+     - A rail sense on ``vdd_n`` that speeds the timeout while ``vdd_n`` is
+       low, so the set side never wins there for long.
+     - sequence_false_pulses, sequence_high, sequence_recovery and
+       sequence_spikes at every corner and supply
+   * - M1
+     - At fast and 0.36 V, with ``vdd_n`` under about 0.26 V, the chain's
+       inverters lose their gain: ``spike`` sits at 0.47 to 0.99 of
+       ``vdd_n`` for 240 to 731 us and ``spike_b`` at 0.96 to 0.995 of it.
+       A hold gated by ``spike_b`` or a timeout cleared by it never lets go
+       or never starts there.
+     - Blocks sequencing at fast
+     - The rail sense reads ``vdd_n`` through its own devices, not through
+       the chain's outputs.
+     - sequence_high at fast, 0.36 V
+   * - M2
+     - The plan put a MIM capacitor on the timeout node. At high C it is
+       6.79 fF and the node about 9.8 fF, so with an nfet_01v8 that needs
+       about 0.83 V the timeout takes about 6.9 us, past the 5 us row. A
+       larger charging current instead adds up over spikes at 80 nA and
+       pulls pulses; an lvt 1/0.15 um device trips at 0.68 V.
+     - Misses longest_high_us, or pulses to 80 nA
+     - No MIM; the timeout node is its devices' own capacitance, charged by
+       half the leak reference, cleared by a 2 um lvt device and read by a
+       1 um nfet_01v8.
+     - overload_missed and overload_high; sequence_high
+   * - M3
+     - A wider clear device adds 1.2 to 1.75 fF to ``spike_b``, against a
+       margin of about 3% of ``shifter_delay`` at fast.
+     - Erodes shifter_delay
+     - The clear device is 2/0.35 um.
+     - shifter_delay at every corner and supply; crossing_shifter_delay
+
 Planted faults
 --------------
 
