@@ -1329,9 +1329,10 @@ sequencing and low-phase rows") gave ``missed_to_80na`` of 17 at ss, 0 C,
 low R and C, 0.36 V: 3 output pulses for the 20 spikes of the 80 nA step.
 Every other crossing and supply missed none. At that crossing the 80 nA
 step leaves a low phase of ``spike`` of 0.97 to 1.01 us, ``spike_b`` reaches
-only 0.33 to 0.35 V in it, and ``spike_out`` is high for about 2.9 us of
-each 3.1 us interval (a probe run of the crossing's overload deck with
-``spike_b``, ``timeout`` and ``ls_out`` written out). The timeout charges
+only 0.33 to 0.35 V in it, and the first output pulse of the step is
+2.94 us long in a 3.1 us interval (a probe run of the crossing's overload
+deck with ``spike_b``, ``timeout`` and ``ls_out`` written out; the pulses
+at 40 nA are 2.8 us long in 4.0 us). The timeout charges
 for the 2.1 us of each spike and ``xclear`` takes back only part of it in
 the low phase, so ``timeout`` climbs from 0.51 V after the first spike to
 the trip of ``xtimeout`` by the fourth and then holds ``ls_out`` low. The
