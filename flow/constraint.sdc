@@ -18,11 +18,12 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # INPUTS
 # spike_out edges are the worst 10 to 90% times of the macro's output at slow
-# (rise 1.49 ns, fall 3.92 ns), which overstate the Liberty's 20 to 80% slew.
-# The fall is over the 1.5 ns max_transition that the kit gives every input,
-# clkbuf_1 A included, and only the slow Liberty's tables reach that far.
-set_input_transition -rise 1.5 [get_ports spike_out*]
-set_input_transition -fall 3.92 [get_ports spike_out*]
+# (rise 1.55 ns at 0.44 V, fall 4.38 ns at 0.36 V), which overstate the
+# Liberty's 20 to 80% slew. Both are over the 1.5 ns max_transition that the
+# kit gives every input, clkbuf_1 A included, and only the slow Liberty's
+# tables reach that far.
+set_input_transition -rise 1.55 [get_ports spike_out*]
+set_input_transition -fall 4.38 [get_ports spike_out*]
 set_input_transition 0.5 [get_ports {clk rst_n event_ready}]
 
 set_input_delay -clock clk -max 10 [get_ports event_ready]
