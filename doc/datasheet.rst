@@ -104,14 +104,13 @@ Results
 -------
 
 Every figure in this table comes from ``signoff run signoff/azune.toml`` in
-the CI run of ``.ci/run`` in a fresh clone at the commit "Take the spike_b
-inverter to 6 and 3 um: 8 and 4 um moved the shifter's trip so near half
-rail that the first spike from the loop's DC point at slow, 0.44 V gave a
-slow and early output edge". Each row ran at the three corners, and the binding rows at
-0.36, 0.40 and 0.44 V at each. The source is the extracted core with leak,
-shifter and buffer as schematics, except for the two model rows, which
-compare the model with that netlist. The margin is the distance from the
-worst figure to the limit, as a share of the limit.
+the CI run of ``.ci/run`` in a fresh clone at the commit "Give the
+leak-output fault's patch the shifter's new ports". Each row ran at the
+three corners, and the binding rows at 0.36, 0.40 and 0.44 V at each. The
+source is the extracted core with leak, shifter and buffer as schematics,
+except for the two model rows, which compare the model with that netlist.
+The margin is the distance from the worst figure to the limit, as a share
+of the limit.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +125,7 @@ worst figure to the limit, as a share of the limit.
      - Status
    * - main_typical
      - 97 to 103 kHz
-     - 100.7 kHz
+     - 100.8 kHz
      - tt, 0.40 V
      - 2.2%
      - extracted core
@@ -135,7 +134,7 @@ worst figure to the limit, as a share of the limit.
      - 20 to 200 kHz
      - 73.5 kHz
      - slow, 0.36 V
-     - 44% to 200 kHz (112.9 kHz at fast, 0.36 V)
+     - 44% to 200 kHz (113.0 kHz at fast, 0.36 V)
      - extracted core
      - met
    * - rate_lowest
@@ -147,7 +146,7 @@ worst figure to the limit, as a share of the limit.
      - met
    * - rate_highest
      - 200 kHz or more at 40 nA
-     - 230.6 kHz
+     - 230.7 kHz
      - slow, 0.36 V
      - 15%
      - extracted core
@@ -168,57 +167,57 @@ worst figure to the limit, as a share of the limit.
      - met
    * - output_rise
      - 5 ns or less
-     - 1.49 ns
+     - 1.55 ns
      - slow, 0.44 V
-     - 70%
+     - 69%
      - extracted core
      - met
    * - output_fall
      - 5 ns or less
-     - 3.92 ns
+     - 4.38 ns
      - slow, 0.36 V
-     - 22%
+     - 12%
      - extracted core
      - met
    * - jitter
      - 5% or less
-     - 0.58%
+     - 0.59%
      - fast, 0.44 V
      - 88%
      - extracted core
      - met
    * - startup
      - 3 intervals or less
-     - 1.41
-     - fast, 0.36 V
-     - 53%
+     - 0.96
+     - slow, 0.36 V
+     - 68%
      - extracted core
      - met
    * - rate_spread
      - 15% or less
-     - 4.85%, 30 samples
+     - 4.96%, 30 samples
      - tt, 0.44 V
-     - 68%
+     - 67%
      - extracted core
      - met
    * - power_neuron
      - 50 nW or less
-     - 18.2 nW
+     - 20.1 nW
      - tt, 0.44 V
-     - 64%
+     - 60%
      - extracted core
      - met
    * - power_io
      - 1 uW or less
-     - 40.1 nW
+     - 42.9 nW
      - tt, 0.44 V
      - 96%
      - schematic shifter and buffer
      - met
    * - model_agreement
      - 10% or less
-     - 7.14%
-     - slow, 0.36 V
+     - 7.08%
+     - slow
      - 29%
      - model against extracted core
      - met
@@ -245,9 +244,9 @@ worst figure to the limit, as a share of the limit.
      - met
    * - shifter_delay (project row)
      - 0.333 or less
-     - 0.323
+     - 0.3265
      - fast, 0.36 V
-     - 2.9%
+     - 2.0%
      - extracted core
      - met
    * - ramp_pulses (project row)
@@ -257,9 +256,58 @@ worst figure to the limit, as a share of the limit.
      -
      - extracted core
      - met
+   * - overload_missed (project row)
+     - no spike without a pulse at 40 and 80 nA
+     - 0
+     - every run
+     -
+     - extracted core
+     - met
+   * - overload_high (project row)
+     - 5 us or less high, 40 to 200 nA
+     - 3.01 us
+     - slow, 0.36 V
+     - 40%
+     - extracted core
+     - met
+   * - sequence_false_pulses (project row)
+     - no pulse without a spike
+     - 0
+     - every run
+     -
+     - extracted core
+     - met
+   * - sequence_high (project row)
+     - 5 us or less high
+     - 4.53 us
+     - slow, 0.44 V
+     - 9.5%
+     - extracted core
+     - met
+   * - sequence_recovery (project row)
+     - no spike after the dip without a pulse
+     - 0
+     - every run
+     -
+     - extracted core
+     - met
+   * - sequence_spikes (project row)
+     - 5 or more spikes after the dip
+     - 10
+     - slow, 0.36 V
+     - 100%
+     - extracted core
+     - met
+   * - shifter_low_phase (project row)
+     - both 1 us pulses with a 1 us low phase
+     - 0 missed
+     - every run
+     -
+     - schematic shifter, copied spike inverters
+     - met
 
-Both configurations ended SIGNOFF PASS in that run. ``signoff run
-signoff/azune_core.toml`` passed the drawn core: DRC clean, LVS matched, and
+``signoff/azune.toml`` and ``signoff/azune_core.toml`` ended SIGNOFF PASS
+in that run. ``signoff run signoff/azune_core.toml`` passed the drawn core: DRC clean, LVS matched, and
 the reset level 40 mV or less at every corner and supply (-10.3 mV at worst,
 fast, 0.44 V). What is still open outside the sign-off corners is listed in
 ``signoff/pending`` (see Crossings).
@@ -277,15 +325,75 @@ Rate against tail current
 
 The rate rises at every step of every curve. At 2 nA it is 11.6 kHz (fast,
 0.36 V) to 16.6 kHz (tt, 0.36 V), under the 20 kHz limit everywhere. At
-40 nA it is 230.6 kHz at slow and 0.36 V and 304 to 579 kHz elsewhere. The
+40 nA it is 230.7 kHz at slow and 0.36 V and 305 to 578 kHz elsewhere. The
 slow corner is slower because its lvt NMOS edges take hundreds of
 nanoseconds at 0.36 V, and the spike time adds to every interval. The fast
 corner fires slowest at 2 nA, where the zero-gate currents of ``M_k`` and
 the mirrors add to the leak.
 
 In the same run no spike was missed at ``spike_out`` and no extra pulse was
-seen, at any step. The slowest output edges were 1.49 ns rising (slow,
-0.44 V) and 3.92 ns falling (slow, 0.36 V), against a limit of 5 ns.
+seen, at any step. The slowest output edges were 1.55 ns rising (slow,
+0.44 V) and 4.38 ns falling (slow, 0.36 V), against a limit of 5 ns.
+
+Overload and supply sequencing
+------------------------------
+
+The overload bench steps the tail through 40, 80, 120 and 200 nA for 60 us
+each, and the sequencing bench brings ``vdd_io`` up in 10 us, then
+``vdd_n``, the bench supply and both references over 1 ms, and dips
+``vdd_n`` to 0.1 V for 100 us once the neuron fires. The figures come from
+both benches in the CI run named under Results (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (0.36, 0.40, 0.44 V)
+     - slow
+     - fast
+   * - Overload: spikes at 80 nA or less with no pulse
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - Overload: longest high stretch of ``spike_out``
+     - 0.47, 0.22, 0.13 us
+     - 3.01, 1.36, 0.61 us
+     - 0.11, 0.063, 0.042 us
+   * - Overload: pulses for the spikes at 120 and 200 nA
+     - 56 of 56, 65 of 65, 72 of 72; 73 of 73, 93 of 93, 105 of 105
+     - 0 of 19, 34 for 33, 45 of 45; 0 of 15, 40 of 40, 59 of 59
+     - every spike
+   * - Sequencing: pulses with no spike
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - Sequencing: longest high stretch of ``spike_out``
+     - 3.32, 3.61, 3.95 us
+     - 3.79, 4.26, 4.53 us
+     - 0.20, 0.20, 0.20 us
+   * - Sequencing: spikes in the 150 us after the dip, each with a pulse
+     - 15, 14, 14
+     - 10, 11, 12
+     - 17, 16, 15
+
+The macro gives one output pulse for every spike up to a tail of 80 nA,
+twice the top of the specified range, at every sign-off corner and supply.
+Above that, and to 200 nA, ``spike_out`` is never held high for more than
+about 3 us. At slow and 0.36 V the core's low phase at 120 nA and more is
+too short for ``spike_b`` to rise, and the spike timeout then holds the
+output low, so the neuron reads as silent there rather than stuck high. At
+the crossing ss, 0 C, low R and C, 0.36 V, pulses are lost from the
+fourth spike of the 80 nA step on (see Crossings). A pulse that falls
+across the edge of a step is counted in the next step, hence 34 pulses for
+33 spikes at slow, 0.40 V.
+
+The supplies may come up in either order. With ``vdd_io`` first and
+``vdd_n`` rising over 1 ms, or with ``vdd_n`` dipping to 0.1 V while the
+neuron fires, no output pulse leaves without a spike of the core and
+``spike_out`` is high for 4.53 us at most, while the spike timeout and the
+rail sense take it down. Every spike after the dip gives its pulse. A
+power-up hold on the ``vdd_io`` ramp covers both rails rising together
+(ramp_pulses in Results).
 
 Synapse
 -------
@@ -297,7 +405,8 @@ Synapse
    ``vmem`` held at a quarter of ``vdd_n``. Synapse bench, ``signoff sim
    signoff/azune.toml synapse --corner tt --samples 0 --at vdd=0.40``, and
    the same at slow and 0.36 V and at fast and 0.44 V, on the cells of the
-   CI run named under Results. Extracted core, with no leak block.
+   CI run named under Results. Extracted core, with no leak block. Drawn by
+   ``make plots`` from those runs.
 
 The synapse is a pfet_01v8_lvt pair fed at its common node by the tail, with
 an nfet_01v8_lvt mirror load. With ``syn_in`` below ``syn_ref`` it sources
@@ -351,7 +460,7 @@ Power and energy per spike
 The power bench runs the macro at the nominal tail for 100 us and averages
 each rail over whole intervals after the first two pulses. The figures come
 from its run at tt and 0.40 V in the CI run named under Results (extracted
-core), and the energy per spike divides them by the 100.7 kHz of the tonic
+core), and the energy per spike divides them by the 100.8 kHz of the tonic
 bench in the same run. The tail and the leak reference come from the bench
 supply, so the neuron rail figure leaves out the charge that the tail
 delivers. The second row counts that charge at ``vdd_n``, as the tail
@@ -364,16 +473,19 @@ current times ``vdd_n``.
      - Power
      - Energy per spike
    * - ``vdd_n``, without the tail
-     - 12.4 nW
-     - 123 fJ
+     - 13.6 nW
+     - 135 fJ
    * - ``vdd_n``, with the 7.8 nA tail at 0.40 V (3.12 nW)
-     - 15.5 nW
-     - 154 fJ
+     - 16.7 nW
+     - 166 fJ
    * - ``vdd_io``
-     - 38.9 nW
-     - 387 fJ
+     - 41.9 nW
+     - 415 fJ
 
-The limits are 50 nW on ``vdd_n`` and 1 uW on ``vdd_io`` at tt.
+The limits are 50 nW on ``vdd_n`` and 1 uW on ``vdd_io`` at tt. Of the
+neuron rail, the shifter's rail sense takes about 5.5 nA at tt and 0.40 V
+(2.2 nW; a DC run of its two devices alone), and of the 1.8 V rail its spike
+timeout takes half the leak reference twice, about 2.2 nW.
 
 Layout
 ------
@@ -401,8 +513,8 @@ input to 6 um so the shifter bench still sees spike_b at slow", an earlier
 design with a 7.6 nA nominal tail. The rate had a sigma over mean of 3.86%,
 from 90.5 to 113.4 kHz around 101.3 kHz at nominal. It was not run again on
 the final design. In the CI run named under Results the rate_spread row
-(30 samples at each corner and supply) gave 4.85% at worst, at tt and
-0.44 V, against a limit of 15%.
+(30 samples at tt at each supply) gave 4.96% at worst, at 0.44 V, against a
+limit of 15%.
 
 Crossings
 ---------
@@ -411,10 +523,12 @@ Crossings
 ss and ff at 0 C and 70 C, at sf and fs, and at tt and the process corners
 with opposite R and C, each at 0.36 and 0.44 V, on the cells of the CI run
 named under Results, with the core extracted and the other cells as
-schematics. The nominal rate stayed between 73.5 and 112.9 kHz, the 2 nA
-rate between 10.4 and 19.6 kHz and the 40 nA rate between 230.6 and
-579 kHz. No output pulse was missed, and no pulse left while the rails
-ramped. Two rows miss there:
+schematics. The nominal rate stayed between 73.5 and 113.0 kHz, the 2 nA
+rate between 10.4 and 19.6 kHz and the 40 nA rate between 230.7 and
+578 kHz. No output pulse was missed on the sweep, no pulse left while the
+rails ramped, and no crossing gave a false pulse on the sequencing bench or
+held ``spike_out`` high for more than 4.74 us on either bench. Three rows
+miss there:
 
 .. list-table::
    :header-rows: 1
@@ -425,15 +539,15 @@ ramped. Two rows miss there:
      - Limit
    * - fs, 27 C, 0.36 and 0.44 V
      - shifter_delay
-     - 0.395 and 0.405
+     - 0.398 and 0.408
      - 0.333 or less
    * - ff, 0 C, low R and C, 0.44 V
      - shifter_delay
-     - 0.353
+     - 0.354
      - 0.333 or less
    * - ss, 70 C, high R and C, 0.44 V
      - shifter_delay
-     - 0.340
+     - 0.343
      - 0.333 or less
    * - fs, 27 C, 0.36 V
      - model_agreement
@@ -441,16 +555,20 @@ ramped. Two rows miss there:
      - 10% or less
    * - sf, 27 C, 0.36 V
      - model_agreement
-     - 13.2%
+     - 13.1%
      - 10% or less
    * - ss, 0 C, low R and C, 0.44 V
      - model_agreement
-     - 12.0%
+     - 11.8%
      - 10% or less
    * - ss, 0 C, high R and C, 0.44 V
      - model_agreement
-     - 10.9%
+     - 10.8%
      - 10% or less
+   * - ss, 0 C, low R and C, 0.36 V
+     - overload_missed
+     - 17 spikes at 80 nA
+     - 0
 
 Every miss is listed in ``signoff/pending``. ``doc/crossings.rst`` gives
 the whole table.
@@ -467,8 +585,9 @@ on ``event_valid`` and ``event_addr``, which the router takes on a rising
 event is still pending raises the sticky ``overflow`` and counts in
 ``lost_spikes``. The README gives the ports and the handshake.
 
-We ran the array bench (``signoff sim signoff/azune.toml array``) at each
-corner at the commit "Merge branch 'array', and build the flow and the
+The array bench (a row bench of ``signoff run signoff/azune.toml``) ran at
+each corner in the CI run named under Results, and gave the same counts as
+at the commit "Merge branch 'array', and build the flow and the
 cosimulation before sign-off". The four macros are transistors with the
 cores extracted and the periphery as schematics, and the transmitter is the
 flow's synthesised netlist in ``d_cosim``. Each spike counted on ``spike``
@@ -507,9 +626,13 @@ Each cell gives spikes / events. ``overflow`` stayed low in every run.
 
 The transmitter was taken through the kit's stock OpenROAD flow on
 sky130_fd_sc_hd (``make aer``) with the ss 1.60 V and ff 1.95 V Liberty at
--40 C as its slow and fast corners and a 5% derate. ``signoff run
-signoff/azune_aer.toml`` at the commit "Merge branch 'logic'" read the
-routed design:
+-40 C as its slow and fast corners and a 5% derate, with the macro's worst
+output edges (1.55 ns rising, 4.38 ns falling) as the input transitions of
+``spike_out``. ``signoff run signoff/azune_aer.toml`` in the CI run named
+under Results read the routed design and gave the figures below, the same
+as at the commit "Merge branch 'logic'" with the earlier edges; the die
+area and the clock tree's share were read from the flow's reports at that
+commit:
 
 .. list-table::
    :header-rows: 1
@@ -546,12 +669,12 @@ logic that moves a few times per spike. The transmitter draws far more than
 the four neurons' shifters (about 40 nW each), and gating ``clk`` while no
 event is pending is the lever if the chip needs less.
 
-The clock buffers keep the 3.92 ns fall of ``spike_out`` (10 to 90%, slow,
+The clock buffers keep the 4.38 ns fall of ``spike_out`` (10 to 90%, slow,
 0.36 V) off the toggle flops' clock pins, but their own inputs have the same
 1.5 ns limit in the kit's Liberty, so four pins stay over their
 max_transition at both corners. The toggle flops act on the rise, which is
-1.49 ns. This is listed in ``signoff/pending`` until the macro's output
-falls faster.
+1.55 ns at worst. This is listed in ``signoff/pending`` until the macro's
+output edges are faster.
 
 Changes from the published circuit
 ----------------------------------

@@ -8,12 +8,11 @@ simulations of the cells in ``cells/`` unless stated otherwise.
 Current state
 -------------
 
-The CI run of ``.ci/run`` in a fresh clone at the commit "Take the spike_b
-inverter to 6 and 3 um: 8 and 4 um moved the shifter's trip so near half
-rail that the first spike from the loop's DC point at slow, 0.44 V gave a
-slow and early output edge" ended SIGNOFF PASS for both configurations
-(extracted core, schematic periphery). Its tightest rows, and what stays
-open:
+The CI run of ``.ci/run`` in a fresh clone at the commit "Give the
+leak-output fault's patch the shifter's new ports" ended SIGNOFF PASS for
+``signoff/azune.toml`` (extracted core, schematic periphery) and
+``signoff/azune_core.toml``, and SIGNOFF OPEN for ``signoff/azune_aer.toml``
+with its two slew rows listed. Its tightest rows, and what stays open:
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +22,7 @@ open:
      - Limit
      - Where
    * - rate_highest
-     - 230.6 kHz
+     - 230.7 kHz
      - 200 kHz or more
      - slow, 0.36 V
    * - rate_lowest
@@ -31,18 +30,26 @@ open:
      - 20 kHz or less
      - tt, 0.36 V
    * - output_fall
-     - 3.92 ns
+     - 4.38 ns
      - 5 ns or less
      - slow, 0.36 V
    * - shifter_delay
-     - 0.323
+     - 0.3265
      - 0.333 or less
      - fast, 0.36 V
    * - model_agreement
-     - 7.1%
+     - 7.08%
      - 10% or less
      - slow
-   * - ramp_pulses
+   * - overload_high
+     - 3.01 us
+     - 5 us or less
+     - slow, 0.36 V
+   * - sequence_high
+     - 4.53 us
+     - 5 us or less
+     - slow, 0.44 V
+   * - ramp_pulses, overload_missed, sequence_false_pulses, shifter_low_phase
      - 0
      - 0
      - every corner and supply
@@ -51,17 +58,17 @@ open:
      - 2500 um2 budget, 1800 um2 aimed at
      - ``azune_core``
    * - Open: shifter_delay at the crossings
-     - 0.405 (fs, 0.44 V)
+     - 0.408 (fs, 0.44 V)
      - 0.333 or less
      - fs, ff at 0 C, ss at 70 C
    * - Open: model_agreement at the crossings
      - 15.4% (fs, 0.36 V)
      - 10% or less
      - fs, sf, ss at 0 C
-   * - Open: shifter bench, 1 us low phase
-     - 1 missed pulse
+   * - Open: overload_missed at the crossings
+     - 17 spikes at 80 nA
      - 0
-     - slow, 0.36 V
+     - ss, 0 C, low R and C, 0.36 V
    * - Open: transmitter's clock buffer inputs
      - 4 pins over max_transition
      - 0
@@ -1127,10 +1134,12 @@ gives (see "Shifter bench that fought its own inputs"). With that driver the
 landed shifter already took both 1 us pulses at slow and 0.36 V
 (``pulses_missed_low`` of 0, development run), and the mended shifter of
 "Output held high under overload and at a low neuron rail" keeps a reset
-path of its own for low phases too short for ``spike_b``. The 150 ns pulses
-are still missed at slow (``pulses_missed_150`` of 2), because the core's
-spike inverter cannot make a 150 ns spike there; the tonic spike is 3.1 us
-wide.
+path of its own for low phases too short for ``spike_b``. In the CI run
+named under "Current state" the pair was taken at every corner and supply.
+The 150 ns pulses are still missed at slow and at tt, 0.36 V
+(``pulses_missed_150`` of 2), where the copied spike inverter makes no
+150 ns spike at all (``width_150_ns`` of 0 at slow, 0.36 and 0.40 V and at
+tt, 0.36 V); the tonic spike at slow, 0.36 V is 1.85 us wide.
 
 Operating point of the tonic bench
 ----------------------------------
@@ -1316,8 +1325,23 @@ with the machine):
    (the cause was not traced), and one a third narrower was high for
    5.69 us under overload. Next: a 1 um nfet_01v8, kept.
 
-The mended figures at every corner and supply are in the CI run named
-under "Current state", and at the crossings in ``doc/crossings.rst``.
+In the CI run named under "Current state" the mended shifter gave, at the
+nine corner and supply points, no spike to 80 nA without a pulse and
+``spike_out`` high for 3.01 us at most on the overload bench (slow,
+0.36 V; 1.36 and 0.61 us at slow, 0.40 and 0.44 V, 0.47 us or less at tt
+and 0.11 us or less at fast), and no false pulse and 4.53 us at most on the
+sequencing bench (slow, 0.44 V; 3.32 to 3.95 us at tt, 3.79 to 4.53 us at
+slow, 0.20 us at fast), with every spike after the dip given a pulse. At
+slow and 0.36 V the 120 and 200 nA steps give no output pulse at all: the
+timeout holds ``ls_out`` low while ``spike_b`` cannot rise between spikes,
+so the output is silent there instead of held high. The shifter bench took
+both 1 us pulses at every point. ``shifter_delay`` is 0.3265 at fast,
+0.36 V (0.323 before), the output fall at slow, 0.36 V 4.38 ns (3.92 ns
+before) and the rise at slow, 0.44 V 1.55 ns (1.49 ns before), from the
+timeout's drain on ``ls_out`` and the clear's gate on ``spike_b``. The
+1.8 V rail draws 41.9 nW at tt, 0.40 V (38.9 nW before), with half the leak
+reference mirrored onto it. The crossings are in ``doc/crossings.rst``; one
+of them misses (next note).
 
 Pulses missed at 80 nA at ss, 0 C, low R and C
 ----------------------------------------------
@@ -1449,7 +1473,10 @@ under supply noise and give an extra toggle.
 
 Not fixed. The lever is a faster fall at the macro's output, which comes
 from the shifter's reset input and the buffer's long-channel first stage.
-The slew rows stay in ``signoff/pending``.
+The slew rows stay in ``signoff/pending``. Since the shifter's spike timeout
+the worst edges are 1.55 ns rising and 4.38 ns falling, so the rise is over
+the 1.5 ns as well; the constraints take both, and the CI run named under
+"Current state" still counts the same four pins at each Liberty.
 
 Events lost and repeated in cosimulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -332,7 +332,8 @@ by a reviewer who read the specification and the plan alone (DR18 to DR21).
      - A sky130_fd_sc_hd__clkbuf_1 before each toggle flop, kept through the
        flow, and logic bench widths from 50 ns. The buffer's own input has the
        same 1.5 ns limit, so OpenSTA reports the four buffer inputs at slow
-       and fast (the fall is 3.92 ns at slow, 0.36 V, 10 to 90%). This stays
+       and fast (the fall is 4.38 ns at slow, 0.36 V, 10 to 90%, since the
+       shifter's spike timeout; 3.92 ns when this was found). This stays
        open until the macro's output falls faster.
      - spike_buffers, slew_slow and slew_fast (open, in ``signoff/pending``);
        shortest_width_ns of the logic bench

@@ -36,9 +36,8 @@ address-event transmitter `azune_aer`, synthesised to sky130_fd_sc_hd on
 ## Results
 
 Every figure in this table comes from the CI run of `.ci/run` in a fresh
-clone at the commit "Take the spike_b inverter to 6 and 3 um: 8 and 4 um
-moved the shifter's trip so near half rail that the first spike from the
-loop's DC point at slow, 0.44 V gave a slow and early output edge".
+clone at the commit "Give the leak-output fault's patch the shifter's new
+ports".
 `signoff run signoff/azune.toml` ran the benches at the corners tt (0.40 V,
 27 C, 1.8 V), slow (ss, 0 C, 1.62 V, high R and C) and fast (ff, 70 C,
 1.98 V, low R and C), each at 0.36, 0.40 and 0.44 V on `vdd_n`. The drawn
@@ -51,28 +50,35 @@ model_agreement). The worst value over all runs is given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| main_typical | 97 to 103 kHz | 100.7 kHz | tt | met |
+| main_typical | 97 to 103 kHz | 100.8 kHz | tt | met |
 | main_corners | 20 to 200 kHz | 73.5 kHz | slow 0.36 V | met |
 | rate_lowest | 20 kHz or less at 2 nA | 16.6 kHz | tt 0.36 V | met |
-| rate_highest | 200 kHz or more at 40 nA | 230.6 kHz | slow 0.36 V | met |
+| rate_highest | 200 kHz or more at 40 nA | 230.7 kHz | slow 0.36 V | met |
 | rate_monotonic | 0 steps not rising | 0 | every run | met |
 | output_missed | 0 | 0 | every run | met |
-| output_rise | 5 ns or less | 1.49 ns | slow 0.44 V | met |
-| output_fall | 5 ns or less | 3.92 ns | slow 0.36 V | met |
-| jitter | 5% or less | 0.58% | fast 0.44 V | met |
-| startup | 3 intervals or less | 1.41 | fast 0.36 V | met |
-| rate_spread | 15% or less sigma over mean | 4.85% (30 samples) | tt 0.44 V | met |
-| power_neuron | 50 nW or less | 18.2 nW | tt 0.44 V | met |
-| power_io | 1000 nW or less | 40.1 nW | tt 0.44 V | met |
-| model_agreement | 10% or less | 7.14% | slow | met |
+| output_rise | 5 ns or less | 1.55 ns | slow 0.44 V | met |
+| output_fall | 5 ns or less | 4.38 ns | slow 0.36 V | met |
+| jitter | 5% or less | 0.59% | fast 0.44 V | met |
+| startup | 3 intervals or less | 0.96 | slow 0.36 V | met |
+| rate_spread | 15% or less sigma over mean | 4.96% (30 samples) | tt 0.44 V | met |
+| power_neuron | 50 nW or less | 20.1 nW | tt 0.44 V | met |
+| power_io | 1000 nW or less | 42.9 nW | tt 0.44 V | met |
+| model_agreement | 10% or less | 7.08% | slow | met |
 | model_noise_jitter (stretch) | 2% or less, an estimate from .noise | 0.21% | tt | met |
 | rest_silent (project row) | 0 spikes at zero tail | 0 | every run | met |
 | kgate_rest (project row) | 20 mV or less | 0.80 mV | fast 0.36 V | met |
-| shifter_delay (project row) | 0.333 of the spike width or less | 0.323 | fast 0.36 V | met |
+| shifter_delay (project row) | 0.333 of the spike width or less | 0.3265 | fast 0.36 V | met |
 | ramp_pulses (project row) | 0 | 0 | every run | met |
+| overload_missed (project row) | 0 spikes without a pulse at 40 and 80 nA | 0 | every run | met |
+| overload_high (project row) | 5 us or less high, 40 to 200 nA | 3.01 us | slow 0.36 V | met |
+| sequence_false_pulses (project row) | 0 pulses without a spike | 0 | every run | met |
+| sequence_high (project row) | 5 us or less high | 4.53 us | slow 0.44 V | met |
+| sequence_recovery (project row) | 0 spikes after the dip without a pulse | 0 | every run | met |
+| sequence_spikes (project row) | 5 or more spikes after the dip | 10 | slow 0.36 V | met |
+| shifter_low_phase (project row) | 0 missed of two 1 us pulses 1 us apart | 0 | every run | met |
 
-Both configurations ended SIGNOFF PASS in that run. `signoff run
-signoff/azune_core.toml` signed off the drawn core alone: DRC clean, LVS
+`signoff/azune.toml` and `signoff/azune_core.toml` ended SIGNOFF PASS in
+that run. `signoff run signoff/azune_core.toml` signed off the drawn core alone: DRC clean, LVS
 match, capacitance extracted, the layout fault caught by LVS, and the lowest
 `vmem` in steady firing (the reset level) at 40 mV or less at every corner
 and supply (-10.3 mV at worst, fast 0.44 V). The core's area is 1739 um2
@@ -87,14 +93,23 @@ At the nominal tail of 7.8 nA the tonic bench gave these rates and lowest
 
 | Corner | 0.36 V | 0.40 V | 0.44 V |
 |---|---|---|---|
-| tt | 100.7 kHz, -43 mV | 100.7 kHz, -36 mV | 100.4 kHz, -24 mV |
-| slow | 73.5 kHz, -33 mV | 78.7 kHz, -50 mV | 81.2 kHz, -49 mV |
-| fast | 112.9 kHz, -23 mV | 107.7 kHz, -15 mV | 102.6 kHz, -10 mV |
+| tt | 100.8 kHz, -43 mV | 100.8 kHz, -36 mV | 100.4 kHz, -24 mV |
+| slow | 73.5 kHz, -33 mV | 78.8 kHz, -49 mV | 81.4 kHz, -48 mV |
+| fast | 113.0 kHz, -23 mV | 107.7 kHz, -15 mV | 102.6 kHz, -10 mV |
+
+Under overload (tail stepped to 200 nA) the macro gives one pulse per spike
+up to 80 nA at every corner and supply, and `spike_out` is never high for
+more than 3.01 us (slow, 0.36 V), where the 120 and 200 nA steps leave the
+output silent rather than stuck. With `vdd_io` up first and `vdd_n` over
+1 ms, and through a dip of `vdd_n` to 0.1 V, no pulse leaves without a spike
+and `spike_out` is high for 4.53 us at most. The datasheet gives each
+corner and supply.
 
 `signoff/pending`, which CI prints, holds what is still open outside the
 sign-off corners: the shifter delay and the model's agreement at some
-crossings, and the shifter bench's pair of pulses with a 1 us low phase at
-slow, 0.36 V. The design notes open with a table of the current state.
+crossings, the overload bench's 80 nA step at ss, 0 C, low R and C, 0.36 V,
+and the transmitter's two slew rows. The design notes open with a table of
+the current state.
 
 ### Mismatch
 
@@ -104,17 +119,19 @@ to 6 um so the shifter bench still sees spike_b at slow", an earlier design
 with a 7.6 nA nominal tail. The rate had a sigma over mean of 3.86%, with
 the lowest sample at 90.5 kHz and the highest at 113.4 kHz around 101.3 kHz
 at nominal. It was not run again on the final design, whose rate_spread row
-in CI (30 samples at each corner and supply) gave 4.85% at worst.
+in CI (30 samples at tt at each supply) gave 4.96% at worst.
 
 ### Crossings
 
 `make -j4 crossings JOBS=2` runs every bench of the main configuration at
 ss and ff at 0 C and 70 C, at sf and fs, and at tt and the process corners
 with opposite R and C, each at 0.36 and 0.44 V. The results, failures too,
-are in `doc/crossings.rst`. Every rate, edge, jitter, start-up, power and
-rest row holds there. The shifter delay misses at fs, at ff and 0 C and at
-ss and 70 C, and the model's agreement at sf, fs and two ss crossings at
-0 C. Both are listed in `signoff/pending`.
+are in `doc/crossings.rst`. Every rate, edge, jitter, start-up, power,
+rest and sequencing row holds there, and the shifter bench's low-phase
+pair. The shifter delay misses at fs, at ff and 0 C and at ss and 70 C, the
+model's agreement at sf, fs and two ss crossings at 0 C, and the overload
+bench's 80 nA step at ss, 0 C, low R and C, 0.36 V, where 17 of 20 spikes
+give no pulse. All three are listed in `signoff/pending`.
 
 ## Blocks
 
@@ -304,8 +321,9 @@ missing, extra and unknown outputs are 0 at every corner:
 | slow, 0.36 V | 7 | 14 | 31 | 46 | about 1 min |
 | fast, 0.44 V | 9 | 20 | 56 | 111 | about 2 min 40 s |
 
-Figures of `signoff run signoff/azune_aer.toml` at the commit "Merge branch
-'logic'" (SIGNOFF OPEN, the two slew rows listed in `signoff/pending`):
+Figures of `signoff run signoff/azune_aer.toml` in the CI run named under
+Results (SIGNOFF OPEN, the two slew rows listed in `signoff/pending`), the
+same as at the commit "Merge branch 'logic'":
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -322,9 +340,9 @@ Figures of `signoff run signoff/azune_aer.toml` at the commit "Merge branch
 | cell_area (no limit) | | 1880.6 um2 |
 | power_tt (no limit) | | 109.1 uW |
 
-The slew rows are the four clock buffers' inputs, which see the 3.92 ns
-fall of `spike_out` at slow against the 1.5 ns that the kit's Liberty
-allows every input. The toggle flops act on the rise (1.49 ns). The power is
+The slew rows are the four clock buffers' inputs, which see the 4.38 ns
+fall and the 1.55 ns rise of `spike_out` at slow against the 1.5 ns that the
+kit's Liberty allows every input. The toggle flops act on the rise. The power is
 mostly the clock tree and the flops' internal power at 20 MHz, and the
 combinational share comes from OpenSTA's default activity, which overstates
 logic that moves a few times per spike.
@@ -354,16 +372,16 @@ its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, with its figure and reason.
 Python 3 needs numpy, scipy, matplotlib and pytest, which `.ci/run` installs.
 
-`.ci/run` took 11 min 49 s in a fresh clone at the commit "Hold the logic
-benches' signals, instance, clock and random streams in one include", on an
-8-core machine with an empty HOME, of which `make test` took 693 s. Most of
-that is the sign-off run of `signoff/azune.toml` (357 s for its rows, the
-array bench among them, and 115 s for its two faults), whose benches run in
-parallel on every core, then the stock flow of `make aer` (about 110 s on
-two cores) and pytest (75 s, 139 tests). That run ended SIGNOFF PASS for
-`signoff/azune.toml` and `signoff/azune_core.toml`, and SIGNOFF OPEN for
-`signoff/azune_aer.toml`, whose two slew rows are listed in
-`signoff/pending`. Every figure it printed for the macro equals the table
-under Results, and every array and transmitter figure equals the tables
-under Array and event interface. A 2-core machine will take about four
+`.ci/run` took 13 min 24 s in a fresh clone at the commit "Give the
+leak-output fault's patch the shifter's new ports", on an 8-core machine
+with an empty HOME, of which `make test` took 798 s. Most of that is the
+sign-off run of `signoff/azune.toml` (464 s for its rows, the array,
+overload and sequencing benches among them, and 123 s for its two faults),
+whose benches run in parallel on every core, then the stock flow of
+`make aer` (83 s in its own logs) and pytest (69 s, 152 tests). That run
+ended SIGNOFF PASS for `signoff/azune.toml` and `signoff/azune_core.toml`,
+and SIGNOFF OPEN for `signoff/azune_aer.toml`, whose two slew rows are
+listed in `signoff/pending`. Every figure it printed for the macro equals
+the table under Results, and every array and transmitter figure equals the
+tables under Array and event interface. A 2-core machine will take about four
 times as long.
