@@ -84,6 +84,12 @@ def answers(rise, fall, pulse):
             yield later[0] - start, pulse[(pulse >= start) & (pulse < stop)] - start
 
 
+def unanswered(rise, found):
+    """For each spike rise, whether no pulse comes between it and the next rise."""
+    stops = np.append(rise[1:], np.inf)
+    return np.array([not np.any((found >= start) & (found < stop)) for start, stop in zip(rise, stops)], dtype=bool)
+
+
 def high_stretches(time, signal, level):
     """Start and end of each stretch of signal above level; one that runs off either end of the data ends there."""
     above = signal > level
@@ -228,7 +234,7 @@ def overload(wave, settings):
     found = pulses(wave, settings.vdd_io)
     step_at = lambda when: step[np.clip(np.searchsorted(time, when), 0, len(time) - 1)]
 
-    figures, missed = {}, 0
+    figures = {}
     for index, value in enumerate(nominal):
         label = f"{value * 1e9:.0f}na"
         inside = step == index
@@ -239,10 +245,8 @@ def overload(wave, settings):
         figures[f"pulses_{label}"] = int(np.sum(step_at(found) == index))
 
     # A spike's pulse is the one between its rise and the next rise
-    for start, stop in zip(rise, np.append(rise[1:], np.inf)):
-        if nominal[step_at(start)] <= ONE_PULSE_TO * 1.001:
-            missed += not np.any((found >= start) & (found < stop))
-    figures["missed_to_80na"] = missed
+    counted = nominal[step_at(rise)] <= ONE_PULSE_TO * 1.001
+    figures["missed_to_80na"] = int(np.sum(unanswered(rise, found) & counted))
     figures["longest_high_us"] = longest_high(time, wave["spike_out"], settings.vdd_io / 2) * 1e6
     return figures
 
@@ -262,8 +266,7 @@ def sequence(wave, settings):
     last = np.searchsorted(rise, found, side="right") - 1
     lead = found - np.where(last >= 0, rise[np.maximum(last, 0)], -np.inf)
     after = rise[rise >= settings.dip_end]
-    missed = sum(not np.any((found >= start) & (found < stop))
-                 for start, stop in zip(after, np.append(after[1:], np.inf)))
+    missed = int(np.sum(unanswered(after, found)))
     return {"false_pulses": int(np.sum(lead > SPIKE_LEAD)),
             "longest_high_us": longest_high(time, out, settings.vdd_io / 2) * 1e6,
             "spikes_after_dip": len(after),
