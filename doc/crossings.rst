@@ -2,11 +2,11 @@ Crossings
 =========
 
 The crossings put the macro at the corners that the three sign-off corners
-do not reach: ss and ff at both 0 C and 70 C, the skewed sf and fs corners,
-and tt transistors against the opposite R and C corner, each at 0.36 and
-0.44 V on ``vdd_n``. ``vdd_io`` is 1.62 V at ss, 1.98 V at ff and 1.8 V at
-tt, sf and fs. The core is the extracted layout (C only), and leak, shifter
-and buffer are schematics.
+do not reach: ss and ff at both 0 C and 70 C, the skewed sf and fs corners
+at 27 C, and tt transistors against the opposite R and C corner, each at
+0.36 and 0.44 V on ``vdd_n``. ``vdd_io`` is 1.62 V at ss, 1.98 V at ff and
+1.8 V at tt, sf and fs. The core is the extracted layout (C only), and leak,
+shifter and buffer are schematics.
 
 ``make -j4 crossings JOBS=2`` runs every bench of the main configuration at
 each crossing, the full sweep, the start-up, overload and sequencing benches
@@ -56,7 +56,9 @@ Three rows miss:
   delay at tt on the final core).
 - model_agreement at fs, 0.36 V (15.4%), sf, 0.36 V (13.1%), ss, 0 C, low R
   and C, 0.44 V (11.8%) and ss, 0 C, 0.44 V (10.8%). In each the model's
-  interval is the shorter one.
+  interval is the shorter one. ss at 0 C with high R and C is the slow
+  corner, so the last is a miss at a sign-off corner, at a supply where the
+  model bench of sign-off does not run it.
 - overload_missed at ss, 0 C, low R and C, 0.36 V: 17 of the 20 spikes of
   the 80 nA step give no output pulse. The low phase of ``spike`` there is
   about 1 us and the shifter's output pulse nearly fills the interval, so

@@ -105,10 +105,13 @@ Results
 
 Every figure in this table comes from ``signoff run signoff/azune.toml`` in
 the CI run of ``.ci/run`` in a fresh clone at the commit "Give the
-leak-output fault's patch the shifter's new ports". Each row ran at the
-three corners, and the binding rows at 0.36, 0.40 and 0.44 V at each. The
-source is the extracted core with leak, shifter and buffer as schematics,
-except for the two model rows, which compare the model with that netlist.
+leak-output fault's patch the shifter's new ports", except the model's
+10.8% at slow, 0.44 V, which comes from the run of ``make crossings``
+described under Crossings. Each row ran at the three corners, and the binding rows at
+0.36, 0.40 and 0.44 V at each. The model bench runs each corner at its own
+supply only (tt 0.40 V, slow 0.36 V, fast 0.44 V). The source is the
+extracted core with leak, shifter and buffer as schematics, except for the
+two model rows, which compare the model with that netlist.
 The margin is the distance from the worst figure to the limit, as a share
 of the limit.
 
@@ -216,11 +219,11 @@ of the limit.
      - met
    * - model_agreement
      - 10% or less
-     - 7.08%
-     - slow
-     - 29%
+     - 7.08% at each corner's own supply, 10.8% at slow, 0.44 V
+     - slow, 0.36 V, and slow, 0.44 V (``make crossings``)
+     - 29% at each corner's own supply, none at slow, 0.44 V
      - model against extracted core
-     - met
+     - missed at slow, 0.44 V (pending)
    * - model_noise_jitter (stretch)
      - 2% or less
      - 0.21%, an estimate
@@ -309,8 +312,8 @@ of the limit.
 ``signoff/azune.toml`` and ``signoff/azune_core.toml`` ended SIGNOFF PASS
 in that run. ``signoff run signoff/azune_core.toml`` passed the drawn core: DRC clean, LVS matched, and
 the reset level 40 mV or less at every corner and supply (-10.3 mV at worst,
-fast, 0.44 V). What is still open outside the sign-off corners is listed in
-``signoff/pending`` (see Crossings).
+fast, 0.44 V). What is still open, the model's agreement at slow, 0.44 V
+among it, is listed in ``signoff/pending`` (see Crossings).
 
 Rate against tail current
 -------------------------
@@ -520,15 +523,15 @@ Crossings
 ---------
 
 ``make -j4 crossings JOBS=2`` ran every bench of the main configuration at
-ss and ff at 0 C and 70 C, at sf and fs, and at tt and the process corners
-with opposite R and C, each at 0.36 and 0.44 V, on the cells of the CI run
-named under Results, with the core extracted and the other cells as
+ss and ff at 0 C and 70 C, at sf and fs at 27 C, and at tt and the process
+corners with opposite R and C, each at 0.36 and 0.44 V, on the cells of the
+CI run named under Results, with the core extracted and the other cells as
 schematics. The nominal rate stayed between 73.5 and 113.0 kHz, the 2 nA
-rate between 10.4 and 19.6 kHz and the 40 nA rate between 230.7 and
-578 kHz. No output pulse was missed on the sweep, no pulse left while the
-rails ramped, and no crossing gave a false pulse on the sequencing bench or
-held ``spike_out`` high for more than 4.74 us on either bench. Three rows
-miss there:
+rate between 10.4 and 19.6 kHz and the 40 nA rate between 230.7 and 578 kHz.
+No output pulse was missed on the sweep, no pulse left while the rails
+ramped, and no crossing gave a false pulse on the sequencing bench or held
+``spike_out`` high for more than 4.74 us on either bench. Three rows miss
+there:
 
 .. list-table::
    :header-rows: 1
@@ -561,7 +564,7 @@ miss there:
      - model_agreement
      - 11.8%
      - 10% or less
-   * - ss, 0 C, high R and C, 0.44 V
+   * - ss, 0 C, high R and C, 0.44 V (slow)
      - model_agreement
      - 10.8%
      - 10% or less
@@ -570,8 +573,14 @@ miss there:
      - 17 spikes at 80 nA
      - 0
 
-Every miss is listed in ``signoff/pending``. ``doc/crossings.rst`` gives
-the whole table.
+The crossing ss, 0 C, high R and C is the slow corner, so slow, 0.44 V is a
+sign-off corner where the model misses. The model bench of sign-off runs
+slow at 0.36 V alone. Every miss is listed in ``signoff/pending``.
+``doc/crossings.rst`` gives the whole table.
+
+At fs and 70 C with ``vdd_n`` at 0.36 V the macro gives no output pulse,
+because the rail sense reads the rail as too low and the spike timeout
+holds ``ls_out`` low. fs is not a sign-off corner.
 
 Array and event transmitter
 ---------------------------
@@ -839,7 +848,7 @@ corner at its own rail.
      - 6.63 nA
 
 In the same run the model's mean interval agreed with the transistor macro
-within the 10% of the specification at every corner:
+within the 10% of the specification at every corner at its own rail:
 
 .. list-table::
    :header-rows: 1
@@ -868,7 +877,8 @@ within the 10% of the specification at every corner:
 The model runs short at tt and slow and long at fast. It holds the membrane
 capacitance at its value in the chain's resting state up to the trip, so
 the chain's own input charge near the trip is left to the delay term. At
-some crossings it runs short by more than 10% (see Crossings).
+slow, 0.44 V and at some crossings it runs short by more than 10% (see
+Crossings).
 
 The noise estimate takes the noise current on ``vmem`` from ``.noise``
 with ``vmem`` held just under the upper trip in the resting state (about

@@ -37,10 +37,10 @@ with its two slew rows listed. Its tightest rows, and what stays open:
      - 0.3265
      - 0.333 or less
      - fast, 0.36 V
-   * - model_agreement
+   * - model_agreement, each corner at its own supply
      - 7.08%
      - 10% or less
-     - slow
+     - slow, 0.36 V
    * - overload_high
      - 3.01 us
      - 5 us or less
@@ -61,10 +61,10 @@ with its two slew rows listed. Its tightest rows, and what stays open:
      - 0.408 (fs, 0.44 V)
      - 0.333 or less
      - fs, ff at 0 C, ss at 70 C
-   * - Open: model_agreement at the crossings
-     - 15.4% (fs, 0.36 V)
+   * - Open: model_agreement at slow, 0.44 V and at the crossings
+     - 10.8% (slow, 0.44 V), 15.4% (fs, 0.36 V)
      - 10% or less
-     - fs, sf, ss at 0 C
+     - slow at 0.44 V, fs, sf, ss at 0 C with low R and C
    * - Open: overload_missed at the crossings
      - 17 spikes at 80 nA
      - 0

@@ -37,7 +37,8 @@ address-event transmitter `azune_aer`, synthesised to sky130_fd_sc_hd on
 
 Every figure in this table comes from the CI run of `.ci/run` in a fresh
 clone at the commit "Give the leak-output fault's patch the shifter's new
-ports".
+ports", except the model's 10.8% at slow, 0.44 V, which comes from the run of
+`make crossings` named in `doc/crossings.rst`.
 `signoff run signoff/azune.toml` ran the benches at the corners tt (0.40 V,
 27 C, 1.8 V), slow (ss, 0 C, 1.62 V, high R and C) and fast (ff, 70 C,
 1.98 V, low R and C), each at 0.36, 0.40 and 0.44 V on `vdd_n`. The drawn
@@ -46,7 +47,9 @@ shifter and buffer as schematics, so every figure below is from the
 extracted core with schematic periphery, except model_agreement and
 model_noise_jitter, which come from the model bench: the model fitted from
 block runs of the extracted core, against transistor runs of the macro (for
-model_agreement). The worst value over all runs is given.
+model_agreement). The model bench runs each corner at its own supply only
+(tt 0.40 V, slow 0.36 V, fast 0.44 V). The worst value over all runs is
+given.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -63,7 +66,7 @@ model_agreement). The worst value over all runs is given.
 | rate_spread | 15% or less sigma over mean | 4.96% (30 samples) | tt 0.44 V | met |
 | power_neuron | 50 nW or less | 20.1 nW | tt 0.44 V | met |
 | power_io | 1000 nW or less | 42.9 nW | tt 0.44 V | met |
-| model_agreement | 10% or less | 7.08% | slow | met |
+| model_agreement | 10% or less | 7.08% at each corner's own supply, 10.8% at slow 0.44 V (`make crossings`) | slow 0.36 V, slow 0.44 V | missed at slow, 0.44 V (pending) |
 | model_noise_jitter (stretch) | 2% or less, an estimate from .noise | 0.21% | tt | met |
 | rest_silent (project row) | 0 spikes at zero tail | 0 | every run | met |
 | kgate_rest (project row) | 20 mV or less | 0.80 mV | fast 0.36 V | met |
@@ -105,8 +108,8 @@ output silent rather than stuck. With `vdd_io` up first and `vdd_n` over
 and `spike_out` is high for 4.53 us at most. The datasheet gives each
 corner and supply.
 
-`signoff/pending`, which CI prints, holds what is still open outside the
-sign-off corners: the shifter delay and the model's agreement at some
+`signoff/pending`, which CI prints, holds what is still open: the model's
+agreement at slow, 0.44 V and at some crossings, the shifter delay at some
 crossings, the overload bench's 80 nA step at ss, 0 C, low R and C, 0.36 V,
 and the transmitter's two slew rows. The design notes open with a table of
 the current state.
@@ -123,15 +126,18 @@ in CI (30 samples at tt at each supply) gave 4.96% at worst.
 
 ### Crossings
 
-`make -j4 crossings JOBS=2` runs every bench of the main configuration at
-ss and ff at 0 C and 70 C, at sf and fs, and at tt and the process corners
-with opposite R and C, each at 0.36 and 0.44 V. The results, failures too,
-are in `doc/crossings.rst`. Every rate, edge, jitter, start-up, power,
-rest and sequencing row holds there, and the shifter bench's low-phase
-pair. The shifter delay misses at fs, at ff and 0 C and at ss and 70 C, the
-model's agreement at sf, fs and two ss crossings at 0 C, and the overload
-bench's 80 nA step at ss, 0 C, low R and C, 0.36 V, where 17 of 20 spikes
-give no pulse. All three are listed in `signoff/pending`.
+`make -j4 crossings JOBS=2` runs every bench of the main configuration at ss
+and ff at 0 C and 70 C, at sf and fs at 27 C, and at tt and the process
+corners with opposite R and C, each at 0.36 and 0.44 V. The results,
+failures too, are in `doc/crossings.rst`. Every rate, edge, jitter,
+start-up, power, rest and sequencing row holds there, and the shifter
+bench's low-phase pair. The shifter delay misses at fs, at ff and 0 C and at
+ss and 70 C, the model's agreement at sf, fs and two ss crossings at 0 C,
+and the overload bench's 80 nA step at ss, 0 C, low R and C, 0.36 V, where
+17 of 20 spikes give no pulse. One of the model's misses is at a sign-off
+corner, because ss at 0 C with high R and C is the slow corner, and there at
+0.44 V the model's interval is 10.8% short. All three are listed in
+`signoff/pending`.
 
 ## Blocks
 
@@ -269,7 +275,8 @@ starting after the address offered last.
 
 Handshake timing, in rising `clk` edges after the `spike_out` rise:
 - the toggle is sampled at the first edge and reaches the second flop at the
-  second, and the event is offered at the third (`event_valid` high with its
+  second, and the event is offered at the third, or at the fourth when
+  `spike_out` rises just before an edge (`event_valid` high with its
   `event_addr`);
 - an offered event stays unchanged until an edge with `event_ready` high
   takes it, and the next pending neuron is offered at that same edge, so the
