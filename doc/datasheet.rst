@@ -105,15 +105,14 @@ Results
 
 Every figure in this table comes from ``signoff run signoff/azune.toml`` in
 the CI run of ``.ci/run`` in a fresh clone at the commit "Give the
-leak-output fault's patch the shifter's new ports", except the model's
-10.8% at slow, 0.44 V, which comes from the run of ``make crossings``
-described under Crossings. Each row ran at the three corners, and the binding rows at
+leak-output fault's patch the shifter's new ports", except the model's 10.8%
+at slow, 0.44 V, which comes from the run of ``make crossings`` described
+under Crossings. Each row ran at the three corners, and the binding rows at
 0.36, 0.40 and 0.44 V at each. The model bench runs each corner at its own
 supply only (tt 0.40 V, slow 0.36 V, fast 0.44 V). The source is the
 extracted core with leak, shifter and buffer as schematics, except for the
-two model rows, which compare the model with that netlist.
-The margin is the distance from the worst figure to the limit, as a share
-of the limit.
+two model rows, which compare the model with that netlist. The margin is the
+distance from the worst figure to the limit, as a share of the limit.
 
 .. list-table::
    :header-rows: 1
@@ -574,9 +573,8 @@ there:
      - 0
 
 The crossing ss, 0 C, high R and C is the slow corner, so slow, 0.44 V is a
-sign-off corner where the model misses. The model bench of sign-off runs
-slow at 0.36 V alone. Every miss is listed in ``signoff/pending``.
-``doc/crossings.rst`` gives the whole table.
+sign-off corner where the model misses. Every miss is listed in
+``signoff/pending``. ``doc/crossings.rst`` gives the whole table.
 
 At fs and 70 C with ``vdd_n`` at 0.36 V the macro gives no output pulse,
 because the rail sense reads the rail as too low and the spike timeout
